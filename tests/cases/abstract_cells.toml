@@ -1,0 +1,11 @@
+# Cell list for the abstract writer tests
+
+[[cell]]
+name = "lc_abstract_inv"
+sites = 4
+
+[cell.pins]
+A = "input"
+Y = "output"
+VDD = "power"
+VSS = "ground"
