@@ -1,0 +1,149 @@
+"""Cell list, sizing table and CDL reader."""
+
+import csv
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from lean_clock import ROOT, FlowError
+
+CELLS = ROOT / "cells"
+DEVICE_TYPES = ("sg13_lv_nmos", "sg13_lv_pmos")
+GATE_SIDES = ("top", "bottom")
+SIZING_COLUMNS = ["cell", "device", "type", "w_um", "l_um", "nf", "gate"]
+SPICE_SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+
+
+@dataclass(frozen=True)
+class Device:
+    cell: str
+    name: str
+    type: str
+    w: float
+    l: float
+    nf: int
+    gate: str
+
+    @property
+    def key(self):
+        kind = self.type.removeprefix("sg13_lv_")
+        return f"{kind}_w{um_name(self.w)}_l{um_name(self.l)}_nf{self.nf}_{self.gate}"
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    type: str
+    w: float
+    l: float
+    nf: int
+
+
+def um_name(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
+
+
+def read_cells(path=CELLS / "cells.toml"):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise FlowError(f"{path}: cell list not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise FlowError(f"{path}: {error}") from None
+    cells = {}
+    for entry in data.get("cell", []):
+        for key in ("name", "pins", "sites"):
+            if key not in entry:
+                raise FlowError(f"{path}: cell {entry.get('name', '?')} has no {key}")
+        cells[entry["name"]] = entry
+    if not cells:
+        raise FlowError(f"{path}: no [[cell]] entries")
+    return cells
+
+
+def read_sizing(path=CELLS / "sizing.csv"):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise FlowError(f"{path}: sizing table not found") from None
+    rows = list(csv.reader(text.splitlines()))
+    if not rows or rows[0] != SIZING_COLUMNS:
+        raise FlowError(f"{path}: header must be {','.join(SIZING_COLUMNS)}")
+    devices = {}
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(SIZING_COLUMNS):
+            raise FlowError(f"{path} line {number}: {len(row)} fields, expected {len(SIZING_COLUMNS)}")
+        cell, name, kind, w, l, nf, gate = (field.strip() for field in row)
+        if kind not in DEVICE_TYPES:
+            raise FlowError(f"{path} line {number}: unknown device type '{kind}'")
+        if gate not in GATE_SIDES:
+            raise FlowError(f"{path} line {number}: gate side '{gate}' is not top or bottom")
+        try:
+            device = Device(cell, name, kind, float(w), float(l), int(nf), gate)
+        except ValueError:
+            raise FlowError(f"{path} line {number}: cannot read size '{w}', '{l}', '{nf}'") from None
+        if device.w <= 0 or device.l <= 0 or device.nf < 1:
+            raise FlowError(f"{path} line {number}: size must be positive")
+        if (cell, name) in devices:
+            raise FlowError(f"{path} line {number}: {cell} {name} listed twice")
+        devices[cell, name] = device
+    return devices
+
+
+def cell_devices(cell, sizing):
+    found = {name: device for (owner, name), device in sizing.items() if owner == cell}
+    if not found:
+        raise FlowError(f"sizing table: no rows for {cell}")
+    return found
+
+
+def spice_um(text, where):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([unpm]?)", text.lower())
+    if not match:
+        raise FlowError(f"{where}: cannot read length '{text}'")
+    return float(match.group(1)) * SPICE_SCALE[match.group(2)]
+
+
+def read_cdl(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise FlowError(f"{path}: CDL not found") from None
+    name, ports, transistors = None, [], {}
+    for number, line in enumerate(lines, start=1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        where = f"{path} line {number}"
+        head = words[0].upper()
+        if head == ".SUBCKT":
+            if name:
+                raise FlowError(f"{where}: a second .SUBCKT")
+            name, ports = words[1], words[2:]
+        elif head == ".ENDS":
+            break
+        elif head.startswith("M") and name:
+            if len(words) < 6:
+                raise FlowError(f"{where}: transistor line too short")
+            params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            for key in ("w", "l"):
+                if key not in params:
+                    raise FlowError(f"{where}: {words[0]} has no {key}=")
+            drain, gate, source, bulk, model = words[1:6]
+            transistors[words[0]] = Transistor(
+                words[0], drain, gate, source, bulk, model,
+                spice_um(params["w"], where), spice_um(params["l"], where),
+                int(params.get("ng", params.get("nf", "1"))))
+        else:
+            raise FlowError(f"{where}: cannot read '{line.strip()}'")
+    if not name:
+        raise FlowError(f"{path}: no .SUBCKT")
+    return name, ports, transistors

@@ -1,0 +1,578 @@
+"""Cell assembler."""
+
+import argparse
+import importlib.util
+import json
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+from lean_clock import BUILD, ROOT, FlowError
+from lean_clock.cells import CELLS, read_cdl, read_cells, read_sizing
+from lean_clock.devices import kit_root
+from lean_clock.route import Terminal, route
+
+RULES_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+RULE_NAMES = ("Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "M1_a", "M1_b", "M1_c1",
+              "Gat_a", "Gat_c", "Gat_d", "Act_b", "pSD_i", "pSD_j")
+SUPPLIES = {"pmos": "VDD", "nmos": "VSS"}
+
+
+
+def read_rules(kit=None):
+    path = Path(kit or kit_root()) / RULES_FILE
+    try:
+        rules = json.loads(path.read_text())["drc_rules"]
+    except FileNotFoundError:
+        raise FlowError(f"{path}: the kit's rule values not found") from None
+    except (json.JSONDecodeError, KeyError) as error:
+        raise FlowError(f"{path}: cannot read rule values ({error})") from None
+    missing = [name for name in RULE_NAMES if name not in rules]
+    if missing:
+        raise FlowError(f"{path}: no value for {', '.join(missing)}")
+    return {name: float(rules[name]) for name in RULE_NAMES}
+
+
+@dataclass
+class DeviceShapes:
+    """One generated device, in um, with its gate centred on x = 0."""
+    activ: kdb.DBox
+    gate: kdb.DBox
+    pad: kdb.DBox
+    pad_cut: kdb.DBox
+
+    @property
+    def width(self):
+        return self.activ.height()
+
+    @property
+    def length(self):
+        return self.gate.width()
+
+
+def read_device(gds, layers):
+    gds = Path(gds)
+    if not gds.is_file():
+        raise FlowError(f"{gds}: device GDS not found; run python -m lean_clock.devices")
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise FlowError(f"{gds}: expected one top cell, found {len(tops)}")
+    top = tops[0]
+
+    # refuse labels: they would join every drain, source and gate by name
+    for index in layout.layer_indexes():
+        for shape in top.begin_shapes_rec(index).each() if False else _shapes(top, index):
+            if shape.is_text():
+                raise FlowError(f"{gds}: device holds text '{shape.text_string}' on "
+                                f"{layout.get_info(index)}; generate it with doports 0")
+
+    def boxes(name):
+        index = layout.find_layer(*layers[name])
+        if index is None:
+            return []
+        region = kdb.Region(top.begin_shapes_rec(index))
+        return [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
+
+    activ = boxes("Activ")
+    if len(activ) != 1:
+        raise FlowError(f"{gds}: expected one Activ box, found {len(activ)}")
+    activ = activ[0]
+    gates = [box for box in boxes("GatPoly") if box.overlaps(activ)]
+    pads = [box for box in boxes("GatPoly") if not box.overlaps(activ) and not box.touches(activ)]
+    if len(gates) != 1 or len(pads) != 1:
+        raise FlowError(f"{gds}: expected one finger and one gate pad, found {len(gates)} and {len(pads)}")
+    pad_cuts = [box for box in boxes("Cont") if pads[0].contains(box.center())]
+    if len(pad_cuts) != 1:
+        raise FlowError(f"{gds}: expected one gate contact, found {len(pad_cuts)}")
+    shift = kdb.DTrans(-gates[0].center().x, 0)
+    return DeviceShapes(activ.transformed(shift), gates[0].transformed(shift),
+                        pads[0].transformed(shift), pad_cuts[0].transformed(shift))
+
+
+def _shapes(cell, index):
+    iterator = cell.begin_shapes_rec(index)
+    while not iterator.at_end():
+        yield iterator.shape()
+        iterator.next()
+
+
+@dataclass
+class Placed:
+    name: str
+    row: str          # pmos or nmos
+    gate_net: str
+    left: str
+    right: str
+    position: int     # gate position on the half-pitch grid
+    shapes: DeviceShapes
+
+
+def place_row(names, row, transistors, shift=0):
+    """Orient each device so that neighbours sharing a net share a column."""
+    placed = []
+    position = shift - 1
+    for index, name in enumerate(names):
+        if name not in transistors:
+            raise FlowError(f"layout: {name} is not a transistor of the CDL")
+        device = transistors[name]
+        expected = "pmos" if device.type.endswith("pmos") else "nmos"
+        if expected != row:
+            raise FlowError(f"layout: {name} is {expected}, placed in the {row} row")
+        ends = [device.source, device.drain]
+        previous = placed[-1] if placed else None
+        if previous and previous.right in ends:
+            left = previous.right
+            position += 2
+        else:
+            following = transistors[names[index + 1]] if index + 1 < len(names) else None
+            shared = [net for net in ends if following and net in (following.source, following.drain)]
+            left = next((net for net in ends if net not in shared), ends[0])
+            position += 2 if previous is None else 4
+        right = ends[1] if ends[0] == left else ends[0]
+        placed.append(Placed(name, row, device.gate, left, right, position, None))
+    return placed
+
+
+class CellLayout:
+    def __init__(self, name, source, template, sizing, cdl, devices_dir, rules):
+        self.name = name
+        self.template = template
+        self.rules = rules
+        self.layers = template["layers"]
+        subckt, self.ports, self.transistors = cdl
+        if subckt != name:
+            raise FlowError(f"{name}: CDL defines {subckt}")
+        self.source = source
+
+        # read and check every device against the sizing table
+        self.shapes = {}
+        for device_name, transistor in self.transistors.items():
+            row = sizing.get((name, device_name))
+            if row is None:
+                raise FlowError(f"{name}: {device_name} has no row in the sizing table")
+            shapes = read_device(Path(devices_dir) / f"{row.key}.gds", self.layers)
+            if abs(shapes.width - row.w) > 1e-6 or abs(shapes.length - row.l) > 1e-6:
+                raise FlowError(f"{name}: {row.key}.gds draws W {shapes.width:.3f} L {shapes.length:.3f}, "
+                                f"sizing table says W {row.w} L {row.l}")
+            self.shapes[device_name] = shapes
+
+        # place the rows
+        self.pmos = place_row(source.PMOS, "pmos", self.transistors)
+        self.nmos = place_row(source.NMOS, "nmos", self.transistors, getattr(source, "NMOS_SHIFT", 0))
+        listed = [device.name for device in self.pmos + self.nmos]
+        unplaced = sorted(set(self.transistors) - set(listed))
+        if unplaced or len(listed) != len(set(listed)):
+            raise FlowError(f"{name}: every transistor must be placed once (unplaced {unplaced})")
+        for device in self.pmos + self.nmos:
+            device.shapes = self.shapes[device.name]
+        lowest = min(device.position - 1 for device in self.pmos + self.nmos)
+        for device in self.pmos + self.nmos:
+            device.position -= lowest
+
+        self._geometry()
+
+    # grid and row geometry
+
+    def _geometry(self):
+        rules, template = self.rules, self.template
+        lengths = {device.shapes.length for device in self.pmos + self.nmos}
+        length = max(lengths)
+        self.half_pitch = round(max(rules["M1_a"] + rules["M1_b"],
+                                    length / 2 + rules["Cnt_f"] + rules["Cnt_a"] / 2), 3)
+        self.cut = rules["Cnt_a"]
+        self.column_width = self.cut + 2 * rules["M1_c1"]
+        self.wire = template["tracks"]["Metal1"]["width"]
+
+        ties = template["ties"]
+        rail_half = template["rails"]["width"] / 2
+        psd = template["psd"]
+        self.vss_edge = max(ties["VSS"]["top"] + rules["Gat_d"] + rules["Gat_c"],
+                            ties["VSS"]["top"] + rules["Act_b"],
+                            psd["tie_top"] + rules["pSD_j"],
+                            template["rails"]["VSS"] + rail_half + rules["M1_b"] - rules["Cnt_c"])
+        self.vdd_edge = min(ties["VDD"]["bottom"] - rules["Gat_d"] - rules["Gat_c"],
+                            ties["VDD"]["bottom"] - rules["Act_b"],
+                            psd["device_top"] - rules["pSD_i"],
+                            template["rails"]["VDD"] - rail_half - rules["M1_b"] + rules["Cnt_c"])
+
+        # place the channel levels on Metal1 tracks clear of single-cut columns
+        nmos_metal = self.vss_edge + rules["Cnt_c"] + self.cut
+        pmos_metal = self.vdd_edge - rules["Cnt_c"] - self.cut
+        track = template["tracks"]["Metal1"]
+        first = math.ceil((nmos_metal + rules["M1_b"] + self.wire / 2 - track["offset"]) / track["pitch"] - 1e-9)
+        last = math.floor((pmos_metal - rules["M1_b"] - self.wire / 2 - track["offset"]) / track["pitch"] + 1e-9)
+        self.levels = [round(track["offset"] + index * track["pitch"], 3) for index in range(first, last + 1)]
+        if len(self.levels) < 2:
+            raise FlowError(f"{self.name}: fewer than two Metal1 tracks between the rows")
+        self.nmos_metal_limit = self.levels[0] - self.wire / 2 - rules["M1_b"]
+        self.pmos_metal_limit = self.levels[-1] + self.wire / 2 + rules["M1_b"]
+
+        # place position 0 so that the outermost diffusion keeps half the Activ space to the side
+        diffusion_margin = rules["Act_b"]
+        self.x0 = diffusion_margin + self.cut / 2 + rules["Cnt_c"]
+        right = max(device.position + 1 for device in self.pmos + self.nmos)
+        extent = self.x(right) + self.cut / 2 + rules["Cnt_c"] + diffusion_margin
+        site = template["site"]["width"]
+        self.sites = math.ceil(extent / site - 1e-9)
+        wanted = getattr(self.source, "SITES", None)
+        if wanted is not None:
+            if wanted < self.sites:
+                raise FlowError(f"{self.name}: layout needs {self.sites} sites, source asks for {wanted}")
+            self.sites = wanted
+        self.width = round(self.sites * site, 3)
+        self.height = template["site"]["height"]
+
+    def x(self, position):
+        return round(self.x0 + position * self.half_pitch, 4)
+
+    def device_box(self, device):
+        shapes = device.shapes
+        if device.row == "nmos":
+            dy = self.vss_edge - shapes.activ.bottom
+        else:
+            dy = self.vdd_edge - shapes.activ.top
+        return kdb.DTrans(self.x(device.position), dy)
+
+    def activ(self, device):
+        """Diffusion from the left column to the right column."""
+        trans = self.device_box(device)
+        activ = device.shapes.activ.transformed(trans)
+        reach = self.half_pitch + self.cut / 2 + self.rules["Cnt_c"]
+        centre = self.x(device.position)
+        return kdb.DBox(centre - reach, activ.bottom, centre + reach, activ.top)
+
+    # columns
+
+    def columns(self):
+        """Every diffusion column: position -> (row, net, narrowest diffusion box)."""
+        columns = {}
+        for device in self.pmos + self.nmos:
+            box = self.activ(device)
+            for position, net in ((device.position - 1, device.left), (device.position + 1, device.right)):
+                key = (device.row, position)
+                if key in columns:
+                    if columns[key][0] != net:
+                        raise FlowError(f"{self.name}: column {position} of the {device.row} row "
+                                        f"holds {columns[key][0]} and {net}")
+                    narrow = columns[key][1] if columns[key][1].height() <= box.height() else box
+                    columns[key] = (net, narrow, columns[key][2] + 1)
+                else:
+                    columns[key] = (net, box, 1)
+        return columns
+
+    def column_cuts(self, row, position, diffusion):
+        """Cuts of one column on a grid from the rail side, inside the narrowest diffusion.
+
+        The column stops short of the first channel track, so that wires of other
+        nets can pass beside it.
+        """
+        rules = self.rules
+        room = diffusion.height() - 2 * rules["Cnt_c"]
+        if row == "nmos":
+            room = min(room, self.nmos_metal_limit - diffusion.bottom - rules["Cnt_c"])
+        else:
+            room = min(room, diffusion.top - rules["Cnt_c"] - self.pmos_metal_limit)
+        count = int((room + rules["Cnt_b"]) // (self.cut + rules["Cnt_b"]) + 1e-9)
+        if count < 1:
+            raise FlowError(f"{self.name}: {row} column {position} is too narrow for a contact")
+        x = self.x(position)
+        cuts = []
+        for index in range(count):
+            offset = rules["Cnt_c"] + index * (self.cut + rules["Cnt_b"])
+            if row == "nmos":
+                bottom = diffusion.bottom + offset
+            else:
+                bottom = diffusion.top - offset - self.cut
+            cuts.append(kdb.DBox(x - self.cut / 2, bottom, x + self.cut / 2, bottom + self.cut))
+        return cuts
+
+    # routing problem
+
+    def nets(self):
+        """Terminals of every net that needs Metal1 in the channel."""
+        columns = self.columns()
+        use = {}
+        for (row, position), (net, box, count) in columns.items():
+            use.setdefault(net, []).append(("column", row, position))
+        pgates = {device.position: device for device in self.pmos}
+        ngates = {device.position: device for device in self.nmos}
+        for position in sorted(set(pgates) | set(ngates)):
+            upper, lower = pgates.get(position), ngates.get(position)
+            if upper and lower and upper.gate_net == lower.gate_net:
+                use.setdefault(upper.gate_net, []).append(("strip", None, position))
+            else:
+                if upper:
+                    use.setdefault(upper.gate_net, []).append(("pgate", None, position))
+                if lower:
+                    use.setdefault(lower.gate_net, []).append(("ngate", None, position))
+
+        pins = {pin for pin, kind in self.cell_pins.items() if kind not in ("power", "ground")}
+        terminals = {}
+        self.wired_columns = set()
+        for net, uses in use.items():
+            if net in SUPPLIES.values():
+                continue
+            if len(uses) < 2 and net not in pins:
+                continue
+            terminals[net] = []
+            for kind, row, position in uses:
+                if kind == "column":
+                    terminals[net].append(Terminal("top" if row == "pmos" else "bottom", position))
+                    self.wired_columns.add((row, position))
+                else:
+                    terminals[net].append(Terminal(kind, position))
+        return terminals
+
+    def pad_levels(self):
+        """Levels at which a gate pad keeps its space to every diffusion near it."""
+        rules = self.rules
+        pad_half = self.cut / 2 + rules["Cnt_d"]
+        allowed = {}
+        devices = self.pmos + self.nmos
+        for position in {device.position for device in devices}:
+            nearby = [device for device in devices if abs(device.position - position) <= 2]
+            top = max((self.activ(device).top for device in nearby if device.row == "nmos"), default=-1e9)
+            bottom = min((self.activ(device).bottom for device in nearby if device.row == "pmos"), default=1e9)
+            allowed[position] = {
+                index + 1 for index, level in enumerate(self.levels)
+                if level - pad_half >= top + rules["Gat_d"] - 1e-9
+                and level - self.cut / 2 >= top + rules["Cnt_e"] - 1e-9
+                and level + pad_half <= bottom - rules["Gat_d"] + 1e-9
+                and level + self.cut / 2 <= bottom - rules["Cnt_e"] + 1e-9}
+        return allowed
+
+    # drawing
+
+    def build(self, cell_pins):
+        self.cell_pins = cell_pins
+        terminals = self.nets()
+        right = max(device.position + 1 for device in self.pmos + self.nmos)
+        self.routed = route(right, terminals, len(self.levels), self.pad_levels(),
+                            order=getattr(self.source, "ROUTE_ORDER", None))
+
+        layout = kdb.Layout()
+        layout.dbu = self.template["dbu"]
+        top = layout.create_cell(self.name)
+        draw = Drawing(layout, top, self.layers)
+        self._draw_frame(draw)
+        self._draw_devices(draw)
+        self._draw_columns(draw)
+        self._draw_gates(draw)
+        self._draw_wires(draw)
+        self._draw_pins(draw)
+        draw.merge()
+        return layout
+
+    def _draw_frame(self, draw):
+        template, width = self.template, self.width
+        draw.box("prBoundary", 0, 0, width, self.height)
+        half = template["rails"]["width"] / 2
+        for rail in ("VSS", "VDD"):
+            y = template["rails"][rail]
+            draw.box("Metal1", 0, y - half, width, y + half, net=rail)
+            tie = template["ties"][rail]
+            draw.box("Activ", 0, tie["bottom"], width, tie["top"])
+            cut = template["ties"]["contact_size"]
+            x = template["ties"]["contact_offset"]
+            centre = (tie["bottom"] + tie["top"]) / 2
+            while x + cut / 2 <= width - template["ties"]["contact_offset"] + cut / 2 + 1e-9:
+                draw.box("Cont", x - cut / 2, centre - cut / 2, x + cut / 2, centre + cut / 2)
+                x += template["ties"]["contact_pitch"]
+        well = template["nwell"]
+        draw.box("NWell", -well["extension"], well["bottom"], width + well["extension"], well["top"])
+        psd = template["psd"]
+        draw.box("pSD", -psd["extension"], psd["device_bottom"], width + psd["extension"], psd["device_top"])
+        draw.box("pSD", -psd["extension"], psd["tie_bottom"], width + psd["extension"], psd["tie_top"])
+
+    def _draw_devices(self, draw):
+        for device in self.pmos + self.nmos:
+            trans = self.device_box(device)
+            draw.dbox("Activ", self.activ(device))
+            draw.dbox("GatPoly", device.shapes.gate.transformed(trans))
+
+    def _draw_columns(self, draw):
+        rules = self.rules
+        for (row, position), (net, diffusion, count) in sorted(self.columns().items()):
+            supply = SUPPLIES[row]
+            if net != supply and (row, position) not in self.wired_columns:
+                continue
+            cuts = self.column_cuts(row, position, diffusion)
+            for cut in cuts:
+                draw.dbox("Cont", cut)
+            x = self.x(position)
+            half = self.column_width / 2
+            low, high = min(cut.bottom for cut in cuts), max(cut.top for cut in cuts)
+            draw.box("Metal1", x - half, low, x + half, high, net=net)
+            if net == supply:
+                rail = self.template["rails"][supply]
+                draw.box("Metal1", x - half, min(low, rail), x + half, max(high, rail), net=net)
+            elif row == "nmos":
+                draw.box("Metal1", x - self.wire / 2, high, x + self.wire / 2, self.levels[0], net=net)
+            else:
+                draw.box("Metal1", x - self.wire / 2, self.levels[-1], x + self.wire / 2, low, net=net)
+
+    def _draw_gates(self, draw):
+        rules = self.rules
+        pad_half = self.cut / 2 + rules["Cnt_d"]
+        by_position = {}
+        for device in self.pmos + self.nmos:
+            by_position.setdefault(device.position, {})[device.row] = device
+        for position, devices in sorted(by_position.items()):
+            x = self.x(position)
+            upper, lower = devices.get("pmos"), devices.get("nmos")
+            lower_top = self.activ(lower).top if lower else None
+            upper_bottom = self.activ(upper).bottom if upper else None
+            half = max(device.shapes.length for device in devices.values()) / 2
+            joined = upper and lower and upper.gate_net == lower.gate_net
+            if joined:
+                draw.box("GatPoly", x - half, lower_top, x + half, upper_bottom)
+            for row, device in devices.items():
+                level = self.routed.contacts.get((position, device.gate_net))
+                if level is None:
+                    if not joined:
+                        raise FlowError(f"{self.name}: gate of {device.name} has no contact")
+                    continue
+                y = self.levels[level - 1]
+                if not joined:
+                    if row == "nmos":
+                        draw.box("GatPoly", x - half, lower_top, x + half, y)
+                    else:
+                        draw.box("GatPoly", x - half, y, x + half, upper_bottom)
+                draw.box("GatPoly", x - pad_half, y - pad_half, x + pad_half, y + pad_half)
+                draw.box("Cont", x - self.cut / 2, y - self.cut / 2, x + self.cut / 2, y + self.cut / 2)
+                draw.box("Metal1", x - self.wire / 2, y - self.cut / 2 - rules["M1_c1"],
+                         x + self.wire / 2, y + self.cut / 2 + rules["M1_c1"], net=device.gate_net)
+                if joined:
+                    break
+
+    def _draw_wires(self, draw):
+        half = self.wire / 2
+        for net, tree in sorted(self.routed.trees.items()):
+            for position, level in tree:
+                x, y = self.x(position), self.levels[level - 1]
+                draw.box("Metal1", x - half, y - half, x + half, y + half, net=net)
+                for step in ((position + 1, level), (position, level + 1)):
+                    if step in tree:
+                        x2, y2 = self.x(step[0]), self.levels[step[1] - 1]
+                        draw.box("Metal1", x - half, y - half, x2 + half, y2 + half, net=net)
+
+    def _draw_pins(self, draw):
+        for pin, kind in self.cell_pins.items():
+            if kind in ("power", "ground"):
+                y = self.template["rails"][pin]
+                draw.label(pin, self.width / 2, y)
+                continue
+            tree = self.routed.trees.get(pin)
+            if not tree:
+                raise FlowError(f"{self.name}: pin {pin} has no Metal1")
+            nodes = sorted(tree, key=lambda node: (node[1], node[0]))
+            middle = nodes[len(nodes) // 2]
+            draw.label(pin, self.x(middle[0]), self.levels[middle[1] - 1])
+        draw.pins(self.cell_pins)
+
+
+class Drawing:
+    def __init__(self, layout, cell, layers):
+        self.layout, self.cell, self.layers = layout, cell, layers
+        self.indexes = {}
+        self.nets = {}
+        self.labels = []
+
+    def index(self, name):
+        if name not in self.indexes:
+            if name not in self.layers:
+                raise FlowError(f"template has no layer {name}")
+            self.indexes[name] = self.layout.layer(*self.layers[name])
+        return self.indexes[name]
+
+    def box(self, layer, left, bottom, right, top, net=None):
+        self.dbox(layer, kdb.DBox(left, bottom, right, top), net)
+
+    def dbox(self, layer, box, net=None):
+        if box.width() <= 0 or box.height() <= 0:
+            return
+        self.cell.shapes(self.index(layer)).insert(box)
+        if net:
+            self.nets.setdefault(net, []).append(box)
+
+    def label(self, text, x, y):
+        self.labels.append((text, x, y))
+        self.cell.shapes(self.index("Metal1.text")).insert(kdb.DText(text, kdb.DTrans(x, y)))
+
+    def pins(self, kinds):
+        """Metal1.pin over all the Metal1 of each pin net, as the kit's cells draw it."""
+        for text, x, y in self.labels:
+            region = kdb.Region()
+            for box in self.nets.get(text, []):
+                region.insert(box.to_itype(self.layout.dbu))
+            self.cell.shapes(self.index("Metal1.pin")).insert(region.merged())
+
+    def merge(self):
+        for name, index in self.indexes.items():
+            if name in ("Metal1.text",):
+                continue
+            shapes = self.cell.shapes(index)
+            region = kdb.Region(shapes).merged()
+            shapes.clear()
+            shapes.insert(region)
+
+
+def load_source(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"{path}: layout source not found")
+    spec = importlib.util.spec_from_file_location(f"layout_{path.parent.name}", path)
+    module = importlib.util.module_from_spec(spec)
+    try:
+        spec.loader.exec_module(module)
+    except Exception as error:
+        raise FlowError(f"{path}: {error}") from None
+    for name in ("PMOS", "NMOS"):
+        if not hasattr(module, name):
+            raise FlowError(f"{path}: no {name} row")
+    return module
+
+
+def build_cell(name, template, out_dir=BUILD / "gds", devices_dir=BUILD / "devices", cells_dir=CELLS):
+    cells = read_cells(Path(cells_dir) / "cells.toml")
+    if name not in cells:
+        raise FlowError(f"cells.toml: no cell {name}")
+    source = load_source(Path(cells_dir) / name / "layout.py")
+    cdl = read_cdl(Path(cells_dir) / name / f"{name}.cdl")
+    cell = CellLayout(name, source, template, read_sizing(Path(cells_dir) / "sizing.csv"), cdl,
+                      devices_dir, read_rules(template.get("kit")))
+    layout = cell.build(cells[name]["pins"])
+    out = Path(out_dir) / f"{name}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    print(f"layout: wrote {out} ({cell.sites} sites, {cell.width:.2f} x {cell.height:.2f} um)")
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m lean_clock.layout")
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--template", type=Path, default=BUILD / "template.json")
+    parser.add_argument("--out", type=Path, default=BUILD / "gds")
+    args = parser.parse_args(argv)
+    try:
+        template = json.loads(args.template.read_text())
+        names = args.cells or list(read_cells())
+        for name in names:
+            build_cell(name, template, args.out)
+    except FileNotFoundError as error:
+        print(f"layout: error: {error.filename}: not found", file=sys.stderr)
+        return 1
+    except FlowError as error:
+        print(f"layout: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,154 @@
+"""Channel router for the Metal1 between the device rows."""
+
+import random
+from collections import deque
+from dataclasses import dataclass, field
+
+from lean_clock import FlowError
+
+ORDERS = 200
+SEED = 1
+
+
+@dataclass
+class Terminal:
+    kind: str        # top, bottom, strip, pgate, ngate
+    position: int
+
+
+@dataclass
+class Routed:
+    trees: dict = field(default_factory=dict)      # net -> set of (position, level)
+    contacts: dict = field(default_factory=dict)   # (position, net) -> level
+
+
+def route(width, nets, levels, pad_levels, order=None, seed=SEED, orders=ORDERS):
+    """Route nets on a grid of positions 0..width and levels 1..levels.
+
+    Top terminals enter at the highest level, bottom terminals at level 1, and
+    gate terminals may take a contact at any level that pad_levels allows for
+    their position. Metal1 is one layer, so nets never cross on the grid.
+    """
+    names = sorted(nets)
+    stacks = {}
+    for net, terminals in nets.items():
+        for terminal in terminals:
+            stacks.setdefault(terminal.position, {})[terminal.kind] = net
+
+    # try the given order first, then longest span first, then seeded shuffles
+    span = {net: max(t.position for t in nets[net]) - min(t.position for t in nets[net]) for net in names}
+    candidates = []
+    if order:
+        unknown = set(order) - set(names)
+        if unknown:
+            raise FlowError(f"route order names nets with no terminals: {sorted(unknown)}")
+        candidates.append(list(order) + [net for net in names if net not in order])
+    candidates.append(sorted(names, key=lambda net: (-span[net], net)))
+    shuffler = random.Random(seed)
+    for _ in range(orders):
+        shuffled = names[:]
+        shuffler.shuffle(shuffled)
+        candidates.append(shuffled)
+
+    seen = set()
+    for candidate in candidates:
+        if tuple(candidate) in seen:
+            continue
+        seen.add(tuple(candidate))
+        result = _route_order(width, nets, candidate, levels, pad_levels, stacks)
+        if result:
+            return result
+    raise FlowError(f"channel router: no planar route for nets {names} in {len(seen)} orders")
+
+
+def _route_order(width, nets, order, levels, pad_levels, stacks):
+    owner = {}
+    for net, terminals in nets.items():
+        for terminal in terminals:
+            if terminal.kind == "top":
+                owner[terminal.position, levels] = net
+            elif terminal.kind == "bottom":
+                owner[terminal.position, 1] = net
+    routed = Routed()
+
+    for net in order:
+        groups, gates = [], []
+        for terminal in nets[net]:
+            if terminal.kind == "top":
+                groups.append([(terminal.position, levels)])
+            elif terminal.kind == "bottom":
+                groups.append([(terminal.position, 1)])
+            else:
+                allowed = pad_levels.get(terminal.position, ())
+                groups.append([(terminal.position, level) for level in sorted(allowed)])
+                if not groups[-1]:
+                    return None
+            gates.append(terminal.kind not in ("top", "bottom"))
+        ranked = sorted(range(len(groups)), key=lambda index: (gates[index], len(groups[index])))
+        groups = [groups[index] for index in ranked]
+        gates = [gates[index] for index in ranked]
+
+        # seed the tree at the first fixed terminal or a free contact
+        start = [node for node in groups[0] if owner.get(node, net) == net
+                 and _gate_fits(node, net, stacks, routed.contacts)]
+        if not start:
+            return None
+        tree = {start[0]}
+        owner[start[0]] = net
+        if gates[0]:
+            routed.contacts[start[0][0], net] = start[0][1]
+
+        # grow the tree to the nearest remaining terminal, breadth first
+        remaining = list(range(1, len(groups)))
+        while remaining:
+            targets = {}
+            for index in remaining:
+                for node in groups[index]:
+                    if owner.get(node, net) == net and _gate_fits(node, net, stacks, routed.contacts):
+                        targets.setdefault(node, index)
+            if not targets:
+                return None
+            previous = {node: None for node in tree}
+            queue = deque(sorted(tree))
+            hit = None
+            while queue:
+                node = queue.popleft()
+                if node in targets:
+                    hit = node
+                    break
+                position, level = node
+                for step in ((position + 1, level), (position - 1, level),
+                             (position, level + 1), (position, level - 1)):
+                    if not (0 <= step[0] <= width and 1 <= step[1] <= levels):
+                        continue
+                    if step in previous or owner.get(step, net) != net:
+                        continue
+                    previous[step] = node
+                    queue.append(step)
+            if hit is None:
+                return None
+            index = targets[hit]
+            if gates[index]:
+                routed.contacts[hit[0], net] = hit[1]
+            node = hit
+            while node is not None:
+                tree.add(node)
+                owner[node] = net
+                node = previous[node]
+            remaining.remove(index)
+        routed.trees[net] = tree
+    return routed
+
+
+def _gate_fits(node, net, stacks, contacts):
+    """A P-only and an N-only gate in one column need pads two levels apart."""
+    position, level = node
+    stack = stacks.get(position, {})
+    if "pgate" not in stack or "ngate" not in stack:
+        return True
+    upper = stack["pgate"] == net
+    other = stack["ngate"] if upper else stack["pgate"]
+    if (position, other) in contacts:
+        other_level = contacts[position, other]
+        return level >= other_level + 2 if upper else level <= other_level - 2
+    return True
