@@ -1,0 +1,4 @@
+# lc_case_stack2 layout
+
+PMOS = []
+NMOS = ["MN1", "MN2"]

@@ -1,0 +1,50 @@
+# lean-clock
+
+lean-clock is a library of flip-flop cells for IHP SG13G2 and the Python flow that builds them. Every cell is generated from source on each run: a hand-written CDL, its rows in the sizing table and a short layout source become a GDS and a LEF. The kit's own Magic generators draw the transistors, and the assembler places them in a PMOS and an NMOS row on the kit's CoreSite, with the rails, ties, NWell and pSD of the kit's own cells, so that every cell abuts the kit's.
+
+| cell | circuit | storage | size |
+|---|---|---|---|
+| lc_dfxtp_tspc_1 | TSPC rising-edge D flip-flop: p-latch, n-precharged stage, n-latch, output inverter | dynamic | 13 sites, 6.24 x 3.78 um |
+
+The other cells of the plan (static transmission-gate master-slave, E-TSPC, two-bit TSPC, C2MOS, N-MOS-like and the drive and reset variants) are listed in signoff/pending until they are drawn.
+
+## Set-up
+
+You need a Debian machine with Python 3.11, Magic 8.3, KLayout 0.30, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` and the sign-off command `signoff` on the PATH. `signoff` judges the cells; its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, and `SIGNOFF FAIL` stops CI.
+
+Two commands do all the set-up. The first builds the library, the second builds it, signs it off and runs the tests:
+
+    make
+    make test
+
+Both create a virtual environment in build/venv and install the package with its dependencies from PyPI. `make test` ends by printing signoff/pending, the list of everything that is not met or not built yet.
+
+## Build flow
+
+| step | command | output |
+|---|---|---|
+| template | `python -m lean_clock.template` | build/template.json: site, rails, NWell, pSD, ties and tracks read from the kit |
+| devices | `python -m lean_clock.devices` | build/devices/*.gds, one Magic run for each distinct device of cells/sizing.csv |
+| layout | `python -m lean_clock.layout` | build/gds/CELL.gds |
+| abstract | `python -m lean_clock.abstract` | build/lef/CELL.lef |
+
+`python -m lean_clock build` runs all four. The committed LEF in lef/ must equal the built one, which `signoff` checks.
+
+## Adding a cell
+
+A cell needs an entry in cells/cells.toml (name and pins), one row a transistor in cells/sizing.csv, a CDL in cells/CELL/CELL.cdl whose devices carry the same names and sizes (a test holds the two equal), and a layout source cells/CELL/layout.py. The layout source lists the PMOS and NMOS rows from left to right and may shift the NMOS row by whole half pitches (`NMOS_SHIFT`) so that gates on one net line up. The assembler then:
+
+- orients each device so that neighbours on a common net share a contact column, and breaks the diffusion elsewhere;
+- draws each contact column on one grid from the rail side, sized to the narrower of the two diffusions that share it;
+- joins a PMOS and an NMOS gate on one net in the same column with a poly strip;
+- routes the remaining nets in Metal1 on the kit's horizontal tracks between the rows (1.26, 1.68, 2.10 and 2.52 um), and places gate contacts where their pads keep clear of the diffusion.
+
+Metal1 is the only routing layer inside a cell, so nets can't cross. When the router finds no planar route it stops and names the nets. Reorder the rows, flip a stack in the CDL or shift the NMOS row, and build again.
+
+The assembler reads the kit's rule values (contact size and spacing, enclosures, pSD spacing to the gates) from the kit's DRC rule file, and the row template from the kit's cells, so no rule or template value is typed into the flow.
+
+## Sign-off
+
+`make signoff` runs `signoff run signoff/lean_clock.toml` on what was just built. signoff/lean_clock.toml includes the locked specification signoff/lean_clock.limits.toml, which is a copy of the shared one and must not be edited. While you work, `signoff run signoff/lean_clock.toml --only drc,lvs` runs a part.
+
+The project adds a bench of its own, benches/q_glitch.sp. It holds D at 0 and at 1, sweeps the clock slew from 20 ps to 1 ns with 2 fF on Q, and limits the movement of Q from its rail to 10% of VDD. A TSPC n-latch can let its output dip on every rising clock edge while the precharged node is still falling, which a delay measurement never shows.
