@@ -1,0 +1,135 @@
+Design review findings
+======================
+
+The plan was reviewed once before any design work. This table keeps each finding of that review (DR1 to DR12), the cases that a second reading of the plan raised (R2.1 to R2.4), and the faults found while the cells were built (B1 onward), with the test or run that covers each. A finding that nothing covers yet says so and why; its work stands in signoff/pending.
+
+Severity follows the review: high findings would have let a wrong cell or a wrong figure pass sign-off, medium ones would have cost time or hidden a regression.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - The kit's Magic generator labels every device ``D``, ``S`` and ``G`` on Metal1 text when ``doports`` is 1, so the extractor joins every drain, source and gate of a cell by name.
+     - lean_clock.devices generates with ``doports 0`` and refuses a device GDS with text, Via1 or Metal2. The assembler refuses a device GDS that holds any text.
+     - tests/test_layout.py (a device with a ``D`` label is refused) and tests/test_devices.py; signoff lvs of lc_dfxtp_tspc_1 (11 devices and 5 ports match).
+   * - DR2
+     - high
+     - Two devices of different widths sharing a contact column get generator cuts centred on each diffusion, 0.01 um apart or merged.
+     - The assembler draws every contact column itself, on one grid from the rail side, inside the narrower diffusion of the two that share it.
+     - tests/test_layout.py (a 0.74 um and a 0.42 um NMOS sharing a column, from tests/cases); signoff drc of lc_dfxtp_tspc_1, whose shared columns join 0.84 and 0.42 um PMOS and 0.74 and 0.42 um NMOS.
+   * - DR3
+     - high
+     - The clock source charge integrated over a whole cycle is about zero, and one averaged capacitance is unsafe.
+     - The clock_charge bench integrates each edge apart.
+     - Not covered yet: the bench and the Liberty it compares with are not built (signoff/pending, bench:clock_charge).
+   * - DR4
+     - high
+     - One job a cell and corner makes characterisation run longer than CI.
+     - Jobs of one cell, corner and table group; short searches; longest jobs first.
+     - Not covered yet: the characteriser is not built (study:characteriser).
+   * - DR5
+     - medium
+     - Signing off the central cells before the route needs two sign-offs and two routes.
+     - One pass.
+     - The CI log: ``make test`` builds every layout once and runs one whole ``signoff run``. The route is not built yet (block:lc_demux8_all).
+   * - DR6
+     - high
+     - The budget was given for 8 cores only.
+     - A budget in CPU-minutes and a recorded run on two cores.
+     - reports/budget.md, from real CI passes on all cores and on two.
+   * - DR7
+     - high
+     - A Metal1 obstruction leaves every Metal2 access point in place, so the access_blocked fault could not fail its gate.
+     - Plant Metal2 over the points of the pin with the fewest.
+     - Not covered yet: the access bench and the fault are not built (bench:access, fault:access_blocked).
+   * - DR8
+     - high
+     - With its feedback cut, the master still holds while D stays at the stored value.
+     - Drive D to the other value through the stop.
+     - Not covered yet: lc_dfxtp_ms_1 and the retention bench are not built.
+   * - DR9
+     - high
+     - A 1 ms stop at a 5 ps step cannot finish within the bench limit.
+     - A 1 us step over holds with a breakpoint at every clock edge.
+     - Not covered yet: the retention and min_clock benches are not built.
+   * - DR10
+     - high
+     - Ratio conditions and the clock slew limit are worst at corners that signoff never simulates.
+     - A command bench with its own corners; the slew limit searched at every corner.
+     - Not covered yet for the ratio bench and the slew limit (bench:ratio, study:clock_slew_limit). The Q glitch of R2.3, which also grows with slew at the fast hot corner, has its own corner bench (R2.3).
+   * - DR11
+     - medium
+     - A fault whose build is the full build costs about 28 minutes each.
+     - Each fault rebuilds only the patched cell and never characterises.
+     - Not covered yet: no fault is built (fault:tspc_d_clk_swap).
+   * - DR12
+     - medium
+     - A DC operating point cannot hold a dynamic state; library-wide rows would let one cell hide another; no reset arcs; the kit cell cannot be a library cell.
+     - Leakage from a state-setting transient; one locked row per cell; reset arcs; the kit cell's area from its LEF.
+     - The per-cell rows are in the locked specification and signoff judges each. The rest is not covered yet (study:characteriser, cell:lc_dfrtp_tspc_1).
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R2.1
+     - high
+     - The minimum clock rate of a dynamic cell is set by leakage, and the plan measured it at ss only. A one-off run on the schematic of lc_dfxtp_tspc_1 (tests/cases/tspc_hold_probe.sp, before the stacks were reordered) held a stored 1 with the clock stopped high for 2.3 us at ss 1.08 V 125 C and for 70 ns at ff 1.32 V 125 C.
+     - The min_clock bench must also run the ff models at 125 C and the highest supply, both stored values and both clock phases stretched, and publish the highest rate.
+     - Not covered yet: the rule is written into the pending row of bench:min_clock.
+   * - R2.2
+     - high
+     - The LEF had no antenna data, so a router could not protect the small gates of ``D`` and ``CLK``.
+     - lean_clock.abstract writes ``ANTENNAGATEAREA`` for inputs and ``ANTENNADIFFAREA`` for outputs, as the kit's LEF does.
+     - tests/test_abstract.py compares both with the kit's LEF on sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dfrbp_1 within 2%. That a router reports an over-long net needs the block (study:antenna_check).
+   * - R2.3
+     - high
+     - With D held at 0, the n-latch of the TSPC cell pulls qn down on every rising edge until the precharged node has fallen, and Q pulses. On the schematic with the first sizes the pulse reached 99.5% of VDD at ff 1.2 V 125 C with a 1 ns clock slew, and 5.5% at tt.
+     - MP3 narrowed, MN2, MN3 and MN6 widened, MP4 and MP5 widened, and the n-latch stack reordered so that the device gated by y sits on the qn side. The q_glitch bench limits the movement of Q to 10% of VDD.
+     - The spec row q_glitch_lc_dfxtp_tspc_1 in signoff/lean_clock.toml, at tt and ss on the extracted netlist (1.60% of VDD in the first whole run). The ff, sf and fs corners are bench:q_glitch_corners.
+   * - R2.4
+     - high
+     - A setup or hold limit judged by Q delay alone can leave a dynamic node partly charged, which leakage then finishes.
+     - The min_clock bench must switch D at the published setup and hold limits with the clock at its minimum pulse widths.
+     - Not covered yet: the rule is written into the pending row of bench:min_clock, and characterisation is not built.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - high
+     - The first layout of lc_dfxtp_tspc_1 failed the kit's pSD.i and pSD.j: its PMOS gates came within 0.30 um of the pSD edge and its NMOS gates within 0.30 um of the pSD over the substrate ties.
+     - The assembler places the rail-side diffusion edges from the kit's rule values, taking pSD.i and pSD.j into account.
+     - signoff drc of lc_dfxtp_tspc_1.
+   * - B2
+     - medium
+     - At the generator's contact spacing (0.255 um from the gate centre) a vertical Metal1 wire beside a contact column is 0.095 um from it, under the 0.18 um Metal1 space, so the channel could not be routed.
+     - The assembler places contact columns 0.34 um from the gate centre (one Metal1 width and space), widens the diffusion to match, and keeps one cut a column so that the column Metal1 stays clear of the four channel tracks.
+     - signoff drc of lc_dfxtp_tspc_1; tests/test_layout.py.
