@@ -1,6 +1,7 @@
 """Cell list, sizing table and CDL reader."""
 
 import csv
+import math
 import re
 import tomllib
 from dataclasses import dataclass
@@ -12,7 +13,7 @@ CELLS = ROOT / "cells"
 DEVICE_TYPES = ("sg13_lv_nmos", "sg13_lv_pmos")
 GATE_SIDES = ("top", "bottom")
 SIZING_COLUMNS = ["cell", "device", "type", "w_um", "l_um", "nf", "gate"]
-SPICE_SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+SPICE_SCALE = {"": 1e6, "u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
 
 
 @dataclass(frozen=True)
@@ -58,7 +59,7 @@ def read_cells(path=CELLS / "cells.toml"):
         raise FlowError(f"{path}: {error}") from None
     cells = {}
     for entry in data.get("cell", []):
-        for key in ("name", "pins", "sites"):
+        for key in ("name", "pins"):
             if key not in entry:
                 raise FlowError(f"{path}: cell {entry.get('name', '?')} has no {key}")
         cells[entry["name"]] = entry
@@ -89,6 +90,8 @@ def read_sizing(path=CELLS / "sizing.csv"):
             device = Device(cell, name, kind, float(w), float(l), int(nf), gate)
         except ValueError:
             raise FlowError(f"{path} line {number}: cannot read size '{w}', '{l}', '{nf}'") from None
+        if not (math.isfinite(device.w) and math.isfinite(device.l)):
+            raise FlowError(f"{path} line {number}: size '{w}', '{l}' is not a number")
         if device.w <= 0 or device.l <= 0 or device.nf < 1:
             raise FlowError(f"{path} line {number}: size must be positive")
         if (cell, name) in devices:
@@ -117,8 +120,14 @@ def read_cdl(path):
         lines = path.read_text().splitlines()
     except FileNotFoundError:
         raise FlowError(f"{path}: CDL not found") from None
-    name, ports, transistors = None, [], {}
+    joined = []
     for number, line in enumerate(lines, start=1):
+        if line.startswith("+") and joined:
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:])
+        else:
+            joined.append((number, line))
+    name, ports, transistors = None, [], {}
+    for number, line in joined:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -137,6 +146,8 @@ def read_cdl(path):
             for key in ("w", "l"):
                 if key not in params:
                     raise FlowError(f"{where}: {words[0]} has no {key}=")
+            if params.get("m", "1") != "1":
+                raise FlowError(f"{where}: {words[0]} has m={params['m']}; draw each device as its own row")
             drain, gate, source, bulk, model = words[1:6]
             transistors[words[0]] = Transistor(
                 words[0], drain, gate, source, bulk, model,

@@ -31,7 +31,7 @@ def build(names=None, kit=None):
 
     kit = Path(kit) if kit else kit_root()
     template = stage("template", lambda: write_template(kit, BUILD / "template.json"))
-    stage("devices", lambda: build_all(read_sizing(), BUILD / "devices", set(names)))
+    stage("devices", lambda: build_all(read_sizing(), template["layers"], BUILD / "devices", set(names)))
     for name in names:
         gds = stage(f"layout {name}", lambda name=name: build_cell(name, template))
         pins = cells[name]["pins"]

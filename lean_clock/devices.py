@@ -1,6 +1,7 @@
 """Device layouts from the kit's Magic generators."""
 
 import argparse
+import json
 import os
 import subprocess
 import sys
@@ -23,15 +24,15 @@ def kit_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
-def magic_script(device, gds):
+def magic_script(device, gds, kit):
     generator = f"{device.type}_draw"
     return TEMPLATES.get_template("device.tcl.j2").render(
-        generator=generator, defaults=f"{device.type}_defaults", kit=kit_root(),
+        generator=generator, defaults=f"{device.type}_defaults", kit=kit,
         name=device.key, gds=gds, w=device.w, l=device.l, nf=device.nf,
         topc=int(device.gate == "top"), botc=int(device.gate == "bottom"))
 
 
-def build_device(device, out_dir, kit=None):
+def build_device(device, out_dir, layers, kit=None):
     kit = Path(kit) if kit else kit_root()
     rcfile = kit / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
     if not rcfile.is_file():
@@ -41,7 +42,7 @@ def build_device(device, out_dir, kit=None):
     gds = Path(out_dir).resolve() / f"{device.key}.gds"
     gds.unlink(missing_ok=True)
     script = work / "device.tcl"
-    script.write_text(magic_script(device, gds))
+    script.write_text(magic_script(device, gds, kit))
 
     # run Magic in batch, one device a folder
     try:
@@ -58,11 +59,12 @@ def build_device(device, out_dir, kit=None):
         missing = [line for line in (run.stdout + run.stderr).splitlines() if "not found" in line]
         reason = missing[0] if missing else f"Magic exited {run.returncode}"
         raise FlowError(f"devices: {device.key} ({device.cell} {device.name}): {reason}; kit {kit}")
-    check_device(gds)
+    check_device(gds, layers)
     return gds
 
 
-def check_device(gds):
+def check_device(gds, layers):
+    forbidden = {tuple(layers[name]) for name in ("Via1", "Metal2")}
     layout = kdb.Layout()
     layout.read(str(gds))
     for index in layout.layer_indexes():
@@ -71,11 +73,11 @@ def check_device(gds):
             for shape in cell.shapes(index).each():
                 if shape.is_text():
                     raise FlowError(f"{gds}: text '{shape.text_string}' on {info}; devices must carry no labels")
-                if (info.layer, info.datatype) in ((19, 0), (10, 0)):
+                if (info.layer, info.datatype) in forbidden:
                     raise FlowError(f"{gds}: Via1 or Metal2 shape on {info}")
 
 
-def build_all(sizing, out_dir=BUILD / "devices", cells=None):
+def build_all(sizing, layers, out_dir=BUILD / "devices", cells=None):
     unique = {}
     for device in sizing.values():
         if cells is None or device.cell in cells:
@@ -83,7 +85,7 @@ def build_all(sizing, out_dir=BUILD / "devices", cells=None):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
-        results = list(pool.map(lambda device: build_device(device, out_dir), unique.values()))
+        results = list(pool.map(lambda device: build_device(device, out_dir, layers), unique.values()))
     for gds in results:
         print(f"devices: wrote {gds}")
     return results
@@ -93,9 +95,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lean_clock.devices")
     parser.add_argument("cells", nargs="*", help="cells to build (default: every cell)")
     parser.add_argument("--out", type=Path, default=BUILD / "devices")
+    parser.add_argument("--template", type=Path, default=BUILD / "template.json")
     args = parser.parse_args(argv)
     try:
-        build_all(read_sizing(), args.out, set(args.cells) or None)
+        try:
+            layers = json.loads(args.template.read_text())["layers"]
+        except (FileNotFoundError, json.JSONDecodeError, KeyError):
+            raise FlowError(f"{args.template}: no layer table; run python -m lean_clock.template") from None
+        build_all(read_sizing(), layers, args.out, set(args.cells) or None)
     except FlowError as error:
         print(f"devices: error: {error}", file=sys.stderr)
         return 1

@@ -66,7 +66,7 @@ def read_device(gds, layers):
 
     # refuse labels: they would join every drain, source and gate by name
     for index in layout.layer_indexes():
-        for shape in top.begin_shapes_rec(index).each() if False else _shapes(top, index):
+        for shape in _shapes(top, index):
             if shape.is_text():
                 raise FlowError(f"{gds}: device holds text '{shape.text_string}' on "
                                 f"{layout.get_info(index)}; generate it with doports 0")
@@ -166,8 +166,9 @@ class CellLayout:
         self.nmos = place_row(source.NMOS, "nmos", self.transistors, getattr(source, "NMOS_SHIFT", 0))
         listed = [device.name for device in self.pmos + self.nmos]
         unplaced = sorted(set(self.transistors) - set(listed))
-        if unplaced or len(listed) != len(set(listed)):
-            raise FlowError(f"{name}: every transistor must be placed once (unplaced {unplaced})")
+        twice = sorted({device for device in listed if listed.count(device) > 1})
+        if unplaced or twice:
+            raise FlowError(f"{name}: every transistor must be placed once (unplaced {unplaced}, twice {twice})")
         for device in self.pmos + self.nmos:
             device.shapes = self.shapes[device.name]
         lowest = min(device.position - 1 for device in self.pmos + self.nmos)
@@ -209,8 +210,8 @@ class CellLayout:
         self.levels = [round(track["offset"] + index * track["pitch"], 3) for index in range(first, last + 1)]
         if len(self.levels) < 2:
             raise FlowError(f"{self.name}: fewer than two Metal1 tracks between the rows")
-        self.nmos_metal_limit = self.levels[0] - self.wire / 2 - rules["M1_b"]
-        self.pmos_metal_limit = self.levels[-1] + self.wire / 2 + rules["M1_b"]
+        self.nmos_metal_limit = round(self.levels[0] - self.wire / 2 - rules["M1_b"], 4)
+        self.pmos_metal_limit = round(self.levels[-1] + self.wire / 2 + rules["M1_b"], 4)
 
         # place position 0 so that the outermost diffusion keeps half the Activ space to the side
         diffusion_margin = rules["Act_b"]
@@ -277,7 +278,7 @@ class CellLayout:
             room = min(room, self.nmos_metal_limit - diffusion.bottom - rules["Cnt_c"])
         else:
             room = min(room, diffusion.top - rules["Cnt_c"] - self.pmos_metal_limit)
-        count = int((room + rules["Cnt_b"]) // (self.cut + rules["Cnt_b"]) + 1e-9)
+        count = int((room + rules["Cnt_b"]) / (self.cut + rules["Cnt_b"]) + 1e-9)
         if count < 1:
             raise FlowError(f"{self.name}: {row} column {position} is too narrow for a contact")
         x = self.x(position)
@@ -559,12 +560,13 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--template", type=Path, default=BUILD / "template.json")
     parser.add_argument("--out", type=Path, default=BUILD / "gds")
+    parser.add_argument("--devices", type=Path, default=BUILD / "devices")
     args = parser.parse_args(argv)
     try:
         template = json.loads(args.template.read_text())
         names = args.cells or list(read_cells())
         for name in names:
-            build_cell(name, template, args.out)
+            build_cell(name, template, args.out, args.devices)
     except FileNotFoundError as error:
         print(f"layout: error: {error.filename}: not found", file=sys.stderr)
         return 1

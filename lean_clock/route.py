@@ -69,6 +69,20 @@ def _route_order(width, nets, order, levels, pad_levels, stacks):
                 owner[terminal.position, levels] = net
             elif terminal.kind == "bottom":
                 owner[terminal.position, 1] = net
+
+    # A P-only and an N-only gate in one column need pads two levels apart:
+    # reserve the highest allowed level for the P pad and the lowest for the N pad.
+    reserved = {}
+    for position, stack in stacks.items():
+        if "pgate" in stack and "ngate" in stack:
+            allowed = sorted(pad_levels.get(position, ()))
+            if not allowed or allowed[-1] - allowed[0] < 2:
+                return None
+            for node, net in (((position, allowed[-1]), stack["pgate"]), ((position, allowed[0]), stack["ngate"])):
+                if owner.get(node, net) != net:
+                    return None
+                owner[node] = net
+                reserved[position, net] = node
     routed = Routed()
 
     for net in order:
@@ -78,6 +92,8 @@ def _route_order(width, nets, order, levels, pad_levels, stacks):
                 groups.append([(terminal.position, levels)])
             elif terminal.kind == "bottom":
                 groups.append([(terminal.position, 1)])
+            elif (terminal.position, net) in reserved:
+                groups.append([reserved[terminal.position, net]])
             else:
                 allowed = pad_levels.get(terminal.position, ())
                 groups.append([(terminal.position, level) for level in sorted(allowed)])
@@ -89,8 +105,7 @@ def _route_order(width, nets, order, levels, pad_levels, stacks):
         gates = [gates[index] for index in ranked]
 
         # seed the tree at the first fixed terminal or a free contact
-        start = [node for node in groups[0] if owner.get(node, net) == net
-                 and _gate_fits(node, net, stacks, routed.contacts)]
+        start = [node for node in groups[0] if owner.get(node, net) == net]
         if not start:
             return None
         tree = {start[0]}
@@ -104,7 +119,7 @@ def _route_order(width, nets, order, levels, pad_levels, stacks):
             targets = {}
             for index in remaining:
                 for node in groups[index]:
-                    if owner.get(node, net) == net and _gate_fits(node, net, stacks, routed.contacts):
+                    if owner.get(node, net) == net:
                         targets.setdefault(node, index)
             if not targets:
                 return None
@@ -139,16 +154,3 @@ def _route_order(width, nets, order, levels, pad_levels, stacks):
         routed.trees[net] = tree
     return routed
 
-
-def _gate_fits(node, net, stacks, contacts):
-    """A P-only and an N-only gate in one column need pads two levels apart."""
-    position, level = node
-    stack = stacks.get(position, {})
-    if "pgate" not in stack or "ngate" not in stack:
-        return True
-    upper = stack["pgate"] == net
-    other = stack["ngate"] if upper else stack["pgate"]
-    if (position, other) in contacts:
-        other_level = contacts[position, other]
-        return level >= other_level + 2 if upper else level <= other_level - 2
-    return True

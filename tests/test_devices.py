@@ -9,6 +9,7 @@ from lean_clock.devices import build_all, check_device, kit_root
 from lean_clock.template import SOURCES, read_layers
 
 CELL = "lc_dfxtp_tspc_1"
+LAYERS = read_layers(kit_root() / SOURCES["layer_properties"])
 
 
 @pytest.fixture(scope="module")
@@ -20,14 +21,14 @@ def layers():
 def devices(tmp_path_factory):
     out = tmp_path_factory.mktemp("devices")
     print(f"building the devices of {CELL} in {out}")
-    return build_all(read_sizing(), out, {CELL})
+    return build_all(read_sizing(), LAYERS, out, {CELL})
 
 
 def test_missing_generator_names_it_and_the_kit(tmp_path):
     device = Device("lc_case", "MN1", "sg13_lv_nokit", 0.42, 0.13, 1, "top")
     print("checking that a device type without a kit generator stops the build")
     with pytest.raises(FlowError) as caught:
-        build_all({("lc_case", "MN1"): device}, tmp_path)
+        build_all({("lc_case", "MN1"): device}, LAYERS, tmp_path)
     print(f"  error: {caught.value}")
     assert "sg13g2::sg13_lv_nokit_draw" in str(caught.value)
     assert str(kit_root()) in str(caught.value)
@@ -49,7 +50,7 @@ def test_devices_hold_no_text_via1_or_metal2(devices, layers):
                 assert not texts, f"{gds.name}: text {texts} on {info}"
                 assert shapes.is_empty() or (info.layer, info.datatype) not in forbidden, \
                     f"{gds.name}: {forbidden.get((info.layer, info.datatype))} shapes on {info}"
-        check_device(gds)
+        check_device(gds, LAYERS)
 
 
 def test_check_device_refuses_a_label(tmp_path, layers):
@@ -62,5 +63,5 @@ def test_check_device_refuses_a_label(tmp_path, layers):
     layout.write(str(gds))
     print("checking that check_device refuses a device with a D label on Metal1.text")
     with pytest.raises(FlowError, match=r"text 'D'") as caught:
-        check_device(gds)
+        check_device(gds, LAYERS)
     print(f"  error: {caught.value}")

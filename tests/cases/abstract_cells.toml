@@ -2,7 +2,6 @@
 
 [[cell]]
 name = "lc_abstract_inv"
-sites = 4
 
 [cell.pins]
 A = "input"

@@ -3,7 +3,6 @@
 [[cell]]
 name = "lc_case_stack2"
 circuit = "two series NMOS sharing the net X"
-sites = 4
 
 [cell.pins]
 A = "input"

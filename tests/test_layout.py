@@ -1,0 +1,325 @@
+"""Assembler and channel router tests."""
+
+import shutil
+from collections import deque
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from lean_clock import FlowError
+from lean_clock.cells import read_cdl, read_cells, read_sizing
+from lean_clock.devices import build_all, kit_root
+from lean_clock.layout import CellLayout, build_cell, load_source, read_device, read_rules
+from lean_clock.route import Terminal, route
+from lean_clock.template import read_template
+
+CASES = Path(__file__).resolve().parent / "cases"
+STACK = "lc_case_stack2"
+STACK_DIR = CASES / "stack2"
+TSPC = "lc_dfxtp_tspc_1"
+GRID = 0.005
+
+
+@pytest.fixture(scope="module")
+def template():
+    return read_template(kit_root())
+
+
+@pytest.fixture(scope="module")
+def rules(template):
+    return read_rules(template["kit"])
+
+
+@pytest.fixture(scope="module")
+def devices(tmp_path_factory, template):
+    out = tmp_path_factory.mktemp("devices")
+    sizing = read_sizing() | read_sizing(STACK_DIR / "sizing.csv")
+    print(f"building the devices of {TSPC} and {STACK} in {out}")
+    build_all(sizing, template["layers"], out, {TSPC, STACK})
+    return out
+
+
+@pytest.fixture(scope="module")
+def stack(template, rules, devices):
+    source = load_source(STACK_DIR / STACK / "layout.py")
+    cdl = read_cdl(STACK_DIR / STACK / f"{STACK}.cdl")
+    return CellLayout(STACK, source, template, read_sizing(STACK_DIR / "sizing.csv"), cdl, devices, rules)
+
+
+def read_gds(path):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return layout
+
+
+def region(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return kdb.Region()
+    return kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def microns(layout, box):
+    return box.to_dtype(layout.dbu)
+
+
+def case_copy(tmp_path, layout_text):
+    """Copy the two-NMOS case with a different layout source."""
+    folder = tmp_path / "stack2"
+    shutil.copytree(STACK_DIR, folder)
+    (folder / STACK / "layout.py").write_text(layout_text)
+    return folder
+
+
+def expect_failure(call, pattern):
+    with pytest.raises(FlowError, match=pattern) as caught:
+        call()
+    print(f"  error: {caught.value}")
+
+
+# DR1: labelled devices
+
+def test_read_device_refuses_a_label(tmp_path, template, devices):
+    original = devices / "nmos_w0p42_l0p13_nf1_top.gds"
+    print(f"checking that read_device takes {original.name} as generated")
+    read_device(original, template["layers"])
+
+    # add a D label on Metal1.text as doports 1 would
+    layout = read_gds(original)
+    top = layout.top_cell()
+    activ = microns(layout, region(layout, top, template["layers"]["Activ"]).bbox())
+    top.shapes(layout.layer(*template["layers"]["Metal1.text"])).insert(
+        kdb.DText("D", kdb.DTrans(activ.left, activ.center().y)))
+    labelled = tmp_path / original.name
+    layout.write(str(labelled))
+    print("checking that the same device with a D label on Metal1.text is refused")
+    expect_failure(lambda: read_device(labelled, template["layers"]), r"text 'D'")
+
+
+# DR2: devices of two widths in one column
+
+def test_shared_column_cuts_fit_the_narrower_diffusion(tmp_path, template, rules, devices):
+    out = build_cell(STACK, template, tmp_path, devices, STACK_DIR)
+    layout = read_gds(out)
+    top = layout.top_cell()
+    layers = template["layers"]
+    activ = region(layout, top, layers["Activ"])
+    channels = sorted((microns(layout, polygon.bbox()) for polygon in
+                       (region(layout, top, layers["GatPoly"]) & activ).each()),
+                      key=lambda box: box.left)
+    assert len(channels) == 2, f"expected two channels, found {channels}"
+    narrow = min(channels, key=lambda box: box.height())
+    column = (channels[0].center().x + channels[1].center().x) / 2
+    print(f"checking the column at x {column:.3f} between diffusions "
+          f"{channels[0].height():.2f} and {channels[1].height():.2f} um wide")
+
+    cuts = [microns(layout, polygon.bbox()) for polygon in region(layout, top, layers["Cont"]).each()]
+    cuts = sorted((cut for cut in cuts if abs(cut.center().x - column) < layout.dbu / 2
+                   and narrow.bottom <= cut.center().y <= max(box.top for box in channels)),
+                  key=lambda cut: cut.bottom)
+    assert cuts, "no Cont in the shared column"
+    size, space, enclosure = rules["Cnt_a"], rules["Cnt_b"], rules["Cnt_c"]
+    for cut in cuts:
+        print(f"  cut {cut}: {cut.width():.3f} x {cut.height():.3f}, enclosed by "
+              f"{cut.bottom - narrow.bottom:.3f} below and {narrow.top - cut.top:.3f} above "
+              f"in the narrower diffusion")
+        assert cut.width() == pytest.approx(size) and cut.height() == pytest.approx(size)
+        assert cut.bottom - narrow.bottom >= enclosure - 1e-6
+        assert narrow.top - cut.top >= enclosure - 1e-6
+        grown = kdb.Region(cut.enlarged(enclosure, enclosure).to_itype(layout.dbu))
+        assert (grown - activ).is_empty(), f"{cut} has less than {enclosure} um of Activ around it"
+    print(f"  {len(cuts)} cut{'s' if len(cuts) != 1 else ''}, neighbours at least {space} apart")
+    for lower, upper in zip(cuts, cuts[1:]):
+        assert upper.bottom - lower.top >= space - 1e-6
+
+
+@pytest.mark.parametrize("row", ["nmos", "pmos"])
+@pytest.mark.parametrize("place", ["row edge", "channel limit"])
+def test_column_cuts_three_high(stack, rules, row, place):
+    size, space, enclosure = rules["Cnt_a"], rules["Cnt_b"], rules["Cnt_c"]
+    three = 3 * size + 2 * space
+    tall = three + 2 * enclosure
+
+    # put the box on the row edge, or where the channel limit leaves just room for three
+    if row == "nmos":
+        bottom = stack.vss_edge if place == "row edge" else stack.nmos_metal_limit - enclosure - three
+        diffusion = kdb.DBox(0, round(bottom, 3), 1, round(bottom + tall, 3))
+        room = stack.nmos_metal_limit - diffusion.bottom - enclosure
+    else:
+        top = stack.vdd_edge if place == "row edge" else stack.pmos_metal_limit + enclosure + three
+        diffusion = kdb.DBox(0, round(top - tall, 3), 1, round(top, 3))
+        room = diffusion.top - enclosure - stack.pmos_metal_limit
+    allowed = min(3, int((room + space) / (size + space) + 1e-6))
+    print(f"checking a {row} diffusion {diffusion} at the {place}, tall enough for three cuts; "
+          f"the channel limit leaves room for {allowed}")
+    cuts = stack.column_cuts(row, 2, diffusion)
+    print(f"  cuts {cuts}")
+    assert len(cuts) == allowed
+    for cut in cuts:
+        assert cut.width() == pytest.approx(size) and cut.height() == pytest.approx(size)
+        assert cut.bottom >= diffusion.bottom + enclosure - 1e-6
+        assert cut.top <= diffusion.top - enclosure + 1e-6
+        if row == "nmos":
+            assert cut.top <= stack.nmos_metal_limit + 1e-6
+        else:
+            assert cut.bottom >= stack.pmos_metal_limit - 1e-6
+    ordered = sorted(cuts, key=lambda cut: cut.bottom)
+    for lower, upper in zip(ordered, ordered[1:]):
+        assert upper.bottom - lower.top >= space - 1e-6
+
+
+@pytest.mark.parametrize("row", ["nmos", "pmos"])
+@pytest.mark.parametrize("short", [0, GRID], ids=["one_cut_exactly", "one_grid_step_short"])
+def test_column_cuts_one_or_none(stack, rules, row, short):
+    tall = rules["Cnt_a"] + 2 * rules["Cnt_c"] - short
+    top = stack.vss_edge + tall if row == "nmos" else stack.vdd_edge
+    diffusion = kdb.DBox(0, round(top - tall, 3), 1, round(top, 3))
+    if not short:
+        print(f"checking that a {row} diffusion {diffusion}, {tall:.3f} um tall, takes one cut")
+        assert len(stack.column_cuts(row, 2, diffusion)) == 1
+    else:
+        print(f"checking that a {row} diffusion {diffusion}, {tall:.3f} um tall, takes no cut")
+        expect_failure(lambda: stack.column_cuts(row, 2, diffusion), r"too narrow for a contact")
+
+
+# Channel router
+
+def check_trees(routed, nets, levels, pad_levels):
+    taken = {}
+    for net, terminals in sorted(nets.items()):
+        tree = routed.trees[net]
+        for node in tree:
+            assert taken.setdefault(node, net) == net, f"{node} used by {taken[node]} and {net}"
+        for terminal in terminals:
+            if terminal.kind == "top":
+                node = (terminal.position, levels)
+            elif terminal.kind == "bottom":
+                node = (terminal.position, 1)
+            else:
+                level = routed.contacts[terminal.position, net]
+                assert level in pad_levels[terminal.position]
+                node = (terminal.position, level)
+            assert node in tree, f"{net}: {terminal} not on its tree"
+
+        # walk the tree from one node
+        start = next(iter(tree))
+        reached, queue = {start}, deque([start])
+        while queue:
+            position, level = queue.popleft()
+            for step in ((position + 1, level), (position - 1, level),
+                         (position, level + 1), (position, level - 1)):
+                if step in tree and step not in reached:
+                    reached.add(step)
+                    queue.append(step)
+        assert reached == tree, f"{net}: tree falls apart"
+        print(f"  {net}: {len(tree)} nodes, connected")
+
+
+def test_crossing_nets_fail():
+    nets = {"a": [Terminal("top", 0), Terminal("bottom", 4)],
+            "b": [Terminal("bottom", 0), Terminal("top", 4)]}
+    print("checking that nets a (top 0, bottom 4) and b (bottom 0, top 4) cannot share Metal1")
+    expect_failure(lambda: route(4, nets, 3, {}), r"no planar route")
+
+
+def test_simple_channel_routes_in_any_net_order():
+    nets = {"a": [Terminal("top", 0), Terminal("ngate", 1), Terminal("bottom", 2)],
+            "b": [Terminal("top", 3), Terminal("pgate", 4), Terminal("bottom", 5)],
+            "c": [Terminal("strip", 6), Terminal("bottom", 7)]}
+    pad_levels = {1: {1, 2, 3}, 4: {1, 2, 3}, 6: {2, 3}}
+    print("checking that three side-by-side nets route and every tree joins its terminals")
+    forward = route(7, nets, 3, pad_levels)
+    check_trees(forward, nets, 3, pad_levels)
+    print("checking that the nets given in reverse order route the same")
+    backward = route(7, dict(reversed(nets.items())), 3, pad_levels)
+    assert backward.trees == forward.trees
+    assert backward.contacts == forward.contacts
+
+
+@pytest.mark.parametrize("p_side, n_side", [("top", "bottom"), ("bottom", "top")])
+def test_stacked_gates_keep_two_levels(p_side, n_side):
+    nets = {"p": [Terminal("pgate", 2), Terminal(p_side, 0)],
+            "n": [Terminal("ngate", 2), Terminal(n_side, 4)]}
+    pad_levels = {2: {1, 2, 3, 4}}
+    print(f"checking the P-only and N-only gate pads at position 2, the P net from a "
+          f"{p_side} column, the N net from a {n_side} column")
+    routed = route(4, nets, 4, pad_levels)
+    upper, lower = routed.contacts[2, "p"], routed.contacts[2, "n"]
+    print(f"  P pad at level {upper}, N pad at level {lower}")
+    assert upper - lower >= 2
+    check_trees(routed, nets, 4, pad_levels)
+
+
+def test_gate_without_pad_level_fails():
+    nets = {"a": [Terminal("pgate", 2), Terminal("top", 0)]}
+    for pad_levels in ({2: set()}, {}):
+        print(f"checking that a gate at position 2 with pad levels {pad_levels} fails")
+        expect_failure(lambda: route(4, nets, 3, pad_levels), r"no planar route")
+
+
+# Layout sources and device sizes
+
+@pytest.mark.parametrize("fault, text, pattern", [
+    ("no PMOS row", "NMOS = ['MN1', 'MN2']\n", r"no PMOS row"),
+    ("MN1 placed twice", "PMOS = []\nNMOS = ['MN1', 'MN2', 'MN1']\n", r"every transistor must be placed once"),
+    ("MN2 left out", "PMOS = []\nNMOS = ['MN1']\n", r"placed once \(unplaced \['MN2'\]"),
+], ids=["no_pmos", "placed_twice", "left_out"])
+def test_bad_layout_source(tmp_path, template, devices, fault, text, pattern):
+    folder = case_copy(tmp_path, text)
+    print(f"checking that a layout source with {fault} fails")
+    expect_failure(lambda: build_cell(STACK, template, tmp_path / "gds", devices, folder), pattern)
+
+
+def test_device_of_wrong_width(tmp_path, template, devices):
+    wrong = tmp_path / "devices"
+    wrong.mkdir()
+    shutil.copy(devices / "nmos_w0p42_l0p13_nf1_top.gds", wrong / "nmos_w0p42_l0p13_nf1_top.gds")
+    shutil.copy(devices / "nmos_w0p42_l0p13_nf1_top.gds", wrong / "nmos_w0p74_l0p13_nf1_top.gds")
+    print("checking that a W 0.42 device saved as the W 0.74 one is refused")
+    expect_failure(lambda: build_cell(STACK, template, tmp_path / "gds", wrong, STACK_DIR),
+                   r"nmos_w0p74_l0p13_nf1_top\.gds draws W 0\.420 .* sizing table says W 0\.74")
+
+
+# Built flip-flop
+
+def test_built_flip_flop(tmp_path, template, devices):
+    out = build_cell(TSPC, template, tmp_path, devices)
+    layout = read_gds(out)
+    layers = template["layers"]
+    site = template["site"]
+
+    print("checking for one top cell without subcells")
+    tops = layout.top_cells()
+    assert [cell.name for cell in tops] == [TSPC]
+    assert layout.cells() == 1 and tops[0].child_cells() == 0
+    top = tops[0]
+
+    boundary = microns(layout, region(layout, top, layers["prBoundary"]).bbox())
+    sites = boundary.width() / site["width"]
+    print(f"checking the prBoundary {boundary}: {sites:g} sites of {site['width']} um, "
+          f"{boundary.height():g} um high")
+    assert (site["width"], site["height"]) == (0.48, 3.78)
+    assert (boundary.left, boundary.bottom) == (0, 0)
+    assert sites == pytest.approx(round(sites), abs=1e-6) and round(sites) >= 1
+    assert boundary.height() == pytest.approx(site["height"], abs=1e-6)
+
+    pins = read_cells()[TSPC]["pins"]
+    print(f"checking that the only labels are the pins {sorted(pins)}, in the top cell, on Metal1")
+    metal = region(layout, top, layers["Metal1"])
+    labels = []
+    for cell in layout.each_cell():
+        for index in layout.layer_indexes():
+            info = layout.get_info(index)
+            for shape in cell.shapes(index).each():
+                if not shape.is_text():
+                    continue
+                text = shape.dtext
+                print(f"  {text.string} at {text.x:g}, {text.y:g} on {info} in {cell.name}")
+                assert cell.name == TSPC
+                assert [info.layer, info.datatype] == layers["Metal1.text"]
+                point = shape.text.trans.disp
+                assert not metal.interacting(kdb.Region(kdb.Box(point, point).enlarged(1, 1))).is_empty(), \
+                    f"{text.string} is not on Metal1"
+                labels.append(text.string)
+    assert sorted(labels) == sorted(pins) == ["CLK", "D", "Q", "VDD", "VSS"]
