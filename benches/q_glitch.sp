@@ -37,7 +37,7 @@ foreach s 20 50 100 200 300 500 700 1000
   let tstop = 2n+12*per-1n
   tran 5p $&tstop 0 5p
   * Take the peak deviation from the rail while D is held.
-  * A window opens 1 ns after the ramp of the edge that loaded D and closes 1 ns before D moves.
+  * A window opens 1 ns after the ramp of the edge that loaded D and closes as D starts to move.
   let vsup = v(vdd)[0]
   let win1 = (time ge 2n+2*per+tr+1n) * (time le 2n+7*per-1n)
   let win0 = (time ge 2n+7*per+tr+1n) * (time le tstop)

@@ -21,6 +21,7 @@ SUPPLIES = (1.08, 1.32)
 TEMPS = (-40, 125)
 JOBS = 4
 
+# Signoff picks the process by the mos_ section of the cornerMOS lines; the rest of its header stays
 MOS_LIB = re.compile(r"^(\.lib\s+\S*cornerMOS(lv|hv)\.lib\s+)mos_(tt|ss|ff|sf|fs)(_mismatch)?\s*$", re.I)
 TEMP_LINE = re.compile(r"^\.temp\s", re.I)
 VDD_PARAM = re.compile(r"^\.param\s+vdd\s*=", re.I)
@@ -47,7 +48,7 @@ def corner_words(process, vdd, temp):
 
 
 def worst_of(results):
-    """Return (corner, value) of the largest result; ties go to the first corner by name."""
+    """Return (corner, value) of the largest result; a tie goes to the corner that sorts first."""
     if not results:
         raise BenchError("no corner results to choose from")
     for corner, value in results.items():

@@ -99,7 +99,7 @@ Second reading of the plan
      - high
      - The LEF had no antenna data, so a router could not protect the small gates of ``D`` and ``CLK``.
      - lean_clock.abstract writes ``ANTENNAGATEAREA`` for inputs and ``ANTENNADIFFAREA`` for outputs, as the kit's LEF does.
-     - tests/test_abstract.py compares both with the kit's LEF on sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dfrbp_1 within 2%. That a router reports an over-long net needs the block (study:antenna_check).
+     - tests/test_abstract.py compares both with the kit's LEF on sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dfrbp_1 within 2%. tests/test_antenna.py places lc_dfxtp_tspc_1 in a small DEF and runs OpenROAD's ``check_antennas``: a 256 um Metal1 net into ``D`` (ratio 250 against the tech LEF's 200) is reported, a 154 um one is not, and the long one is not reported once ``D`` loses its ``ANTENNAGATEAREA``.
    * - R2.3
      - high
      - With D held at 0, the n-latch of the TSPC cell pulls qn down on every rising edge until the precharged node has fallen, and Q pulses. On the schematic with the first sizes the pulse reached 99.5% of VDD at ff 1.2 V 125 C with a 1 ns clock slew, and 5.5% at tt.
