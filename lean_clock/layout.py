@@ -16,7 +16,7 @@ from lean_clock.devices import kit_root
 from lean_clock.route import Terminal, route
 
 RULES_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
-RULE_NAMES = ("Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "M1_a", "M1_b", "M1_c1",
+RULE_NAMES = ("Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "M1_a", "M1_b", "M1_c1", "M1_d",
               "Gat_a", "Gat_c", "Gat_d", "Act_b", "pSD_i", "pSD_j")
 SUPPLIES = {"pmos": "VDD", "nmos": "VSS"}
 
@@ -113,10 +113,15 @@ class Placed:
 
 
 def place_row(names, row, transistors, shift=0):
-    """Orient each device so that neighbours sharing a net share a column."""
+    """Orient each device so that neighbours sharing a net share a column.
+
+    A name may carry the net of its left column ("MP3/VDD") where the automatic
+    choice would share the wrong side.
+    """
     placed = []
     position = shift - 1
-    for index, name in enumerate(names):
+    entries = [entry.partition("/")[::2] for entry in names]
+    for index, (name, wanted) in enumerate(entries):
         if name not in transistors:
             raise FlowError(f"layout: {name} is not a transistor of the CDL")
         device = transistors[name]
@@ -124,16 +129,24 @@ def place_row(names, row, transistors, shift=0):
         if expected != row:
             raise FlowError(f"layout: {name} is {expected}, placed in the {row} row")
         ends = [device.source, device.drain]
+        if wanted and wanted not in ends:
+            raise FlowError(f"layout: {name} has no diffusion on net {wanted}")
         previous = placed[-1] if placed else None
-        if previous and previous.right in ends:
+        if wanted:
+            left = wanted
+        elif previous and previous.right in ends:
             left = previous.right
-            position += 2
         else:
-            following = transistors[names[index + 1]] if index + 1 < len(names) else None
+            following = transistors.get(entries[index + 1][0]) if index + 1 < len(entries) else None
             shared = [net for net in ends if following and net in (following.source, following.drain)]
             left = next((net for net in ends if net not in shared), ends[0])
-            position += 2 if previous is None else 4
         right = ends[1] if ends[0] == left else ends[0]
+        if previous is None:
+            position += 2
+        elif previous.right == left:
+            position += 2
+        else:
+            position += 4
         placed.append(Placed(name, row, device.gate, left, right, position, None))
     return placed
 
@@ -347,6 +360,50 @@ class CellLayout:
                 and level + self.cut / 2 <= bottom - rules["Cnt_e"] + 1e-9}
         return allowed
 
+    def _grow_small_nets(self, right, terminals):
+        """Add free channel nodes to a net whose Metal1 is under the kit's minimum area."""
+        taken = {node for tree in self.routed.trees.values() for node in tree}
+        for net, items in terminals.items():
+            for terminal in items:
+                if terminal.kind == "top":
+                    taken.add((terminal.position, len(self.levels)))
+                elif terminal.kind == "bottom":
+                    taken.add((terminal.position, 1))
+        node_area = self.wire * (self.levels[1] - self.levels[0])
+        for net, tree in sorted(self.routed.trees.items()):
+            while self._net_area(net, tree) < self.rules["M1_d"]:
+                grown = False
+                for position, level in sorted(tree):
+                    for step in ((position, level + 1), (position, level - 1),
+                                 (position - 1, level), (position + 1, level)):
+                        if step in taken or not (0 <= step[0] <= right and 1 <= step[1] <= len(self.levels)):
+                            continue
+                        tree.add(step)
+                        taken.add(step)
+                        grown = True
+                        break
+                    if grown:
+                        break
+                if not grown:
+                    raise FlowError(f"{self.name}: no room to bring the Metal1 of {net} to the minimum area")
+
+    def _net_area(self, net, tree):
+        """Metal1 area of a net's channel wiring, counting each node and each joint once."""
+        region = kdb.Region()
+        half = self.wire / 2
+        dbu = self.template["dbu"]
+        for position, level in tree:
+            x, y = self.x(position), self.levels[level - 1]
+            region.insert(kdb.DBox(x - half, y - half, x + half, y + half).to_itype(dbu))
+            for step in ((position + 1, level), (position, level + 1)):
+                if step in tree:
+                    x2, y2 = self.x(step[0]), self.levels[step[1] - 1]
+                    region.insert(kdb.DBox(x - half, y - half, x2 + half, y2 + half).to_itype(dbu))
+            if self.routed.contacts.get((position, net)) == level:
+                extent = self.cut / 2 + self.rules["M1_c1"]
+                region.insert(kdb.DBox(x - half, y - extent, x + half, y + extent).to_itype(dbu))
+        return region.merged().area() * dbu * dbu
+
     # drawing
 
     def build(self, cell_pins):
@@ -355,6 +412,7 @@ class CellLayout:
         right = max(device.position + 1 for device in self.pmos + self.nmos)
         self.routed = route(right, terminals, len(self.levels), self.pad_levels(),
                             order=getattr(self.source, "ROUTE_ORDER", None))
+        self._grow_small_nets(right, terminals)
 
         layout = kdb.Layout()
         layout.dbu = self.template["dbu"]
