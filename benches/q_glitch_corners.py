@@ -19,7 +19,8 @@ BENCH = "q_glitch_corners"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SUPPLIES = (1.08, 1.32)
 TEMPS = (-40, 125)
-JOBS = 4
+# one ngspice run a core that this process may use
+JOBS = len(os.sched_getaffinity(0))
 
 # Signoff picks the process by the mos_ section of the cornerMOS lines; the rest of its header stays
 MOS_LIB = re.compile(r"^(\.lib\s+\S*cornerMOS(lv|hv)\.lib\s+)mos_(tt|ss|ff|sf|fs)(_mismatch)?\s*$", re.I)

@@ -103,8 +103,8 @@ Second reading of the plan
    * - R2.3
      - high
      - With D held at 0, the n-latch of the TSPC cell pulls qn down on every rising edge until the precharged node has fallen, and Q pulses. On the schematic with the first sizes the pulse reached 99.5% of VDD at ff 1.2 V 125 C with a 1 ns clock slew, and 5.5% at tt.
-     - MP3 narrowed, MN2, MN3 and MN6 widened, MP4 and MP5 widened, and the n-latch stack reordered so that the device gated by y sits on the qn side. The q_glitch bench limits the movement of Q to 10% of VDD.
-     - The spec row q_glitch_lc_dfxtp_tspc_1 in signoff/lean_clock.toml, at tt and ss on the extracted netlist (1.60% of VDD in the first whole run). The ff, sf and fs corners are bench:q_glitch_corners.
+     - MP3 narrowed, MN2, MN3 and MN6 widened, MP4 and MP5 widened, and the n-latch stack reordered so that the device gated by y sits on the qn side. The q_glitch bench limits the movement of Q to 10% of VDD, and q_glitch_corners does the same over the tt, ss, ff, sf and fs models at 1.08 and 1.32 V and at -40 and 125 C.
+     - The spec rows q_glitch_lc_dfxtp_tspc_1 (tt and ss) and q_glitch_corners_lc_dfxtp_tspc_1 in signoff/lean_clock.toml, on the extracted netlist; tests/test_q_glitch.py checks both benches on stub cells and against a second deck. The corner row still fails at ff 1.32 V 125 C above about 700 ps of clock slew and stands in signoff/pending until characterisation sets the clock slew limit.
    * - R2.4
      - high
      - A setup or hold limit judged by Q delay alone can leave a dynamic node partly charged, which leakage then finishes.
@@ -133,3 +133,13 @@ Found while building
      - At the generator's contact spacing (0.255 um from the gate centre) a vertical Metal1 wire beside a contact column is 0.095 um from it, under the 0.18 um Metal1 space, so the channel could not be routed.
      - The assembler places contact columns 0.34 um from the gate centre (one Metal1 width and space), widens the diffusion to match, and keeps one cut a column so that the column Metal1 stays clear of the four channel tracks.
      - signoff drc of lc_dfxtp_tspc_1; tests/test_layout.py.
+   * - B3
+     - medium
+     - With the classic TSPC stack order (clocked device at the supply side of both n-stacks) no placement of lc_dfxtp_tspc_1 could be routed on one Metal1 layer. This was found by a one-off exhaustive search over row orders, orientations and row shifts with the project's channel router (at most two diffusion breaks in the PMOS row and three in the NMOS row, at most 18 half pitches between the outer columns); the search script was not kept. Placing the clocked device on the output side of the precharged stage routes, but it made clock-to-Q rise 162 ps at tt and 266 ps at ss on the schematic.
+     - The precharged stage keeps the classic order and only the n-latch is reordered (see R2.3), which routes at 13 sites. Layout sources may name the left net of a device (``MP3/VDD``) where sharing the other side would block the route.
+     - signoff drc and lvs of lc_dfxtp_tspc_1. Clock-to-Q on the schematic with 100 ps clock slew and 5 fF: 142 ps rise and 126 ps fall at tt, 213 and 185 ps at ss, against 126 and 129 ps, 182 and 189 ps for the classic order.
+   * - B4
+     - medium
+     - A pin reached by a joined gate strip and nothing else (``D``) had a single 0.16 by 0.26 um Metal1 piece, under the kit's 0.09 um2 minimum area (M1.d).
+     - The assembler adds free channel nodes to any net under the minimum area.
+     - signoff drc of lc_dfxtp_tspc_1.

@@ -34,7 +34,7 @@ Both create a virtual environment in build/venv and install the package with its
 
 A cell needs an entry in cells/cells.toml (name and pins), one row a transistor in cells/sizing.csv, a CDL in cells/CELL/CELL.cdl whose devices carry the same names and sizes (a test holds the two equal), and a layout source cells/CELL/layout.py. The layout source lists the PMOS and NMOS rows from left to right and may shift the NMOS row by whole half pitches (`NMOS_SHIFT`) so that gates on one net line up. The assembler then:
 
-- orients each device so that neighbours on a common net share a contact column, and breaks the diffusion elsewhere;
+- orients each device so that neighbours on a common net share a contact column, and breaks the diffusion elsewhere (write `MP3/VDD` to put the VDD side of MP3 on its left);
 - draws each contact column on one grid from the rail side, sized to the narrower of the two diffusions that share it;
 - joins a PMOS and an NMOS gate on one net in the same column with a poly strip;
 - routes the remaining nets in Metal1 on the kit's horizontal tracks between the rows (1.26, 1.68, 2.10 and 2.52 um), and places gate contacts where their pads keep clear of the diffusion.
@@ -47,4 +47,4 @@ The assembler reads the kit's rule values (contact size and spacing, enclosures,
 
 `make signoff` runs `signoff run signoff/lean_clock.toml` on what was just built. signoff/lean_clock.toml includes the locked specification signoff/lean_clock.limits.toml, which is a copy of the shared one and must not be edited. While you work, `signoff run signoff/lean_clock.toml --only drc,lvs` runs a part.
 
-The project adds a bench of its own, benches/q_glitch.sp. It holds D at 0 and at 1, sweeps the clock slew from 20 ps to 1 ns with 2 fF on Q, and limits the movement of Q from its rail to 10% of VDD. A TSPC n-latch can let its output dip on every rising clock edge while the precharged node is still falling, which a delay measurement never shows.
+The project adds two benches of its own. benches/q_glitch.sp holds D at 0 and at 1, sweeps the clock slew from 20 ps to 1 ns with 2 fF on Q, and limits the movement of Q from its rail to 10% of VDD at the two signed-off corners. benches/q_glitch_corners.py runs the same deck over the tt, ss, ff, sf and fs models at 1.08 and 1.32 V and at -40 and 125 C. A TSPC n-latch can let its output dip on every rising clock edge while the precharged node is still falling, which a delay measurement never shows.
