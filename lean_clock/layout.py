@@ -226,7 +226,8 @@ class CellLayout:
         self.nmos_metal_limit = round(self.levels[0] - self.wire / 2 - rules["M1_b"], 4)
         self.pmos_metal_limit = round(self.levels[-1] + self.wire / 2 + rules["M1_b"], 4)
 
-        # place position 0 so that the outermost diffusion keeps half the Activ space to the side
+        # place position 0 so that the outermost diffusion keeps a whole Activ space to the side,
+        # which leaves a neighbour free to draw its own diffusion up to its edge
         diffusion_margin = rules["Act_b"]
         self.x0 = diffusion_margin + self.cut / 2 + rules["Cnt_c"]
         right = max(device.position + 1 for device in self.pmos + self.nmos)
@@ -455,8 +456,7 @@ class CellLayout:
             draw.dbox("GatPoly", device.shapes.gate.transformed(trans))
 
     def _draw_columns(self, draw):
-        rules = self.rules
-        for (row, position), (net, diffusion, count) in sorted(self.columns().items()):
+        for (row, position), (net, diffusion, _) in sorted(self.columns().items()):
             supply = SUPPLIES[row]
             if net != supply and (row, position) not in self.wired_columns:
                 continue
@@ -532,7 +532,7 @@ class CellLayout:
             nodes = sorted(tree, key=lambda node: (node[1], node[0]))
             middle = nodes[len(nodes) // 2]
             draw.label(pin, self.x(middle[0]), self.levels[middle[1] - 1])
-        draw.pins(self.cell_pins)
+        draw.pins()
 
 
 class Drawing:
@@ -563,7 +563,7 @@ class Drawing:
         self.labels.append((text, x, y))
         self.cell.shapes(self.index("Metal1.text")).insert(kdb.DText(text, kdb.DTrans(x, y)))
 
-    def pins(self, kinds):
+    def pins(self):
         """Metal1.pin over all the Metal1 of each pin net, as the kit's cells draw it."""
         for text, x, y in self.labels:
             region = kdb.Region()
