@@ -12,6 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from lean_clock import BUILD, ROOT, FlowError
+from lean_clock.template import load_template
 
 COMMAND = "python -m lean_clock.abstract"
 GRID_UM = Decimal("0.005")
@@ -293,18 +294,6 @@ def read_pins(cells: Path, cell: str) -> dict:
     raise FlowError(f"{cells}: no cell named {cell!r}")
 
 
-def read_template(path: Path) -> dict:
-    path = Path(path)
-    if not path.is_file():
-        raise FlowError(f"{path}: no such template file")
-    try:
-        template = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise FlowError(f"{path}: {error}") from error
-    check_template(template, str(path))
-    return template
-
-
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog=COMMAND, description="Write the LEF abstract of one cell.")
     parser.add_argument("gds", type=Path, help="cell layout")
@@ -316,7 +305,8 @@ def main(argv: list[str] | None = None) -> int:
     out = args.out or ROOT / "lef" / f"{args.cell}.lef"
 
     try:
-        template = read_template(args.template)
+        template = load_template(args.template)
+        check_template(template, str(args.template))
         pins = read_pins(args.cells, args.cell)
         text = write_lef(args.gds, args.cell, pins, template, out)
     except FlowError as error:

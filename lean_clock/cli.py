@@ -9,9 +9,9 @@ from pathlib import Path
 from lean_clock import BUILD, FlowError
 from lean_clock.abstract import write_lef
 from lean_clock.cells import read_cells, read_sizing
-from lean_clock.devices import build_all, kit_root
+from lean_clock.devices import build_all
 from lean_clock.layout import build_cell
-from lean_clock.template import write_template
+from lean_clock.template import kit_root, write_template
 
 
 def build(names=None, kit=None):

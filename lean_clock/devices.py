@@ -1,7 +1,6 @@
 """Device layouts from the kit's Magic generators."""
 
 import argparse
-import json
 import os
 import subprocess
 import sys
@@ -13,15 +12,12 @@ import klayout.db as kdb
 
 from lean_clock import BUILD, FlowError
 from lean_clock.cells import read_sizing
+from lean_clock.template import kit_root, load_template
 
 TEMPLATES = jinja2.Environment(
     loader=jinja2.PackageLoader("lean_clock", "templates"),
     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 MAGIC_TIMEOUT = 120
-
-
-def kit_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
 def magic_script(device, gds, kit):
@@ -98,10 +94,9 @@ def main(argv=None):
     parser.add_argument("--template", type=Path, default=BUILD / "template.json")
     args = parser.parse_args(argv)
     try:
-        try:
-            layers = json.loads(args.template.read_text())["layers"]
-        except (FileNotFoundError, json.JSONDecodeError, KeyError):
-            raise FlowError(f"{args.template}: no layer table; run python -m lean_clock.template") from None
+        layers = load_template(args.template).get("layers")
+        if not layers:
+            raise FlowError(f"{args.template}: no layer table; run python -m lean_clock.template")
         build_all(read_sizing(), layers, args.out, set(args.cells) or None)
     except FlowError as error:
         print(f"devices: error: {error}", file=sys.stderr)

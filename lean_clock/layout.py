@@ -12,7 +12,7 @@ import klayout.db as kdb
 
 from lean_clock import BUILD, ROOT, FlowError
 from lean_clock.cells import CELLS, read_cdl, read_cells, read_sizing
-from lean_clock.devices import kit_root
+from lean_clock.template import kit_root, load_template
 from lean_clock.route import Terminal, route
 
 RULES_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
@@ -621,13 +621,10 @@ def main(argv=None):
     parser.add_argument("--devices", type=Path, default=BUILD / "devices")
     args = parser.parse_args(argv)
     try:
-        template = json.loads(args.template.read_text())
+        template = load_template(args.template)
         names = args.cells or list(read_cells())
         for name in names:
             build_cell(name, template, args.out, args.devices)
-    except FileNotFoundError as error:
-        print(f"layout: error: {error.filename}: not found", file=sys.stderr)
-        return 1
     except FlowError as error:
         print(f"layout: error: {error}", file=sys.stderr)
         return 1

@@ -624,6 +624,23 @@ def write_template(kit: Path, out: Path) -> dict:
     return template
 
 
+def kit_root():
+    if not os.environ.get("PDK_ROOT"):
+        raise FlowError("PDK_ROOT is not set; give --kit")
+    return Path(os.environ["PDK_ROOT"]) / KIT_NAME
+
+
+def load_template(path: Path) -> dict:
+    """Read build/template.json as the template step wrote it."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"{path}: no such template file; run {GENERATOR}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise FlowError(f"{path}: {error}") from error
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR, description="Read the row template from the kit.")
     parser.add_argument("--kit", type=Path, help=f"kit root (default $PDK_ROOT/{KIT_NAME})")
@@ -632,12 +649,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        kit = arguments.kit
-        if kit is None:
-            if not os.environ.get("PDK_ROOT"):
-                raise FlowError("PDK_ROOT is not set; give --kit")
-            kit = Path(os.environ["PDK_ROOT"]) / KIT_NAME
-        write_template(kit, arguments.out)
+        write_template(arguments.kit or kit_root(), arguments.out)
     except FlowError as error:
         print(f"template: {error}", file=sys.stderr)
         return 1

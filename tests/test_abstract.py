@@ -13,12 +13,13 @@ import pytest
 
 from lean_clock import ROOT, FlowError
 from lean_clock.abstract import read_pins, write_lef
+from lean_clock.template import kit_root
 
 CASES = Path(__file__).resolve().parent / "cases"
 TEMPLATE = json.loads((CASES / "abstract_template.json").read_text())
 CELL = "lc_abstract_inv"
 PINS = {"A": "input", "Y": "output", "VDD": "power", "VSS": "ground"}
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+KIT = kit_root() / "libs.ref" / "sg13g2_stdcell"
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_dfrbp_1")
 TOLERANCE = 0.02
 

@@ -9,10 +9,11 @@ from pathlib import Path
 import pytest
 
 from lean_clock import ROOT, FlowError
+from lean_clock.template import kit_root
 
 CASES = Path(__file__).resolve().parent / "cases"
 SCRIPT = CASES / "antenna_check.tcl"
-KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef"
+KIT_LEF = kit_root() / "libs.ref" / "sg13g2_stdcell" / "lef"
 TECH_LEF = KIT_LEF / "sg13g2_tech.lef"
 # The kit's cell LEF is read only for SITE CoreSite
 SITE_LEF = KIT_LEF / "sg13g2_stdcell.lef"

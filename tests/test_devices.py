@@ -5,7 +5,8 @@ import pytest
 
 from lean_clock import FlowError
 from lean_clock.cells import Device, read_sizing
-from lean_clock.devices import build_all, check_device, kit_root
+from lean_clock.devices import build_all, check_device
+from lean_clock.template import kit_root
 from lean_clock.template import SOURCES, read_layers
 
 CELL = "lc_dfxtp_tspc_1"

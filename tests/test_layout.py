@@ -9,10 +9,10 @@ import pytest
 
 from lean_clock import FlowError
 from lean_clock.cells import read_cdl, read_cells, read_sizing
-from lean_clock.devices import build_all, kit_root
+from lean_clock.devices import build_all
 from lean_clock.layout import CellLayout, build_cell, load_source, read_device, read_rules
 from lean_clock.route import Terminal, route
-from lean_clock.template import read_template
+from lean_clock.template import kit_root, read_template
 
 CASES = Path(__file__).resolve().parent / "cases"
 STACK = "lc_case_stack2"

@@ -9,9 +9,11 @@ from pathlib import Path
 
 import pytest
 
+from lean_clock.template import kit_root
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT = kit_root()
 DECK = ROOT / "benches" / "q_glitch.sp"
 CORNER_BENCH = ROOT / "benches" / "q_glitch_corners.py"
 CDL = ROOT / "cells" / "lc_dfxtp_tspc_1" / "lc_dfxtp_tspc_1.cdl"
