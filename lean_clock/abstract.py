@@ -17,7 +17,8 @@ from lean_clock.template import load_template
 COMMAND = "python -m lean_clock.abstract"
 GRID_UM = Decimal("0.005")
 ROUTING_LAYER = "Metal1"
-LAYER_KEYS = ("Metal1", "Metal1.pin", "Metal1.text", "GatPoly", "Activ", "Cont", "prBoundary")
+OBSTRUCTION_LAYERS = ("Via1", "Metal2")
+LAYER_KEYS = ("Metal1", "Metal1.pin", "Metal1.text", "GatPoly", "Activ", "Cont", "prBoundary") + OBSTRUCTION_LAYERS
 
 # LEF direction, use and supply flag of each pin kind
 PIN_KINDS = {
@@ -125,9 +126,9 @@ class _Formatter:
         return str((self.dbu * self.dbu * value).quantize(Decimal("0.0001")))
 
 
-def _rects(polygon: db.Polygon, units: _Formatter) -> list[str]:
+def _rects(polygon: db.Polygon, units: _Formatter, layer: str = ROUTING_LAYER) -> list[str]:
     if not polygon.is_rectilinear():
-        raise FlowError(f"{units.where}: {ROUTING_LAYER} shape at {units.box(polygon.bbox())} is not Manhattan")
+        raise FlowError(f"{units.where}: {layer} shape at {units.box(polygon.bbox())} is not Manhattan")
     boxes = [piece.bbox() for piece in polygon.decompose_convex(db.Polygon.PO_any)]
     boxes.sort(key=lambda box: (box.left, box.bottom, box.right, box.top))
     return [" ".join(units.length(value) for value in (box.left, box.bottom, box.right, box.top))
@@ -264,9 +265,16 @@ def write_lef(gds: Path, cell: str, pins: dict, template: dict, out: Path) -> st
     obstructions = [rect
                     for index, polygon in enumerate(metal) if index not in owner
                     for rect in _rects(polygon, units)]
-    if obstructions:
-        lines += ["  OBS", f"    LAYER {ROUTING_LAYER} ;"]
-        lines += [f"      RECT {rect} ;" for rect in obstructions]
+    # Metal above the pins is stated whole, so that a router never takes it for room.
+    upper = {name: [rect for polygon in _region(layout, top, layers[name]).merged().each()
+                    for rect in _rects(polygon, units, name)]
+             for name in OBSTRUCTION_LAYERS}
+    if obstructions or any(upper.values()):
+        lines.append("  OBS")
+        for name, rects in ((ROUTING_LAYER, obstructions), *upper.items()):
+            if rects:
+                lines.append(f"    LAYER {name} ;")
+                lines += [f"      RECT {rect} ;" for rect in rects]
         lines.append("  END")
     lines += [f"END {cell}", "", "END LIBRARY", ""]
 

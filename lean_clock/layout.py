@@ -13,13 +13,14 @@ import klayout.db as kdb
 from lean_clock import BUILD, ROOT, FlowError
 from lean_clock.cells import CELLS, read_cdl, read_cells, read_sizing
 from lean_clock.template import kit_root, load_template
-from lean_clock.route import Terminal, route
+from lean_clock.route import PadRequest, Terminal, Window, route
 
 RULES_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 RULE_NAMES = ("Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "M1_a", "M1_b", "M1_c1", "M1_d",
-              "Gat_a", "Gat_c", "Gat_d", "Act_b", "pSD_i", "pSD_j")
+              "Gat_a", "Gat_c", "Gat_d", "Act_b", "pSD_i", "pSD_j", "V1_a", "V1_c", "V1_c1")
 SUPPLIES = {"pmos": "VDD", "nmos": "VSS"}
-
+PAD_TRACKS = 2
+NOTCH_PASSES = 4
 
 
 def read_rules(kit=None):
@@ -202,6 +203,10 @@ class CellLayout:
         self.column_width = self.cut + 2 * rules["M1_c1"]
         self.wire = template["tracks"]["Metal1"]["width"]
 
+        # Via1 pad: end-cap enclosure along the channel wire, side enclosure across it
+        self.pad_along = round(rules["V1_a"] + 2 * rules["V1_c1"], 4)
+        self.pad_across = round(rules["V1_a"] + 2 * rules["V1_c"], 4)
+
         ties = template["ties"]
         rail_half = template["rails"]["width"] / 2
         psd = template["psd"]
@@ -361,6 +366,69 @@ class CellLayout:
                 and level + self.cut / 2 <= bottom - rules["Cnt_e"] + 1e-9}
         return allowed
 
+    # pin pads
+
+    def pad_box(self, track, level):
+        x = self.track_x(track)
+        y = self.levels[level - 1]
+        return kdb.DBox(x - self.pad_along / 2, y - self.pad_across / 2,
+                        x + self.pad_along / 2, y + self.pad_across / 2)
+
+    def track_x(self, track):
+        metal2 = self.template["tracks"]["Metal2"]
+        return round(metal2["offset"] + track * metal2["pitch"], 4)
+
+    def pad_windows(self, right):
+        """Every Metal2 track crossing of a channel level where a Via1 pad can sit on a channel wire.
+
+        A window holds the grid nodes whose wires would come within the Metal1
+        space of the pad, so a pin that owns them all has its pad clear of
+        other nets. Crossings whose pad would come too near a contact column
+        are left out, because a column ends only one space below the outer levels.
+        """
+        space = self.rules["M1_b"]
+        reach = self.pad_along / 2 + space + self.wire / 2
+        columns = [box for _, _, metal in self.column_metal() for box in metal[:1]]
+        metal2 = self.template["tracks"]["Metal2"]
+        windows = []
+        for track in range(math.floor(self.width / metal2["pitch"]) + 1):
+            x = self.track_x(track)
+            if x - self.pad_along / 2 < space / 2 or x + self.pad_along / 2 > self.width - space / 2:
+                continue
+            nodes = [position for position in range(right + 1) if abs(self.x(position) - x) < reach - 1e-9]
+            if not any(self.x(q) <= x for q in nodes) or not any(self.x(q) >= x for q in nodes):
+                continue
+            for level in range(1, len(self.levels) + 1):
+                pad = self.pad_box(track, level)
+                if any(_distance(pad, box) < space - 1e-9 for box in columns):
+                    continue
+                windows.append(Window(track, level, frozenset((q, level) for q in nodes)))
+        return windows
+
+    def pad_requests(self, windows):
+        """Pad windows each signal pin may take, or the crossings its layout source names."""
+        named = getattr(self.source, "PADS", {})
+        unknown = sorted(set(named) - set(self.signal_pins))
+        if unknown:
+            raise FlowError(f"{self.name}: PADS names {unknown}, which are not signal pins")
+        by_place = {(self.track_x(w.track), self.levels[w.level - 1]): w for w in windows}
+        requests = {}
+        for pin in self.signal_pins:
+            if pin not in named:
+                requests[pin] = PadRequest(windows, PAD_TRACKS)
+                continue
+            chosen = []
+            for x, y in named[pin]:
+                window = by_place.get((round(x, 4), round(y, 4)))
+                if window is None:
+                    raise FlowError(f"{self.name}: PADS names {pin} at ({x}, {y}), which is no Metal2 track "
+                                    f"crossing of a channel level with room for a Via1 pad")
+                chosen.append(window)
+            if len({window.track for window in chosen}) < PAD_TRACKS:
+                raise FlowError(f"{self.name}: PADS gives {pin} fewer than {PAD_TRACKS} Metal2 tracks")
+            requests[pin] = PadRequest(chosen, PAD_TRACKS, named=True)
+        return requests
+
     def _grow_small_nets(self, right, terminals):
         """Add free channel nodes to a net whose Metal1 is under the kit's minimum area."""
         taken = {node for tree in self.routed.trees.values() for node in tree}
@@ -409,10 +477,17 @@ class CellLayout:
 
     def build(self, cell_pins):
         self.cell_pins = cell_pins
+        self.signal_pins = [pin for pin, kind in cell_pins.items() if kind not in ("power", "ground")]
         terminals = self.nets()
+
+        # let channel wires run on to half a Metal1 space from the cell side
         right = max(device.position + 1 for device in self.pmos + self.nmos)
+        while self.x(right + 1) + self.wire / 2 <= self.width - self.rules["M1_b"] / 2 + 1e-9:
+            right += 1
+        self.windows = self.pad_windows(right)
         self.routed = route(right, terminals, len(self.levels), self.pad_levels(),
-                            order=getattr(self.source, "ROUTE_ORDER", None))
+                            order=getattr(self.source, "ROUTE_ORDER", None),
+                            pads=self.pad_requests(self.windows))
         self._grow_small_nets(right, terminals)
 
         layout = kdb.Layout()
@@ -424,6 +499,7 @@ class CellLayout:
         self._draw_columns(draw)
         self._draw_gates(draw)
         self._draw_wires(draw)
+        self._draw_pads(draw)
         self._draw_pins(draw)
         draw.merge()
         return layout
@@ -455,25 +531,34 @@ class CellLayout:
             draw.dbox("Activ", self.activ(device))
             draw.dbox("GatPoly", device.shapes.gate.transformed(trans))
 
-    def _draw_columns(self, draw):
+    def column_metal(self):
+        """Cuts and Metal1 of every drawn contact column: list of (net, cuts, metal boxes)."""
+        drawn = []
         for (row, position), (net, diffusion, _) in sorted(self.columns().items()):
             supply = SUPPLIES[row]
             if net != supply and (row, position) not in self.wired_columns:
                 continue
             cuts = self.column_cuts(row, position, diffusion)
-            for cut in cuts:
-                draw.dbox("Cont", cut)
             x = self.x(position)
             half = self.column_width / 2
             low, high = min(cut.bottom for cut in cuts), max(cut.top for cut in cuts)
-            draw.box("Metal1", x - half, low, x + half, high, net=net)
+            metal = [kdb.DBox(x - half, low, x + half, high)]
             if net == supply:
                 rail = self.template["rails"][supply]
-                draw.box("Metal1", x - half, min(low, rail), x + half, max(high, rail), net=net)
+                metal.append(kdb.DBox(x - half, min(low, rail), x + half, max(high, rail)))
             elif row == "nmos":
-                draw.box("Metal1", x - self.wire / 2, high, x + self.wire / 2, self.levels[0], net=net)
+                metal.append(kdb.DBox(x - self.wire / 2, high, x + self.wire / 2, self.levels[0]))
             else:
-                draw.box("Metal1", x - self.wire / 2, self.levels[-1], x + self.wire / 2, low, net=net)
+                metal.append(kdb.DBox(x - self.wire / 2, self.levels[-1], x + self.wire / 2, low))
+            drawn.append((net, cuts, metal))
+        return drawn
+
+    def _draw_columns(self, draw):
+        for net, cuts, metal in self.column_metal():
+            for cut in cuts:
+                draw.dbox("Cont", cut)
+            for box in metal:
+                draw.dbox("Metal1", box, net=net)
 
     def _draw_gates(self, draw):
         rules = self.rules
@@ -520,6 +605,19 @@ class CellLayout:
                         x2, y2 = self.x(step[0]), self.levels[step[1] - 1]
                         draw.box("Metal1", x - half, y - half, x2 + half, y2 + half, net=net)
 
+    def _draw_pads(self, draw):
+        """A Via1 pad at every window a pin owns whole, then close the notches they leave."""
+        space = self.rules["M1_b"]
+        self.pads = {}
+        for pin in self.signal_pins:
+            tree = self.routed.trees[pin]
+            windows = [window for window in self.windows if window.nodes <= tree]
+            self.pads[pin] = [(self.track_x(w.track), self.levels[w.level - 1]) for w in windows]
+            for window in windows:
+                draw.dbox("Metal1", self.pad_box(window.track, window.level), net=pin)
+            draw.close_notches(pin, space, NOTCH_PASSES)
+            draw.check_clearance(pin, space)
+
     def _draw_pins(self, draw):
         for pin, kind in self.cell_pins.items():
             if kind in ("power", "ground"):
@@ -563,13 +661,52 @@ class Drawing:
         self.labels.append((text, x, y))
         self.cell.shapes(self.index("Metal1.text")).insert(kdb.DText(text, kdb.DTrans(x, y)))
 
+    def net_region(self, net):
+        """Merged Metal1 of one net, in database units."""
+        region = kdb.Region()
+        for box in self.nets.get(net, []):
+            region.insert(box.to_itype(self.layout.dbu))
+        return region.merged()
+
+    def close_notches(self, net, space, passes):
+        """Fill every gap under space within one net's Metal1.
+
+        A pad leaves such gaps against its own net's metal, for example the step
+        beside a gate contact, and M1.b counts notches. Facing edges are filled
+        first, measured by projection so that the fill stays within the step; a
+        corner gap left after that is filled from corner to corner.
+        """
+        dbu = self.layout.dbu
+        limit = round(space / dbu)
+        for _ in range(passes):
+            region = self.net_region(net)
+            notches = region.space_check(limit, False, kdb.Metrics.Projection)
+            if notches.is_empty():
+                notches = region.space_check(limit, False, kdb.Metrics.Euclidian)
+            if notches.is_empty():
+                return
+            for pair in notches.each():
+                self.dbox("Metal1", pair.bbox().to_dtype(dbu), net=net)
+        raise FlowError(f"{self.cell.name}: notches in the Metal1 of {net} remain after {passes} passes")
+
+    def check_clearance(self, net, space):
+        """Fail where one net's Metal1 touches or comes within space of another net's."""
+        dbu = self.layout.dbu
+        others = kdb.Region()
+        for other in self.nets:
+            if other != net:
+                others += self.net_region(other)
+        mine = self.net_region(net)
+        overlap = mine & others
+        close = mine.separation_check(others, round(space / dbu), False, kdb.Metrics.Euclidian)
+        if not overlap.is_empty() or not close.is_empty():
+            where = (overlap.bbox() if not overlap.is_empty() else close.bbox()).to_dtype(dbu)
+            raise FlowError(f"{self.cell.name}: Metal1 of {net} comes within {space} um of another net near {where}")
+
     def pins(self):
         """Metal1.pin over all the Metal1 of each pin net, as the kit's cells draw it."""
         for text, x, y in self.labels:
-            region = kdb.Region()
-            for box in self.nets.get(text, []):
-                region.insert(box.to_itype(self.layout.dbu))
-            self.cell.shapes(self.index("Metal1.pin")).insert(region.merged())
+            self.cell.shapes(self.index("Metal1.pin")).insert(self.net_region(text))
 
     def merge(self):
         for name, index in self.indexes.items():
@@ -579,6 +716,13 @@ class Drawing:
             region = kdb.Region(shapes).merged()
             shapes.clear()
             shapes.insert(region)
+
+
+def _distance(first, second):
+    """Euclidean distance between two boxes, zero where they touch or overlap."""
+    dx = max(0.0, first.left - second.right, second.left - first.right)
+    dy = max(0.0, first.bottom - second.top, second.bottom - first.top)
+    return math.hypot(dx, dy)
 
 
 def load_source(path):
@@ -610,6 +754,9 @@ def build_cell(name, template, out_dir=BUILD / "gds", devices_dir=BUILD / "devic
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
     print(f"layout: wrote {out} ({cell.sites} sites, {cell.width:.2f} x {cell.height:.2f} um)")
+    for pin, pads in cell.pads.items():
+        places = ", ".join(f"({x:g}, {y:g})" for x, y in pads)
+        print(f"layout: {name} pin {pin} pads at {places}")
     return out
 
 

@@ -16,19 +16,39 @@ class Terminal:
     position: int
 
 
+@dataclass(frozen=True)
+class Window:
+    track: int       # Metal2 track index
+    level: int
+    nodes: frozenset  # grid nodes that the pad covers or must keep free of other nets
+
+
+@dataclass
+class PadRequest:
+    windows: list
+    tracks: int = 2       # distinct tracks wanted when no window is named
+    named: bool = False   # every window is required
+
+
 @dataclass
 class Routed:
     trees: dict = field(default_factory=dict)      # net -> set of (position, level)
     contacts: dict = field(default_factory=dict)   # (position, net) -> level
+    pads: dict = field(default_factory=dict)       # net -> list of claimed windows
 
 
-def route(width, nets, levels, pad_levels, order=None, seed=SEED, orders=ORDERS):
+def route(width, nets, levels, pad_levels, order=None, seed=SEED, orders=ORDERS, pads=None):
     """Route nets on a grid of positions 0..width and levels 1..levels.
 
     Top terminals enter at the highest level, bottom terminals at level 1, and
     gate terminals may take a contact at any level that pad_levels allows for
-    their position. Metal1 is one layer, so nets never cross on the grid.
+    their position. Metal1 is one layer, so nets never cross on the grid. A net
+    with a pad request also claims Via1 pad windows on distinct Metal2 tracks.
     """
+    pads = pads or {}
+    unknown = set(pads) - set(nets)
+    if unknown:
+        raise FlowError(f"pad requests for nets with no terminals: {sorted(unknown)}")
     names = sorted(nets)
     stacks = {}
     for net, terminals in nets.items():
@@ -55,13 +75,14 @@ def route(width, nets, levels, pad_levels, order=None, seed=SEED, orders=ORDERS)
         if tuple(candidate) in seen:
             continue
         seen.add(tuple(candidate))
-        result = _route_order(width, nets, candidate, levels, pad_levels, stacks)
+        result = _route_order(width, nets, candidate, levels, pad_levels, stacks, pads)
         if result:
             return result
-    raise FlowError(f"channel router: no planar route for nets {names} in {len(seen)} orders")
+    wanted = "" if not pads else f" with pads for {sorted(pads)}"
+    raise FlowError(f"channel router: no planar route for nets {names}{wanted} in {len(seen)} orders")
 
 
-def _route_order(width, nets, order, levels, pad_levels, stacks):
+def _route_order(width, nets, order, levels, pad_levels, stacks, pads):
     owner = {}
     for net, terminals in nets.items():
         for terminal in terminals:
@@ -123,34 +144,74 @@ def _route_order(width, nets, order, levels, pad_levels, stacks):
                         targets.setdefault(node, index)
             if not targets:
                 return None
-            previous = {node: None for node in tree}
-            queue = deque(sorted(tree))
-            hit = None
-            while queue:
-                node = queue.popleft()
-                if node in targets:
-                    hit = node
-                    break
-                position, level = node
-                for step in ((position + 1, level), (position - 1, level),
-                             (position, level + 1), (position, level - 1)):
-                    if not (0 <= step[0] <= width and 1 <= step[1] <= levels):
-                        continue
-                    if step in previous or owner.get(step, net) != net:
-                        continue
-                    previous[step] = node
-                    queue.append(step)
+            hit = _extend(tree, targets, owner, net, width, levels)
             if hit is None:
                 return None
             index = targets[hit]
             if gates[index]:
                 routed.contacts[hit[0], net] = hit[1]
-            node = hit
+            remaining.remove(index)
+        routed.trees[net] = tree
+        if net in pads and not _claim_pads(net, pads[net], tree, owner, routed, width, levels):
+            return None
+    return routed
+
+
+def _claim_pads(net, request, tree, owner, routed, width, levels):
+    """Join the tree to pad windows, nearest first, each on a track of its own."""
+    routed.pads[net] = []
+    tracks = set()
+    remaining = list(request.windows)
+    while True:
+        if request.named:
+            if not remaining:
+                return True
+            choices = remaining[:1]
+        else:
+            if len(tracks) >= request.tracks:
+                return True
+            choices = [window for window in remaining if window.track not in tracks]
+        targets = {}
+        for window in choices:
+            if all(owner.get(node, net) == net for node in window.nodes):
+                for node in window.nodes:
+                    targets.setdefault(node, window)
+        if not targets:
+            return False
+
+        # join the nearest free window and claim all of it
+        hit = _extend(tree, targets, owner, net, width, levels)
+        if hit is None:
+            return False
+        window = targets[hit]
+        for node in window.nodes:
+            tree.add(node)
+            owner[node] = net
+        routed.pads[net].append(window)
+        tracks.add(window.track)
+        remaining.remove(window)
+
+
+def _extend(tree, targets, owner, net, width, levels):
+    """Grow the tree breadth first to the nearest target node; return that node or None."""
+    previous = {node: None for node in tree}
+    queue = deque(sorted(tree))
+    while queue:
+        node = queue.popleft()
+        if node in targets:
+            hit = node
             while node is not None:
                 tree.add(node)
                 owner[node] = net
                 node = previous[node]
-            remaining.remove(index)
-        routed.trees[net] = tree
-    return routed
-
+            return hit
+        position, level = node
+        for step in ((position + 1, level), (position - 1, level),
+                     (position, level + 1), (position, level - 1)):
+            if not (0 <= step[0] <= width and 1 <= step[1] <= levels):
+                continue
+            if step in previous or owner.get(step, net) != net:
+                continue
+            previous[step] = node
+            queue.append(step)
+    return None

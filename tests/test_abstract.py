@@ -104,13 +104,13 @@ def parse_lef(text):
     return macros
 
 
-def metal1_rects(block):
+def metal1_rects(block, wanted="Metal1"):
     rects, layer = [], None
     for line in block.splitlines():
         words = line.split()
         if words[:1] == ["LAYER"]:
             layer = words[1]
-        elif words[:1] == ["RECT"] and layer == "Metal1":
+        elif words[:1] == ["RECT"] and layer == wanted:
             rects.append(tuple(words[1:5]))
     return rects
 
@@ -184,6 +184,23 @@ def test_synthetic_cell(tmp_path):
     assert "ANTENNADIFFAREA 0.6660 LAYER Metal1 ;" in text
     assert lef["A"]["diff"] is None and lef["Y"]["gate"] is None
     assert "ANTENNAMODEL OXIDE1 ;" in text
+
+
+def test_upper_metal_obstruction(tmp_path):
+    print("checking that Metal2 and Via1 drawn in a cell come out as OBS on their own layers")
+    shapes = synthetic_shapes()
+    shapes["Metal2"] = [(860, 1000, 1060, 2000), (1000, 1900, 1500, 2100)]
+    shapes["Via1"] = [(865, 1805, 1055, 1995)]
+    text = write_lef(write_gds(tmp_path / f"{CELL}.gds", shapes), CELL, PINS, TEMPLATE, tmp_path / f"{CELL}.lef")
+    obstruction = re.search(r"^  OBS\n(.*?)^  END$", text, re.S | re.M).group(1)
+    metal2 = metal1_rects(obstruction, "Metal2")
+    print(f"  Metal2 {metal2}, Via1 {metal1_rects(obstruction, 'Via1')}")
+    assert (region_of(metal2) ^ region_of_boxes(shapes["Metal2"])).is_empty()
+    assert metal1_rects(obstruction, "Via1") == [("0.865", "1.805", "1.055", "1.995")]
+    assert len(metal1_rects(obstruction)) == 2
+    for pin in PINS:
+        block = re.search(rf"PIN {pin}\n(.*?)END {pin}", text, re.S).group(1)
+        assert "Metal2" not in block and "Via1" not in block
 
 
 def test_hierarchy_flattened(tmp_path):

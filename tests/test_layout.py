@@ -10,8 +10,8 @@ import pytest
 from lean_clock import FlowError
 from lean_clock.cells import read_cdl, read_cells, read_sizing
 from lean_clock.devices import build_all
-from lean_clock.layout import CellLayout, build_cell, load_source, read_device, read_rules
-from lean_clock.route import Terminal, route
+from lean_clock.layout import CellLayout, Drawing, build_cell, load_source, read_device, read_rules
+from lean_clock.route import PadRequest, Terminal, Window, route
 from lean_clock.template import kit_root, read_template
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -323,3 +323,141 @@ def test_built_flip_flop(tmp_path, template, devices):
                     f"{text.string} is not on Metal1"
                 labels.append(text.string)
     assert sorted(labels) == sorted(pins) == ["CLK", "D", "Q", "VDD", "VSS"]
+
+
+# Pin pads
+
+def pin_metal(layout, top, layers, pin):
+    """Metal1 polygons under the label of one pin."""
+    metal = region(layout, top, layers["Metal1"])
+    labels = kdb.Texts(top.begin_shapes_rec(layout.find_layer(*layers["Metal1.text"])))
+    point = next(text.position() for text in labels.each() if text.string == pin)
+    return metal.interacting(kdb.Region(kdb.Box(point, point).enlarged(1, 1)))
+
+
+def built_cell(name, template, rules, devices, cells_dir):
+    source = load_source(cells_dir / name / "layout.py")
+    cdl = read_cdl(cells_dir / name / f"{name}.cdl")
+    cell = CellLayout(name, source, template, read_sizing(cells_dir / "sizing.csv"), cdl, devices, rules)
+    layout = cell.build(read_cells(cells_dir / "cells.toml")[name]["pins"])
+    return cell, layout
+
+
+@pytest.mark.parametrize("name, folder", [(TSPC, None), (STACK, STACK_DIR)])
+def test_pins_carry_pads_on_two_tracks(template, rules, devices, name, folder):
+    cell, layout = built_cell(name, template, rules, devices, folder or (CASES.parent.parent / "cells"))
+    top = layout.top_cell()
+    along = rules["V1_a"] + 2 * rules["V1_c1"]
+    across = rules["V1_a"] + 2 * rules["V1_c"]
+    pitch = template["tracks"]["Metal2"]["pitch"]
+    print(f"checking {name}: every signal pin holds {along:.2f} x {across:.2f} um Via1 pads on two Metal2 tracks")
+    assert cell.pads and set(cell.pads) == set(cell.signal_pins)
+    for pin, pads in sorted(cell.pads.items()):
+        metal = pin_metal(layout, top, template["layers"], pin)
+        tracks = {round(x / pitch) for x, _ in pads}
+        print(f"  {pin}: pads at {pads}, tracks {sorted(tracks)}")
+        assert len(tracks) >= 2
+        for x, y in pads:
+            assert x == pytest.approx(round(x / pitch) * pitch, abs=1e-6)
+            assert y in cell.levels
+            pad = kdb.DBox(x - along / 2, y - across / 2, x + along / 2, y + across / 2)
+            assert (kdb.Region(pad.to_itype(layout.dbu)) - metal).is_empty(), f"{pin} pad at {x}, {y} leaves the pin"
+
+
+def pads_case(tmp_path, pads):
+    folder = case_copy(tmp_path, (STACK_DIR / STACK / "layout.py").read_text() + f"PADS = {pads!r}\n")
+    return folder
+
+
+def test_named_pads_are_drawn(tmp_path, template, rules, devices):
+    named = {"A": [(0.48, 2.52), (0.96, 2.52)], "B": [(1.44, 2.1), (1.92, 2.1)]}
+    print(f"checking that pads named in the layout source, {named}, are where the pins get them")
+    automatic, _ = built_cell(STACK, template, rules, devices, STACK_DIR)
+    print(f"  without names: A {automatic.pads['A']}, B {automatic.pads['B']}")
+    assert automatic.pads["A"] != named["A"]
+    cell, layout = built_cell(STACK, template, rules, devices, pads_case(tmp_path, named))
+    print(f"  with names: A {cell.pads['A']}, B {cell.pads['B']}")
+    for pin, places in named.items():
+        assert set(places) <= set(cell.pads[pin])
+
+
+@pytest.mark.parametrize("pads, pattern", [
+    ({"A": [(0.5, 2.1), (0.96, 2.1)]}, r"PADS names A at \(0\.5, 2\.1\), which is no Metal2 track crossing"),
+    ({"A": [(0.48, 2.0), (0.96, 2.1)]}, r"PADS names A at \(0\.48, 2\.0\)"),
+    ({"A": [(0.48, 2.1), (0.48, 2.52)]}, r"PADS gives A fewer than 2 Metal2 tracks"),
+    ({"VDD": [(0.48, 2.1), (0.96, 2.1)]}, r"PADS names \['VDD'\], which are not signal pins"),
+], ids=["off_track", "off_level", "one_track", "supply_pin"])
+def test_bad_named_pads(tmp_path, template, rules, devices, pads, pattern):
+    print(f"checking that PADS = {pads} is refused")
+    folder = pads_case(tmp_path, pads)
+    expect_failure(lambda: built_cell(STACK, template, rules, devices, folder), pattern)
+
+
+def drawing():
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("lc_case_notch")
+    layers = {"Metal1": [8, 0], "Metal1.pin": [8, 2], "Metal1.text": [8, 25]}
+    return Drawing(layout, cell, layers)
+
+
+@pytest.mark.parametrize("gap, filled", [(0.18, False), (0.175, True), (0.115, True)])
+def test_close_notches_beside_a_step(rules, gap, filled):
+    space = rules["M1_b"]
+    print(f"checking a pad {gap} um from a gate contact step on its own wire "
+          f"({'filled' if filled else 'left alone'} against the {space} um space)")
+    draw = drawing()
+    draw.box("Metal1", 0, -0.08, 2.0, 0.08, net="CLK")
+    draw.box("Metal1", 0.5, -0.105, 0.79, 0.105, net="CLK")
+    draw.box("Metal1", 0.79 + gap, -0.13, 0.95 + gap, 0.13, net="CLK")
+    before = draw.net_region("CLK").area()
+    draw.close_notches("CLK", space, 4)
+    region = draw.net_region("CLK")
+    added = (region.area() - before) * 1e-6
+    print(f"  added {added:.5f} um2")
+    assert region.space_check(round(space * 1000), False, kdb.Metrics.Euclidian).is_empty()
+    if filled:
+        # the fill spans the gap at the pad's height only, above and below the wire
+        assert added == pytest.approx(2 * gap * 0.025, abs=1e-6)
+        assert region.bbox().bottom == -130 and region.bbox().top == 130
+    else:
+        assert added == 0
+
+
+@pytest.mark.parametrize("gap, clear", [(0.18, True), (0.175, False), (0.0, False)])
+def test_check_clearance_to_other_nets(rules, gap, clear):
+    space = rules["M1_b"]
+    print(f"checking a pad {gap} um from another net's wire against the {space} um space")
+    draw = drawing()
+    draw.box("Metal1", 0, -0.105, 0.29, 0.105, net="D")
+    draw.box("Metal1", 0.29 + gap, -0.08, 1.0, 0.08, net="x")
+    if clear:
+        draw.check_clearance("D", space)
+        print("  clear")
+    else:
+        expect_failure(lambda: draw.check_clearance("D", space), r"Metal1 of D comes within 0\.18 um of another net")
+
+
+def test_pads_on_distinct_tracks_in_either_window_order():
+    nets = {"a": [Terminal("top", 2)]}
+    windows = [Window(0, 2, frozenset({(1, 2), (2, 2)})),
+               Window(0, 3, frozenset({(1, 3), (2, 3)})),
+               Window(1, 2, frozenset({(3, 2), (4, 2)}))]
+    for given in (windows, windows[::-1]):
+        print(f"checking that net a takes pads on two tracks from windows {[(w.track, w.level) for w in given]}")
+        routed = route(5, nets, 3, {}, pads={"a": PadRequest(given, 2)})
+        claimed = routed.pads["a"]
+        print(f"  claimed {[(w.track, w.level) for w in claimed]}")
+        assert len({w.track for w in claimed}) == 2
+        assert all(w.nodes <= routed.trees["a"] for w in claimed)
+
+
+def test_pad_window_taken_by_another_net():
+    nets = {"a": [Terminal("top", 0)], "b": [Terminal("bottom", 3), Terminal("top", 3)]}
+    windows = [Window(0, 2, frozenset({(0, 2), (1, 2)})), Window(1, 2, frozenset({(2, 2), (3, 2)}))]
+    print("checking that net a cannot take a window on a node that net b's wire must cross, in any order")
+    expect_failure(lambda: route(3, nets, 3, {}, pads={"a": PadRequest(windows, 2)}), r"no planar route")
+    print("checking that the same request routes once net b has room to pass")
+    nets["b"] = [Terminal("bottom", 4), Terminal("top", 4)]
+    routed = route(4, nets, 3, {}, pads={"a": PadRequest(windows, 2)})
+    assert [w.track for w in routed.pads["a"]] == [0, 1]

@@ -2,5 +2,5 @@
 
 # rows from left to right; neighbours that share a net share a contact column
 # NAME/NET puts the device's diffusion on NET at its left
-PMOS = ["MP1", "MP2", "MP3/VDD", "MP4/qn", "MP5"]
-NMOS = ["MN1/x", "MN2", "MN3", "MN4", "MN5", "MN6/Q"]
+PMOS = ["MP1/VDD", "MP2", "MP3/VDD", "MP4/qn", "MP5/Q"]
+NMOS = ["MN1/x", "MN3/VSS", "MN2", "MN4/VSS", "MN5", "MN6/Q"]
