@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed once before any design work. This table keeps each finding of that review (DR1 to DR12), the cases that a second reading of the plan raised (R2.1 to R2.4), and the faults found while the cells were built (B1 onward), with the test or run that covers each. A finding that nothing covers yet says so and why; its work stands in signoff/pending.
+The plan was reviewed once before any design work and again when the pin rule changed. This table keeps each finding of those reviews (DR1 to DR17), the cases that a second reading of the plan raised (R2.1 to R2.4), and the faults found while the cells were built (B1 onward), with the test or run that covers each. A finding that nothing covers yet says so and why; its work stands in signoff/pending.
 
 Severity follows the review: high findings would have let a wrong cell or a wrong figure pass sign-off, medium ones would have cost time or hidden a regression.
 
@@ -50,8 +50,8 @@ Review of the plan
    * - DR7
      - high
      - A Metal1 obstruction leaves every Metal2 access point in place, so the access_blocked fault could not fail its gate.
-     - Plant Metal2 over the points of the pin with the fewest.
-     - Not covered yet: the access bench and the fault are not built (bench:access, fault:access_blocked).
+     - The access_blocked fault draws Metal2 over every legal point but one of the pin with the fewest. lean_clock.abstract writes drawn Metal2 and Via1 as ``OBS`` on their own layers, and the counter reads Metal2 from the pins and ``OBS``.
+     - tests/test_access.py (a Metal1 neighbour leaves the legal count unchanged, a Metal2 shape over a point removes one); tests/test_abstract.py (Metal2 and Via1 written as ``OBS``); the access_blocked fault in signoff/lean_clock.toml, which must fail spec:pin_access_lc_dfxtp_tspc_1.
    * - DR8
      - high
      - With its feedback cut, the master still holds while D stays at the stored value.
@@ -77,6 +77,44 @@ Review of the plan
      - A DC operating point cannot hold a dynamic state; library-wide rows would let one cell hide another; no reset arcs; the kit cell cannot be a library cell.
      - Leakage from a state-setting transient; one locked row per cell; reset arcs; the kit cell's area from its LEF.
      - The per-cell rows are in the locked specification and signoff judges each. The rest is not covered yet (study:characteriser, cell:lc_dfrtp_tspc_1).
+
+Review of the routable-pin rule
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR13
+     - high
+     - ``D`` of lc_dfxtp_tspc_1 was a 0.16 um Metal1 wire at x 0.62 to 0.78, between the Metal2 tracks at 0.48 and 0.96, with its neighbour at exactly the Metal1 space. ``pin_access`` reported DRT-0073 and no block using the cell could be routed, while every cell-level check passed.
+     - The assembler draws a Via1 pad (0.29 by 0.21 um) at Metal2 and Metal1 track crossings of every signal pin, on at least two Metal2 tracks, and the channel router reserves room for them. lc_dfxtp_tspc_1 was placed again at the same 13 sites.
+     - The spec row pin_access_lc_dfxtp_tspc_1; tests/test_pin_access.py, which places every cell in R0, MX and MY beside kit cells and runs OpenROAD's ``pin_access``; tests/test_layout.py (pads inside the pin on two tracks, named pads, refused names).
+   * - DR14
+     - high
+     - The counter counts pads inside the pin, OpenROAD also accepts pads that leave it, so one count cannot check the other.
+     - The counter prints a second, router count by OpenROAD's own test, and only that count is compared with OpenROAD.
+     - reports/access.md and tests/test_pin_access.py, which compare the router count with OpenROAD's on-track points pin by pin on lc_dfxtp_tspc_1.
+   * - DR15
+     - high
+     - An open pin gets no DRT-0073 and no access point, silently, so a test with open pins passes.
+     - Every signal pin of the test floorplan is on a net of its own, and the check reads every pin's access points from the database and fails on none.
+     - tests/test_pin_access.py, whose case with ``D`` open and unreachable must fail.
+   * - DR16
+     - medium
+     - An access table written by a test, after ``signoff run``, would be missing or stale when ``[[rebuilt]]`` compares it.
+     - The build writes build/access/access.csv as its access step, before ``signoff run``.
+     - ``[[rebuilt]]`` on reports/access.csv in signoff/lean_clock.toml.
+   * - DR17
+     - low
+     - Two points on one Metal2 track, which one Metal2 wire blocks, read as two.
+     - Points count once for each Metal2 track; the table prints the distinct tracks.
+     - tests/test_access.py (two points on one track give one); the pin_access rows.
 
 Second reading of the plan
 --------------------------
@@ -143,3 +181,13 @@ Found while building
      - A pin reached by a joined gate strip and nothing else (``D``) had a single 0.16 by 0.26 um Metal1 piece, under the kit's 0.09 um2 minimum area (M1.d).
      - The assembler adds free channel nodes to any net under the minimum area.
      - signoff drc of lc_dfxtp_tspc_1.
+   * - B5
+     - medium
+     - A Via1 pad next to a step of its own net, such as the gate contact of ``CLK`` 0.115 um away, leaves a notch under the 0.18 um Metal1 space (M1.b counts notches). On the first layout of lc_dfxtp_tspc_1, OpenROAD's ``pin_access`` gave ``CLK`` no access point at that crossing (x 2.40, y 1.68), and the counter's router count, which follows OpenROAD's test, leaves it out for that notch alone.
+     - The assembler fills every gap under the space within a pin's Metal1 after drawing its pads, facing edges first.
+     - tests/test_layout.py (gaps of 0.18, 0.175 and 0.115 um); signoff drc of lc_dfxtp_tspc_1.
+   * - B6
+     - medium
+     - Filling a notch with the box of a corner-to-corner edge pair reached 0.04 um below the pad and came within 0.14 um of the gate contact of ``CLK`` in one trial placement.
+     - Facing edges are filled by projection, corner gaps only after that, and every pin's Metal1 is checked against every other net after its pads are drawn; a pin that comes too close stops the build.
+     - tests/test_layout.py (a neighbour at 0.18 um passes, at 0.175 um and touching fails).

@@ -8,13 +8,19 @@ from pathlib import Path
 
 from lean_clock import BUILD, FlowError
 from lean_clock.abstract import write_lef
+from lean_clock.access import access_table
 from lean_clock.cells import read_cells, read_sizing
 from lean_clock.devices import build_all
 from lean_clock.layout import build_cell
-from lean_clock.template import kit_root, write_template
+from lean_clock.template import SOURCES, kit_root, load_template, write_template
 
 
-def build(names=None, kit=None):
+def build(names=None, kit=None, reuse=False):
+    """Template, devices, layouts, abstracts and the access table.
+
+    With reuse, the template and devices already under build/ are taken as
+    they are and only the named cells are drawn again.
+    """
     cells = read_cells()
     names = names or list(cells)
     unknown = [name for name in names if name not in cells]
@@ -30,13 +36,20 @@ def build(names=None, kit=None):
         return result
 
     kit = Path(kit) if kit else kit_root()
-    template = stage("template", lambda: write_template(kit, BUILD / "template.json"))
-    stage("devices", lambda: build_all(read_sizing(), template["layers"], BUILD / "devices", set(names)))
+    if reuse:
+        template = load_template(BUILD / "template.json")
+    else:
+        template = stage("template", lambda: write_template(kit, BUILD / "template.json"))
+        stage("devices", lambda: build_all(read_sizing(), template["layers"], BUILD / "devices", set(names)))
     for name in names:
         gds = stage(f"layout {name}", lambda name=name: build_cell(name, template))
         pins = cells[name]["pins"]
         stage(f"abstract {name}",
               lambda name=name, gds=gds, pins=pins: write_lef(gds, name, pins, template, BUILD / "lef" / f"{name}.lef"))
+
+    # count the access points of every cell, built now or before
+    lefs = [BUILD / "lef" / f"{name}.lef" for name in cells]
+    stage("access", lambda: access_table(lefs, kit / SOURCES["tech_lef"], BUILD / "access" / "access.csv"))
     return stages
 
 
@@ -46,10 +59,12 @@ def main(argv=None):
     build_parser = commands.add_parser("build", help="template, devices, layouts and abstracts")
     build_parser.add_argument("cells", nargs="*")
     build_parser.add_argument("--kit", type=Path)
+    build_parser.add_argument("--reuse", action="store_true",
+                              help="keep the built template and devices; draw only the named cells")
     args = parser.parse_args(argv)
     try:
         if args.command == "build":
-            build(args.cells, args.kit)
+            build(args.cells, args.kit, args.reuse)
     except FlowError as error:
         print(f"lean-clock: error: {error}", file=sys.stderr)
         return 1

@@ -27,8 +27,9 @@ Both create a virtual environment in build/venv and install the package with its
 | devices | `python -m lean_clock.devices` | build/devices/*.gds, one Magic run for each distinct device of cells/sizing.csv |
 | layout | `python -m lean_clock.layout` | build/gds/CELL.gds |
 | abstract | `python -m lean_clock.abstract` | build/lef/CELL.lef |
+| access | `python -m lean_clock.access` | build/access/access.csv: Metal1 track crossings, legal Metal2 points, Metal2 tracks and the router's count for every signal pin |
 
-`python -m lean_clock build` runs all four. The committed LEF in lef/ must equal the built one, which `signoff` checks.
+`python -m lean_clock build` runs all five. `python -m lean_clock build --reuse CELL` draws one cell again from the template and devices already built, writes its LEF and counts the access points of every cell, which is what a fault's build does. The committed LEF in lef/ and the access table in reports/access.csv must equal the built ones, which `signoff` checks.
 
 ## Adding a cell
 
@@ -37,9 +38,12 @@ A cell needs an entry in cells/cells.toml (name and pins), one row a transistor 
 - orients each device so that neighbours on a common net share a contact column, and breaks the diffusion elsewhere (write `MP3/VDD` to put the VDD side of MP3 on its left);
 - draws each contact column on one grid from the rail side, sized to the narrower of the two diffusions that share it;
 - joins a PMOS and an NMOS gate on one net in the same column with a poly strip;
-- routes the remaining nets in Metal1 on the kit's horizontal tracks between the rows (1.26, 1.68, 2.10 and 2.52 um), and places gate contacts where their pads keep clear of the diffusion.
+- routes the remaining nets in Metal1 on the kit's horizontal tracks between the rows (1.26, 1.68, 2.10 and 2.52 um), and places gate contacts where their pads keep clear of the diffusion;
+- gives every signal pin Via1 pads (0.29 by 0.21 um) at crossings of the Metal2 tracks (x = k * 0.48 um from the cell origin) with those levels, on at least two Metal2 tracks, so that a router lands its vias inside the pin. The router reserves the Metal1 around each pad, every crossing that a pin's wiring already covers gets a pad too, and gaps under the Metal1 space between a pad and its own net are filled.
 
-Metal1 is the only routing layer inside a cell, so nets can't cross. When the router finds no planar route it stops and names the nets. Reorder the rows, flip a stack in the CDL or shift the NMOS row, and build again.
+A layout source may name a pin's crossings, in um, for example `PADS = {"D": [(0.96, 2.10), (1.44, 2.10)]}`; they must lie on two Metal2 tracks at least.
+
+Metal1 is the only routing layer inside a cell, so nets can't cross. When the router finds no planar route, pads included, it stops and names the nets. Reorder the rows, flip a device with `NAME/NET`, flip a stack in the CDL or shift the NMOS row, and build again. A wider cell (`SITES = N`) lets the channel run on to the new side.
 
 The assembler reads the kit's rule values (contact size and spacing, enclosures, pSD spacing to the gates) from the kit's DRC rule file, and the row template from the kit's cells, so no rule or template value is typed into the flow.
 
@@ -48,3 +52,9 @@ The assembler reads the kit's rule values (contact size and spacing, enclosures,
 `make signoff` runs `signoff run signoff/lean_clock.toml` on what was just built. signoff/lean_clock.toml includes the locked specification signoff/lean_clock.limits.toml, which is a copy of the shared one and must not be edited. While you work, `signoff run signoff/lean_clock.toml --only drc,lvs` runs a part.
 
 The project adds two benches of its own. benches/q_glitch.sp holds D at 0 and at 1, sweeps the clock slew from 20 ps to 1 ns with 2 fF on Q, and limits the movement of Q from its rail to 10% of VDD at the two signed-off corners. benches/q_glitch_corners.py runs the same deck over the tt, ss, ff, sf and fs models at 1.08 and 1.32 V and at -40 and 125 C. A TSPC n-latch can let its output dip on every rising clock edge while the precharged node is still falling, which a delay measurement never shows.
+
+The access bench, benches/access.py, reads build/access/access.csv and prints `CELL_min_m2_points`, the fewest Metal2 tracks with a legal access point on any signal pin of the cell, and every crossing that is not a legal point. A legal point is a Metal1 and Metal2 track crossing where a Via1 of the kit's technology LEF fits with its Metal1 inside the pin and its Metal2 clear of every Metal2 of the cell. The router's count, also in the table, lets the Via1's Metal1 leave the pin as long as it keeps the Metal1 space, as OpenROAD does, and is the only one of the two that may be compared with OpenROAD. The fault tests/faults/access_blocked.patch draws Metal2 over all but one legal point of the pin with the fewest and must fail the cell's pin_access row.
+
+## Routability
+
+A cell that is clean in DRC and LVS can still stop the detailed router. `python -m lean_clock.pin_access` places every cell of the library in R0, MX and MY between kit cells in a small OpenROAD floorplan, with every signal pin on a net of its own and the tracks of block/flow/make_tracks.tcl (Metal2 every 0.48 um and Metal1 every 0.42 um from the row origin, so that they meet the site grid). It runs `pin_access` and fails on any signal pin without an access point, also a pin left open, which OpenROAD skips without a word. tests/test_pin_access.py runs it in CI, and reports/access.md compares the router's count with OpenROAD's on-track points on lc_dfxtp_tspc_1.
