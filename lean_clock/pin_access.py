@@ -257,19 +257,6 @@ def on_track_points(access, cell):
             for pin, points in master["pins"].items()}
 
 
-def cell_on_track(name, orientation, lef=None, run_dir=RUN_DIR, cells_path=CELLS / "cells.toml"):
-    """Run one orientation for one cell; return on_track_points for it.
-
-    A pin that OpenROAD finds no access point for comes back with an empty list.
-    """
-    cells = read_cells(cells_path)
-    if name not in cells:
-        raise FlowError(f"{cells_path}: no cell {name}")
-    lefs = {name: Path(lef) if lef else LEF_DIR / f"{name}.lef"}
-    access = run_orientation({name: cells[name]}, lefs, orientation, Path(run_dir) / name)
-    return on_track_points(access, name)
-
-
 # Evaluation
 
 def problems(access, cells):
