@@ -191,3 +191,28 @@ Found while building
      - Filling a notch with the box of a corner-to-corner edge pair reached 0.04 um below the pad and came within 0.14 um of the gate contact of ``CLK`` in one trial placement.
      - Facing edges are filled by projection, corner gaps only after that, and every pin's Metal1 is checked against every other net after its pads are drawn; a pin that comes too close stops the build.
      - tests/test_layout.py (a neighbour at 0.18 um passes, at 0.175 um and touching fails).
+   * - B7
+     - high
+     - With lc_dfxtp_tspc_1's widths (1.00 um PMOS, 0.74 um NMOS), a gate pad fits on only one or two of the four channel tracks beside the wide devices: a 1.00 um PMOS closes the track at 2.10 um by 0.02 um. No placement of lc_dfxtp_etspc_1 out of 600 ranked by gate alignment routed.
+     - The new cells use 0.96 um PMOS where lc_dfxtp_tspc_1 has 1.00 um, and doc/cells.rst and the README give the widths beside which each track takes a pad (NMOS 0.56 um for 1.26 um, PMOS 0.96 um for 2.10 um, PMOS 0.56 um for 2.52 um).
+     - tests/test_layout.py (the track at 2.10 um is open beside the 0.96 um MP8 of lc_dfxtp_etspc_1 and closed beside the 1.00 um MP5 of lc_dfxtp_tspc_1).
+   * - B8
+     - high
+     - Metal1 is one layer, so a clock net that runs along the channel walls in every stage output that must reach from a PMOS column to an NMOS column. Even with narrower devices, no placement of lc_dfxtp_etspc_1 routed in Metal1 alone.
+     - A net may jump in poly, on its own gate strip or lone gate or at a gate position with no poly in the channel, and only where that fails in Metal2 between two Via1 pads on one track, which the LEF states as an obstruction. The assembler draws the jump's poly, contacts and Metal2.
+     - tests/test_layout.py (crossing nets route on a strip of either net but not on a third net's strip, a free position takes one jump, a jump of one level fails, a Metal1 route takes no jump, a Metal2 jump routes the crossing); signoff drc, lvs and abutment of lc_dfxtp_etspc_1 (one poly jump, one Metal2 jump) and lc_mdfxtp_tspc_2b.
+   * - B9
+     - medium
+     - The greedy router takes the shortest Metal1 path for the first net, which can wall off the second net even where a jump would free it: two crossing nets with a strip failed in both orders.
+     - Jumps are tried at a low cost first, so that a net leaves Metal1 to the nets after it, and where every order fails the router negotiates, raising the price of shared nodes each round until none is shared.
+     - tests/test_layout.py (the crossing nets jump on a strip; a three-net case that fails in every order and jump cost routes by negotiation).
+   * - B10
+     - high
+     - An odd ``NMOS_SHIFT`` puts each N gate halfway between two P gates, 0.34 um from their poly. A trial placement of lc_mdfxtp_tspc_2b routed but gave 55 Gat.b errors in signoff drc and 1540 in abutment.
+     - The assembler refuses an odd shift, and a layout source lines gates up with ``.`` (an empty gate position) and ``|`` (a break between neighbours on one net) instead.
+     - tests/test_layout.py (a shift of one half pitch is refused).
+   * - B11
+     - medium
+     - A Metal2 jump on a track where a pin has its claimed Via1 pad within a level takes that access point; in lc_dfxtp_etspc_1 the jump of ``x2`` takes one of the eleven crossings of ``CLK``.
+     - The router fails a route in which a Metal2 jump comes within one level of a claimed pin pad on its track; other crossings of the pin may still be lost, and the access table counts what is left.
+     - tests/test_layout.py (pads one level below and above the jump fail, two levels above routes); the access table and the pin_access rows of every cell.

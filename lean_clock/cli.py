@@ -11,12 +11,13 @@ from lean_clock.abstract import write_lef
 from lean_clock.access import access_table
 from lean_clock.cells import read_cells, read_sizing
 from lean_clock.devices import build_all
+from lean_clock.etspc import main as check_rules
 from lean_clock.layout import build_cell
 from lean_clock.template import SOURCES, kit_root, load_template, write_template
 
 
 def build(names=None, kit=None, reuse=False):
-    """Template, devices, layouts, abstracts and the access table.
+    """Template, devices, layouts, abstracts, the access table and the E-TSPC rule check.
 
     With reuse, the template and devices already under build/ are taken as
     they are and only the named cells are drawn again.
@@ -50,6 +51,10 @@ def build(names=None, kit=None, reuse=False):
     # count the access points of every cell, built now or before
     lefs = [BUILD / "lef" / f"{name}.lef" for name in cells]
     stage("access", lambda: access_table(lefs, kit / SOURCES["tech_lef"], BUILD / "access" / "access.csv"))
+
+    # check the E-TSPC rules of every dynamic cell on a whole build
+    if not reuse and stage("rules", lambda: check_rules([])):
+        raise FlowError("a dynamic cell breaks an E-TSPC rule it is meant to keep")
     return stages
 
 

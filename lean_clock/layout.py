@@ -13,11 +13,12 @@ import klayout.db as kdb
 from lean_clock import BUILD, ROOT, FlowError
 from lean_clock.cells import CELLS, read_cdl, read_cells, read_sizing
 from lean_clock.template import kit_root, load_template
-from lean_clock.route import PadRequest, Terminal, Window, route
+from lean_clock.route import Jumpers, PadRequest, Terminal, Window, route
 
 RULES_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 RULE_NAMES = ("Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "M1_a", "M1_b", "M1_c1", "M1_d",
-              "Gat_a", "Gat_c", "Gat_d", "Act_b", "pSD_i", "pSD_j", "V1_a", "V1_c", "V1_c1")
+              "Gat_a", "Gat_c", "Gat_d", "Act_b", "pSD_i", "pSD_j", "V1_a", "V1_c", "V1_c1",
+              "Mn_a", "Vn_c", "Vn_c1")
 SUPPLIES = {"pmos": "VDD", "nmos": "VSS"}
 PAD_TRACKS = 2
 NOTCH_PASSES = 4
@@ -117,12 +118,22 @@ def place_row(names, row, transistors, shift=0):
     """Orient each device so that neighbours sharing a net share a column.
 
     A name may carry the net of its left column ("MP3/VDD") where the automatic
-    choice would share the wrong side.
+    choice would share the wrong side. A "." leaves one gate position empty, so
+    that a gate lines up with its partner in the other row, and a "|" breaks the
+    diffusion between two neighbours even where they share a net.
     """
     placed = []
     position = shift - 1
+    gaps = 0
+    broken = False
     entries = [entry.partition("/")[::2] for entry in names]
     for index, (name, wanted) in enumerate(entries):
+        if name == ".":
+            gaps += 1
+            continue
+        if name == "|":
+            broken = True
+            continue
         if name not in transistors:
             raise FlowError(f"layout: {name} is not a transistor of the CDL")
         device = transistors[name]
@@ -132,22 +143,24 @@ def place_row(names, row, transistors, shift=0):
         ends = [device.source, device.drain]
         if wanted and wanted not in ends:
             raise FlowError(f"layout: {name} has no diffusion on net {wanted}")
-        previous = placed[-1] if placed else None
+        previous = placed[-1] if placed and not gaps and not broken else None
         if wanted:
             left = wanted
         elif previous and previous.right in ends:
             left = previous.right
         else:
-            following = transistors.get(entries[index + 1][0]) if index + 1 < len(entries) else None
+            following = next((transistors.get(other) for other, _ in entries[index + 1:] if other not in ".|"), None)
             shared = [net for net in ends if following and net in (following.source, following.drain)]
             left = next((net for net in ends if net not in shared), ends[0])
         right = ends[1] if ends[0] == left else ends[0]
-        if previous is None:
-            position += 2
-        elif previous.right == left:
+        if not placed:
+            position += 2 + 2 * gaps
+        elif previous and previous.right == left:
             position += 2
         else:
-            position += 4
+            position += 4 + 2 * gaps
+        gaps = 0
+        broken = False
         placed.append(Placed(name, row, device.gate, left, right, position, None))
     return placed
 
@@ -177,7 +190,11 @@ class CellLayout:
 
         # place the rows
         self.pmos = place_row(source.PMOS, "pmos", self.transistors)
-        self.nmos = place_row(source.NMOS, "nmos", self.transistors, getattr(source, "NMOS_SHIFT", 0))
+        # An odd shift puts N gates between P gates, where their poly and pads come within the poly space.
+        shift = getattr(source, "NMOS_SHIFT", 0)
+        if shift % 2:
+            raise FlowError(f"{name}: NMOS_SHIFT {shift} is odd; P and N gates must share one grid")
+        self.nmos = place_row(source.NMOS, "nmos", self.transistors, shift)
         listed = [device.name for device in self.pmos + self.nmos]
         unplaced = sorted(set(self.transistors) - set(listed))
         twice = sorted({device for device in listed if listed.count(device) > 1})
@@ -348,13 +365,19 @@ class CellLayout:
                     terminals[net].append(Terminal(kind, position))
         return terminals
 
-    def pad_levels(self):
-        """Levels at which a gate pad keeps its space to every diffusion near it."""
+    def pad_levels(self, right=None):
+        """Levels at which a gate pad keeps its space to every diffusion near it.
+
+        With right, free gate positions up to that node get levels too.
+        """
         rules = self.rules
         pad_half = self.cut / 2 + rules["Cnt_d"]
         allowed = {}
         devices = self.pmos + self.nmos
-        for position in {device.position for device in devices}:
+        positions = {device.position for device in devices}
+        if right is not None:
+            positions |= set(range(devices[0].position % 2, right + 1, 2))
+        for position in positions:
             nearby = [device for device in devices if abs(device.position - position) <= 2]
             top = max((self.activ(device).top for device in nearby if device.row == "nmos"), default=-1e9)
             bottom = min((self.activ(device).bottom for device in nearby if device.row == "pmos"), default=1e9)
@@ -365,6 +388,30 @@ class CellLayout:
                 and level + pad_half <= bottom - rules["Gat_d"] + 1e-9
                 and level + self.cut / 2 <= bottom - rules["Cnt_e"] + 1e-9}
         return allowed
+
+    def jumpers(self, right, terminals):
+        """Gate positions where a net may jump in poly from one level to another.
+
+        A strip, or a gate with no device across the channel from it, carries
+        its own net. A gate position with no poly and no contact column in the
+        channel takes one jump of any net.
+        """
+        strips = {}
+        for net, items in terminals.items():
+            for terminal in items:
+                if terminal.kind == "strip":
+                    strips[terminal.position] = net
+        upper = {device.position for device in self.pmos}
+        lower = {device.position for device in self.nmos}
+        for device in self.pmos + self.nmos:
+            if (device.position in upper) != (device.position in lower):
+                strips[device.position] = device.gate_net
+        columns = {position for _, position in self.columns()}
+        levels = self.pad_levels(right)
+        free = frozenset(position for position in levels
+                         if position not in upper | lower | columns and 0 < position < right)
+        return Jumpers(strips, free, {position: levels[position] for position in set(strips) | free},
+                       self.windows)
 
     # pin pads
 
@@ -478,7 +525,7 @@ class CellLayout:
     def build(self, cell_pins):
         self.cell_pins = cell_pins
         self.signal_pins = [pin for pin, kind in cell_pins.items() if kind not in ("power", "ground")]
-        terminals = self.nets()
+        terminals = self.terminals = self.nets()
 
         # let channel wires run on to half a Metal1 space from the cell side
         right = max(device.position + 1 for device in self.pmos + self.nmos)
@@ -487,7 +534,8 @@ class CellLayout:
         self.windows = self.pad_windows(right)
         self.routed = route(right, terminals, len(self.levels), self.pad_levels(),
                             order=getattr(self.source, "ROUTE_ORDER", None),
-                            pads=self.pad_requests(self.windows))
+                            pads=self.pad_requests(self.windows),
+                            jumpers=self.jumpers(right, terminals))
         self._grow_small_nets(right, terminals)
 
         layout = kdb.Layout()
@@ -498,7 +546,9 @@ class CellLayout:
         self._draw_devices(draw)
         self._draw_columns(draw)
         self._draw_gates(draw)
+        self._draw_jumps(draw)
         self._draw_wires(draw)
+        self._draw_vias(draw)
         self._draw_pads(draw)
         self._draw_pins(draw)
         draw.merge()
@@ -594,6 +644,39 @@ class CellLayout:
                 if joined:
                     break
 
+    def _draw_jumps(self, draw):
+        """Poly from one level to another, with a contact at each end that the gate contacts lack.
+
+        A lone gate's poly runs on from its diffusion to the far end of its jumps,
+        so that no gap under the poly space opens within one column.
+        """
+        rules = self.rules
+        pad_half = self.cut / 2 + rules["Cnt_d"]
+        half = rules["Gat_a"] / 2
+        gates = {}
+        for device in self.pmos + self.nmos:
+            gates.setdefault(device.position, []).append(device)
+        for net, position, low, high in self.routed.jumps:
+            x = self.x(position)
+            devices = gates.get(position, [])
+            bottom, top = self.levels[low - 1], self.levels[high - 1]
+            if len(devices) == 1:
+                device = devices[0]
+                if device.row == "nmos":
+                    bottom = self.activ(device).top
+                else:
+                    top = self.activ(device).bottom
+            if len(devices) != 2:
+                draw.box("GatPoly", x - half, bottom, x + half, top)
+            for level in (low, high):
+                if self.routed.contacts.get((position, net)) == level:
+                    continue
+                y = self.levels[level - 1]
+                draw.box("GatPoly", x - pad_half, y - pad_half, x + pad_half, y + pad_half)
+                draw.box("Cont", x - self.cut / 2, y - self.cut / 2, x + self.cut / 2, y + self.cut / 2)
+                draw.box("Metal1", x - self.wire / 2, y - self.cut / 2 - rules["M1_c1"],
+                         x + self.wire / 2, y + self.cut / 2 + rules["M1_c1"], net=net)
+
     def _draw_wires(self, draw):
         half = self.wire / 2
         for net, tree in sorted(self.routed.trees.items()):
@@ -604,6 +687,24 @@ class CellLayout:
                     if step in tree:
                         x2, y2 = self.x(step[0]), self.levels[step[1] - 1]
                         draw.box("Metal1", x - half, y - half, x2 + half, y2 + half, net=net)
+
+    def _draw_vias(self, draw):
+        """Metal2 on a track from one Via1 pad to another, where neither Metal1 nor poly found a way."""
+        rules = self.rules
+        half = max(rules["Mn_a"], rules["V1_a"] + 2 * rules["Vn_c"]) / 2
+        end = rules["V1_a"] / 2 + rules["Vn_c1"]
+        nets = set()
+        for net, lower, upper in self.routed.vias:
+            x = self.track_x(lower.track)
+            for window in (lower, upper):
+                y = self.levels[window.level - 1]
+                draw.dbox("Metal1", self.pad_box(window.track, window.level), net=net)
+                draw.box("Via1", x - rules["V1_a"] / 2, y - rules["V1_a"] / 2, x + rules["V1_a"] / 2, y + rules["V1_a"] / 2)
+            draw.box("Metal2", x - half, self.levels[lower.level - 1] - end, x + half, self.levels[upper.level - 1] + end)
+            nets.add(net)
+        for net in sorted(nets - set(self.signal_pins)):
+            draw.close_notches(net, rules["M1_b"], NOTCH_PASSES)
+            draw.check_clearance(net, rules["M1_b"])
 
     def _draw_pads(self, draw):
         """A Via1 pad at every window a pin owns whole, then close the notches they leave."""

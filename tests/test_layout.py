@@ -1,5 +1,6 @@
 """Assembler and channel router tests."""
 
+import itertools
 import shutil
 from collections import deque
 from pathlib import Path
@@ -8,16 +9,17 @@ import klayout.db as kdb
 import pytest
 
 from lean_clock import FlowError
-from lean_clock.cells import read_cdl, read_cells, read_sizing
+from lean_clock.cells import CELLS as CELLS_DIR, read_cdl, read_cells, read_sizing
 from lean_clock.devices import build_all
 from lean_clock.layout import CellLayout, Drawing, build_cell, load_source, read_device, read_rules
-from lean_clock.route import PadRequest, Terminal, Window, route
+from lean_clock.route import JUMP_COST, Jumpers, PadRequest, Terminal, Window, _route_order, route
 from lean_clock.template import kit_root, read_template
 
 CASES = Path(__file__).resolve().parent / "cases"
 STACK = "lc_case_stack2"
 STACK_DIR = CASES / "stack2"
 TSPC = "lc_dfxtp_tspc_1"
+ETSPC = "lc_dfxtp_etspc_1"
 GRID = 0.005
 
 
@@ -35,8 +37,8 @@ def rules(template):
 def devices(tmp_path_factory, template):
     out = tmp_path_factory.mktemp("devices")
     sizing = read_sizing() | read_sizing(STACK_DIR / "sizing.csv")
-    print(f"building the devices of {TSPC} and {STACK} in {out}")
-    build_all(sizing, template["layers"], out, {TSPC, STACK})
+    print(f"building the devices of {TSPC}, {ETSPC} and {STACK} in {out}")
+    build_all(sizing, template["layers"], out, {TSPC, ETSPC, STACK})
     return out
 
 
@@ -256,6 +258,163 @@ def test_gate_without_pad_level_fails():
     for pad_levels in ({2: set()}, {}):
         print(f"checking that a gate at position 2 with pad levels {pad_levels} fails")
         expect_failure(lambda: route(4, nets, 3, pad_levels), r"no planar route")
+
+
+# Poly and Metal2 jumps
+
+CROSSING = {"a": [Terminal("top", 0), Terminal("bottom", 4)],
+            "b": [Terminal("bottom", 0), Terminal("top", 4)]}
+
+
+def joined(routed, net):
+    """Nodes of a net's tree reached from one node over Metal1, poly jumps and Metal2 jumps."""
+    tree = routed.trees[net]
+    links = {}
+    for owner, position, low, high in routed.jumps:
+        if owner == net:
+            links.setdefault((position, low), []).append((position, high))
+            links.setdefault((position, high), []).append((position, low))
+    for owner, lower, upper in routed.vias:
+        if owner == net:
+            for first in lower.nodes:
+                for second in upper.nodes:
+                    links.setdefault(first, []).append(second)
+                    links.setdefault(second, []).append(first)
+    start = min(tree)
+    reached, queue = {start}, deque([start])
+    while queue:
+        position, level = queue.popleft()
+        steps = [(position + 1, level), (position - 1, level), (position, level + 1), (position, level - 1)]
+        for step in steps + links.get((position, level), []):
+            if step in tree and step not in reached:
+                reached.add(step)
+                queue.append(step)
+    return reached == tree
+
+
+@pytest.mark.parametrize("owner", ["a", "b"])
+def test_crossing_nets_jump_on_their_own_strip(owner):
+    nets = {net: list(terminals) for net, terminals in CROSSING.items()}
+    nets[owner].append(Terminal("strip", 2))
+    levels = {2: {1, 2, 3}}
+    print(f"checking that the crossing nets route when net {owner} has a strip at 2 with pads at levels 1 to 3")
+    routed = route(4, nets, 3, levels, jumpers=Jumpers({2: owner}, frozenset(), levels))
+    print(f"  jumps {routed.jumps}")
+    assert [(net, position) for net, position, _, _ in routed.jumps] == [(owner, 2)]
+    assert all(high - low >= 2 for _, _, low, high in routed.jumps)
+    assert joined(routed, "a") and joined(routed, "b")
+
+
+def test_strip_of_another_net_does_not_jump():
+    nets = {net: list(terminals) for net, terminals in CROSSING.items()}
+    nets["c"] = [Terminal("strip", 2)]
+    levels = {2: {1, 2, 3}}
+    print("checking that a strip of net c at 2 lets neither a nor b cross")
+    expect_failure(lambda: route(4, nets, 3, levels, jumpers=Jumpers({2: "c"}, frozenset(), levels)),
+                   r"no planar route")
+
+
+@pytest.mark.parametrize("allowed, routes", [({1, 2}, False), ({1, 3}, True)])
+def test_jump_needs_two_levels(allowed, routes):
+    levels = {2: allowed}
+    jumpers = Jumpers({}, frozenset({2}), levels)
+    print(f"checking a free position 2 with pad levels {sorted(allowed)}: {'routes' if routes else 'fails'}")
+    if routes:
+        routed = route(4, CROSSING, 3, levels, jumpers=jumpers)
+        assert [(position, low, high) for _, position, low, high in routed.jumps] == [(2, 1, 3)]
+    else:
+        expect_failure(lambda: route(4, CROSSING, 3, levels, jumpers=jumpers), r"no planar route")
+
+
+def test_free_position_takes_one_jump():
+    nets = {"a": [Terminal("top", 0), Terminal("bottom", 4)], "b": [Terminal("bottom", 0), Terminal("top", 4)],
+            "c": [Terminal("top", 1), Terminal("bottom", 3)], "d": [Terminal("bottom", 1), Terminal("top", 3)]}
+    levels = {2: {1, 2, 3, 4, 5}}
+    print("checking that two crossing pairs cannot share the one free position at 2")
+    expect_failure(lambda: route(4, nets, 5, levels, jumpers=Jumpers({}, frozenset({2}), levels)),
+                   r"no planar route")
+
+
+def test_metal1_route_takes_no_jump():
+    nets = {"a": [Terminal("top", 0), Terminal("bottom", 0)], "b": [Terminal("top", 4), Terminal("bottom", 4)]}
+    levels = {2: {1, 2, 3}}
+    print("checking that nets with a Metal1 route leave the free position at 2 unused")
+    routed = route(4, nets, 3, levels, jumpers=Jumpers({}, frozenset({2}), levels))
+    assert routed.jumps == [] and routed.vias == []
+
+
+def test_crossing_nets_jump_in_metal2():
+    windows = [Window(0, level, frozenset({(1, level), (2, level)})) for level in (1, 2, 3)]
+    print("checking that the crossing nets route over a Metal2 jump between pad windows on track 0")
+    routed = route(4, CROSSING, 3, {}, jumpers=Jumpers(windows=windows))
+    print(f"  Metal2 jumps {[(net, lower.level, upper.level) for net, lower, upper in routed.vias]}")
+    assert len(routed.vias) == 1
+    net, lower, upper = routed.vias[0]
+    assert upper.level - lower.level >= 2 and lower.nodes | upper.nodes <= routed.trees[net]
+    assert joined(routed, "a") and joined(routed, "b")
+
+
+@pytest.mark.parametrize("pad_level, routes", [(1, False), (5, False), (6, True)])
+def test_metal2_jump_keeps_clear_of_pin_pads(pad_level, routes):
+    nets = {net: list(terminals) for net, terminals in CROSSING.items()}
+    nets["p"] = [Terminal("strip", 6)]
+    jump = [Window(0, level, frozenset({(1, level), (2, level)})) for level in (2, 4)]
+    pad = [Window(0, pad_level, frozenset({(6, pad_level), (7, pad_level)})),
+           Window(1, pad_level, frozenset({(7, pad_level), (8, pad_level)}))]
+    levels = {6: {pad_level}}
+    print(f"checking a pin pad on the track of a Metal2 jump from level 2 to 4, at level {pad_level}: "
+          f"{'routes' if routes else 'fails'}")
+    call = lambda: route(8, nets, 6, levels, pads={"p": PadRequest(pad, 2)}, jumpers=Jumpers(windows=jump))
+    if routes:
+        routed = call()
+        assert [(lower.level, upper.level) for _, lower, upper in routed.vias] == [(2, 4)]
+    else:
+        expect_failure(call, r"no planar route")
+
+
+def test_negotiation_routes_where_every_order_fails():
+    nets = {"a": [Terminal("top", 0), Terminal("top", 5)],
+            "b": [Terminal("bottom", 2), Terminal("top", 4)],
+            "c": [Terminal("bottom", 5), Terminal("bottom", 3)]}
+    levels = {1: {1, 2, 3}}
+    stacks = {}
+    for net, terminals in nets.items():
+        for terminal in terminals:
+            stacks.setdefault(terminal.position, {})[terminal.kind] = net
+    print("checking that greedy routing fails in every net order with a free poly position at 1")
+    for order in itertools.permutations(sorted(nets)):
+        for cost in (1, JUMP_COST):
+            jumpers = Jumpers({}, frozenset({1}), levels, cost=cost)
+            assert _route_order(5, nets, list(order), 3, {}, stacks, {}, jumpers) is None
+    print("checking that the router still routes it, by negotiation")
+    routed = route(5, nets, 3, {}, jumpers=Jumpers({}, frozenset({1}), levels))
+    print(f"  jumps {routed.jumps}")
+    taken = {}
+    for net, tree in routed.trees.items():
+        for node in tree:
+            assert taken.setdefault(node, net) == net, f"{node} shared by {taken[node]} and {net}"
+        assert joined(routed, net), f"{net}: tree falls apart"
+    assert [net for net, _, _, _ in routed.jumps] == ["b"]
+
+
+@pytest.mark.parametrize("cell, device, width, open_", [(ETSPC, "MP8", 0.96, True), (TSPC, "MP5", 1.00, False)])
+def test_level_three_beside_wide_pmos(template, rules, devices, cell, device, width, open_):
+    source = load_source(CELLS_DIR / cell / "layout.py")
+    layout = CellLayout(cell, source, template, read_sizing(), read_cdl(CELLS_DIR / cell / f"{cell}.cdl"),
+                        devices, rules)
+    placed = next(item for item in layout.pmos if item.name == device)
+    levels = layout.pad_levels()[placed.position]
+    print(f"checking the gate pad levels beside {device} of {cell} ({width} um PMOS): {sorted(levels)}")
+    assert layout.levels[2] == pytest.approx(2.10)
+    assert (3 in levels) == open_
+
+
+def test_odd_shift_is_refused(template, rules, devices):
+    source = load_source(CELLS_DIR / TSPC / "layout.py")
+    source.NMOS_SHIFT = 1
+    print("checking that an NMOS_SHIFT of one half pitch is refused")
+    expect_failure(lambda: CellLayout(TSPC, source, template, read_sizing(), read_cdl(CELLS_DIR / TSPC / f"{TSPC}.cdl"),
+                                      devices, rules), r"NMOS_SHIFT 1 is odd")
 
 
 # Layout sources and device sizes

@@ -1,0 +1,105 @@
+Cells
+=====
+
+Every cell is a rising-edge D flip-flop on the kit's CoreSite, built from ``sg13_lv_nmos`` and ``sg13_lv_pmos`` devices at 1.2 V. The CDL, the rows of cells/sizing.csv and the layout source in cells/NAME/ are the whole design; the GDS and LEF are generated from them on every build. The circuits follow the thesis Techniques for the Design of High-Speed CMOS ASICs (in translation), which is the source of every section number below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 10 30
+
+   * - Cell
+     - Circuit
+     - Storage
+     - Size
+   * - lc_dfxtp_tspc_1
+     - TSPC: p-latch, n-precharged stage, n-latch, output inverter
+     - dynamic
+     - 13 sites, 6.24 x 3.78 um
+   * - lc_dfxtp_etspc_1
+     - E-TSPC: input inverter, two p-latches, n-precharged stage, n-latch, output inverter
+     - dynamic
+     - 19 sites, 9.12 x 3.78 um
+   * - lc_mdfxtp_tspc_2b
+     - two TSPC bits on one clock inverter
+     - dynamic
+     - 29 sites, 13.92 x 3.78 um
+   * - lc_dfxtp_ms_1
+     - transmission-gate master-slave with clocked-inverter feedback
+     - static
+     - see below
+
+Pins follow the kit: ``CLK``, ``D``, ``Q`` and the supplies ``VDD`` and ``VSS``; the two-bit cell has ``D0``, ``D1``, ``Q0`` and ``Q1``.
+
+lc_dfxtp_tspc_1
+---------------
+
+The classic TSPC flip-flop of Figure 17 (section 2.2.3.2). A p-latch takes ``D`` while ``CLK`` is low, the n-precharged stage evaluates it on the rising edge, and an n-latch holds the result while ``CLK`` is high. An output inverter drives ``Q``. The clocked device of the n-latch sits next to ``VSS`` so that its inner node stays charged while the clock is low, which keeps the n-latch output from dipping on the rising edge.
+
+Its p-data chain is the one p-latch, which breaks r5. The cell passes the rules only under the exception rule rE, as the thesis says of Figure 17 (section 2.3.5).
+
+lc_dfxtp_etspc_1
+----------------
+
+This cell keeps every rule of section 2.3.2.2.1 without recourse to rE. The p-data chain holds an input inverter and two p-latches in a row, so it keeps r5 by r5b (two latches with no block between them). The second p-latch holds ``x2`` for the whole of the high clock phase, because the first p-latch can only pull ``x1`` low while it holds and a p-latch in hold ignores a falling input. The n-precharged stage therefore evaluates a node that cannot move, and the hold race of Figure 17, where ``D`` rising just after the edge can pull the p-latch output down while the precharged stage is still evaluating, is gone.
+
+The composition was chosen for that reason. rE depends on a delay condition that no composition check can show (section 2.3.5 ends by advising it only for Figure 17), and a library cell that a synthesis tool may place anywhere should not rely on it. The input inverter restores the polarity that the second latch inverts and gives ``D`` one small inverter gate to drive. The thesis's Figure 16, the TSPC connection diagram of [La95], survives in the transcript only as its labels. Section 2.3.6 says that [La95] puts static gates only after certain latch points; whether its diagram admits a p-latch feeding a p-latch could not be read from the transcript.
+
+The price is five devices and one clocked device more than lc_dfxtp_tspc_1, and a setup time one inverter and one latch longer.
+
+lc_mdfxtp_tspc_2b
+-----------------
+
+Two flip-flops share one clock inverter, so ``CLK`` sees one inverter gate (0.96 um PMOS, 0.74 um NMOS) for both bits. Each bit runs on the inverted clock ``clkb`` as a falling-edge TSPC stage: an n-latch takes ``Dk`` while ``clkb`` is high, a p-precharged stage evaluates it when ``clkb`` falls, a p-latch holds the result and an output inverter drives ``Qk``. The cell captures on the rising edge of ``CLK``.
+
+Each bit's n-data chain is the one n-latch, which breaks r5; it passes under rE with Table 4 (Bi a p-dynamic block, BF an n-latch, no block between). The graph's clock is ``clkb``, and the shared inverter is not a block of it.
+
+lc_dfxtp_ms_1
+-------------
+
+The static master-slave flip-flop of section 2.2.2.1. A local inverter pair makes ``clkn`` and ``clkp`` from ``CLK``. The master is transparent while ``CLK`` is low through a transmission gate, and a clocked inverter closes its loop while ``CLK`` is high; the slave is the same on the other phase. An output inverter drives ``Q`` from the slave's storage node, so that the load on ``Q`` never reaches the loop. The cell holds its state with the clock stopped in either phase.
+
+E-TSPC rule check
+-----------------
+
+Every dynamic cell states its block graph in cells/NAME/blocks.toml: the clock, what the cell is meant to keep, and for each block its kind, input nets and output net.
+
+.. code-block:: toml
+
+   clock = "CLK"
+   keeps = ["r1", "r2", "r3", "rE"]
+
+   [[block]]
+   name = "BL1"
+   kind = "p-latch"
+   inputs = ["D"]
+   output = "x"
+
+The kinds are ``static``, ``n-dynamic``, ``p-dynamic``, ``n-latch``, ``p-latch``, ``PH`` and ``PL``. A data-precharged block lists its ``pc_inputs`` and may give its ``phase``; an N-MOS-like block carries ``nmos_like = true``. ``python -m lean_clock.etspc`` checks every cell with a graph: it fails when a net of the graph is missing from the CDL or a block input is no gate there, derives the data chains (Definitions 9 and 10, procedure 2), checks r1 to r5 on each and, where a chain breaks r4 or r5, the composition part of rE with Table 4. It prints every chain with each rule and why, then the cell's verdict, and writes the text to build/etspc/NAME.txt for the datasheet. A cell that breaks a rule listed in ``keeps`` fails the build.
+
+A chain that ends at a cell output has no block after it inside the cell, so rE cannot be shown for it and the check counts rE as broken. The delay condition of rE, that the chain's output stays fixed at the start of its hold until the next blocks have evaluated, is a timing fact and is not checked here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Cell
+     - Verdict
+     - Meant to keep
+   * - lc_dfxtp_tspc_1
+     - keeps r1-r3 and rE (p-data chain breaks r5)
+     - r1, r2, r3, rE
+   * - lc_dfxtp_etspc_1
+     - keeps r1-r5
+     - r1 to r5
+   * - lc_mdfxtp_tspc_2b
+     - keeps r1-r3 and rE (each n-data chain breaks r5)
+     - r1, r2, r3, rE
+
+Layout
+------
+
+The assembler places one PMOS and one NMOS row and routes the nets in Metal1 on the horizontal tracks between them. Metal1 is one layer, so two nets can only cross where one of them leaves it. The router first tries Metal1 alone, in many net orders. Where that fails, a net may jump from one track to another at least two levels away in poly: on a gate strip or a lone gate of its own net, or at a gate position that has no poly in the channel. Only where poly finds no route either may a net jump in Metal2, on a Metal2 track between two Via1 pads. The abstract states every Metal2 jump as an obstruction, and no jump may come within a level of a pin's claimed Via1 pad on the same track. When every greedy order fails, the router negotiates: it routes all nets at once, lets them share nodes at a price that grows each round, and takes the first round in which nothing is shared.
+
+A gate contact or jump pad needs the poly space to the diffusion next to it, which depends on the widths nearby. At 3.78 um the channel holds the Metal1 tracks at 1.26, 1.68, 2.10 and 2.52 um. A pad at 1.26 um fits only beside NMOS of 0.56 um or less, one at 2.10 um only beside PMOS of 0.96 um or less, and one at 2.52 um only beside PMOS of 0.56 um or less. The new cells therefore use 0.96 um where lc_dfxtp_tspc_1 uses 1.00 um PMOS.
+
+``NMOS_SHIFT`` must be even: an odd shift puts each N gate between two P gates, where a gate's pad comes within the poly space of its neighbour.

@@ -1,0 +1,41 @@
+# n-data chains through two n-dynamic blocks, a PH block and an N-MOS like n-latch
+clock = "CLK"
+keeps = ["r1", "r2", "r3", "r4", "r5"]
+
+[[block]]
+name = "S1"
+kind = "static"
+inputs = ["D"]
+output = "n1"
+
+[[block]]
+name = "A"
+kind = "n-dynamic"
+inputs = ["n1"]
+output = "n2"
+
+[[block]]
+name = "P"
+kind = "PH"
+inputs = ["n2", "E"]
+output = "n3"
+pc_inputs = ["n2"]
+
+[[block]]
+name = "B"
+kind = "n-dynamic"
+inputs = ["n3"]
+output = "n4"
+
+[[block]]
+name = "L"
+kind = "n-latch"
+inputs = ["n4"]
+output = "n5"
+nmos_like = true
+
+[[block]]
+name = "S2"
+kind = "static"
+inputs = ["n5"]
+output = "Q"

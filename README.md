@@ -5,8 +5,10 @@ lean-clock is a library of flip-flop cells for IHP SG13G2 and the Python flow th
 | cell | circuit | storage | size |
 |---|---|---|---|
 | lc_dfxtp_tspc_1 | TSPC rising-edge D flip-flop: p-latch, n-precharged stage, n-latch, output inverter | dynamic | 13 sites, 6.24 x 3.78 um |
+| lc_dfxtp_etspc_1 | E-TSPC rising-edge D flip-flop: input inverter, two p-latches, n-precharged stage, n-latch, output inverter | dynamic | 19 sites, 9.12 x 3.78 um |
+| lc_mdfxtp_tspc_2b | two TSPC bits on one clock inverter, rising edge on `CLK` | dynamic | 29 sites, 13.92 x 3.78 um |
 
-The other cells of the plan (static transmission-gate master-slave, E-TSPC, two-bit TSPC, C2MOS, N-MOS-like and the drive and reset variants) are listed in signoff/pending until they are drawn.
+doc/cells.rst describes each circuit and the E-TSPC rule check. The other cells of the plan are listed in signoff/pending until they are drawn.
 
 ## Set-up
 
@@ -28,12 +30,13 @@ Both create a virtual environment in build/venv and install the package with its
 | layout | `python -m lean_clock.layout` | build/gds/CELL.gds |
 | abstract | `python -m lean_clock.abstract` | build/lef/CELL.lef |
 | access | `python -m lean_clock.access` | build/access/access.csv: Metal1 track crossings, legal Metal2 points, Metal2 tracks and the router's count for every signal pin |
+| rules | `python -m lean_clock.etspc` | build/etspc/CELL.txt: the E-TSPC composition rules that each dynamic cell keeps |
 
-`python -m lean_clock build` runs all five. `python -m lean_clock build --reuse CELL` draws one cell again from the template and devices already built, writes its LEF and counts the access points of every cell, which is what a fault's build does. The committed LEF in lef/ and the access table in reports/access.csv must equal the built ones, which `signoff` checks.
+`python -m lean_clock build` runs all six, and fails when a dynamic cell breaks a rule that its cells/CELL/blocks.toml says it keeps. `python -m lean_clock build --reuse CELL` draws one cell again from the template and devices already built, writes its LEF and counts the access points of every cell, which is what a fault's build does; it skips the rule check. The committed LEF in lef/ and the access table in reports/access.csv must equal the built ones, which `signoff` checks.
 
 ## Adding a cell
 
-A cell needs an entry in cells/cells.toml (name and pins), one row a transistor in cells/sizing.csv, a CDL in cells/CELL/CELL.cdl whose devices carry the same names and sizes (a test holds the two equal), and a layout source cells/CELL/layout.py. The layout source lists the PMOS and NMOS rows from left to right and may shift the NMOS row by whole half pitches (`NMOS_SHIFT`) so that gates on one net line up. The assembler then:
+A cell needs an entry in cells/cells.toml (name and pins), one row a transistor in cells/sizing.csv, a CDL in cells/CELL/CELL.cdl whose devices carry the same names and sizes (a test holds the two equal), and a layout source cells/CELL/layout.py. A dynamic cell also needs its block graph in cells/CELL/blocks.toml. The layout source lists the PMOS and NMOS rows from left to right and may shift the NMOS row by an even number of half pitches (`NMOS_SHIFT`) so that gates on one net line up. In a row, `.` leaves one gate position empty and `|` breaks the diffusion between two neighbours that share a net. The assembler then:
 
 - orients each device so that neighbours on a common net share a contact column, and breaks the diffusion elsewhere (write `MP3/VDD` to put the VDD side of MP3 on its left);
 - draws each contact column on one grid from the rail side, sized to the narrower of the two diffusions that share it;
@@ -43,7 +46,9 @@ A cell needs an entry in cells/cells.toml (name and pins), one row a transistor 
 
 A layout source may name a pin's crossings, in um, for example `PADS = {"D": [(0.96, 2.10), (1.44, 2.10)]}`; they must lie on two Metal2 tracks at least.
 
-Metal1 is the only routing layer inside a cell, so nets can't cross. When the router finds no planar route, pads included, it stops and names the nets. Reorder the rows, flip a device with `NAME/NET`, flip a stack in the CDL or shift the NMOS row, and build again. A wider cell (`SITES = N`) lets the channel run on to the new side.
+Metal1 is the routing layer inside a cell, so two nets can cross only where one of them leaves it. The router first tries Metal1 alone in many net orders. Where that fails, a net may jump in poly from one track to another at least two up, on a gate strip or lone gate of its own net or at a gate position with no poly in the channel; only where that fails too may it jump in Metal2 between two Via1 pads on one Metal2 track, which the LEF states as an obstruction. Last, the router negotiates: it routes every net at once and raises the price of shared nodes each round until none is shared. When nothing works it stops and names the nets. Reorder the rows, flip a device with `NAME/NET`, add a `.` or a `|`, shift the NMOS row, and build again. A wider cell (`SITES = N`) lets the channel run on to the new side.
+
+Gate contacts and jump pads keep the poly space to the diffusion beside them, so wide devices take channel tracks away: a pad at 1.26 um fits only beside NMOS of 0.56 um or less, at 2.10 um beside PMOS of 0.96 um or less and at 2.52 um beside PMOS of 0.56 um or less.
 
 The assembler reads the kit's rule values (contact size and spacing, enclosures, pSD spacing to the gates) from the kit's DRC rule file, and the row template from the kit's cells, so no rule or template value is typed into the flow.
 
