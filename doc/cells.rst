@@ -26,7 +26,7 @@ Every cell is a rising-edge D flip-flop on the kit's CoreSite, built from ``sg13
    * - lc_dfxtp_ms_1
      - transmission-gate master-slave with clocked-inverter feedback
      - static
-     - see below
+     - not drawn yet
 
 Pins follow the kit: ``CLK``, ``D``, ``Q`` and the supplies ``VDD`` and ``VSS``; the two-bit cell has ``D0``, ``D1``, ``Q0`` and ``Q1``.
 
@@ -40,11 +40,11 @@ Its p-data chain is the one p-latch, which breaks r5. The cell passes the rules 
 lc_dfxtp_etspc_1
 ----------------
 
-This cell keeps every rule of section 2.3.2.2.1 without recourse to rE. The p-data chain holds an input inverter and two p-latches in a row, so it keeps r5 by r5b (two latches with no block between them). The second p-latch holds ``x2`` for the whole of the high clock phase, because the first p-latch can only pull ``x1`` low while it holds and a p-latch in hold ignores a falling input. The n-precharged stage therefore evaluates a node that cannot move, and the hold race of Figure 17, where ``D`` rising just after the edge can pull the p-latch output down while the precharged stage is still evaluating, is gone.
+This cell keeps every rule of section 2.3.2.2.1 without recourse to rE. The p-data chain holds an input inverter and two p-latches in a row, so it keeps r5 by r5b (two latches with no block between them). The second p-latch holds ``x2`` for the whole of the high clock phase, because the first p-latch can only pull ``x1`` low while it holds and a p-latch in hold ignores a falling input. The n-precharged stage therefore evaluates a node that the second latch holds. This is meant to remove the hold race of Figure 17, where ``D`` rising just after the edge can pull the p-latch output down while the precharged stage is still evaluating; the hold time itself is measured when the cell is characterised.
 
 The composition was chosen for that reason. rE depends on a delay condition that no composition check can show (section 2.3.5 ends by advising it only for Figure 17), and a library cell that a synthesis tool may place anywhere should not rely on it. The input inverter restores the polarity that the second latch inverts and gives ``D`` one small inverter gate to drive. The thesis's Figure 16, the TSPC connection diagram of [La95], survives in the transcript only as its labels. Section 2.3.6 says that [La95] puts static gates only after certain latch points; whether its diagram admits a p-latch feeding a p-latch could not be read from the transcript.
 
-The price is five devices and one clocked device more than lc_dfxtp_tspc_1, and a setup time one inverter and one latch longer.
+The price is five devices and one clocked device more than lc_dfxtp_tspc_1, and a longer path from ``D`` to the precharged stage, which is expected to lengthen the setup time.
 
 lc_mdfxtp_tspc_2b
 -----------------
@@ -56,7 +56,7 @@ Each bit's n-data chain is the one n-latch, which breaks r5; it passes under rE 
 lc_dfxtp_ms_1
 -------------
 
-The static master-slave flip-flop of section 2.2.2.1. A local inverter pair makes ``clkn`` and ``clkp`` from ``CLK``. The master is transparent while ``CLK`` is low through a transmission gate, and a clocked inverter closes its loop while ``CLK`` is high; the slave is the same on the other phase. An output inverter drives ``Q`` from the slave's storage node, so that the load on ``Q`` never reaches the loop. The cell holds its state with the clock stopped in either phase.
+The static master-slave flip-flop of section 2.2.2.1 is not drawn yet. Its 22 devices (a local clock inverter pair, a transmission gate and a clocked-inverter feedback in each latch, and an output inverter) did not route in the one-row channel in any placement tried. Each latch joins ``D`` or ``b``, its storage node and both clock phases at one diffusion column, and the four Metal1 tracks with the poly and Metal2 jumps give too few crossings for them. signoff/pending holds the cell, its access and retention rows and the fault that needs it.
 
 E-TSPC rule check
 -----------------

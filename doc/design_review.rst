@@ -216,3 +216,8 @@ Found while building
      - A Metal2 jump on a track where a pin has its claimed Via1 pad within a level takes that access point; in lc_dfxtp_etspc_1 the jump of ``x2`` takes one of the eleven crossings of ``CLK``.
      - The router fails a route in which a Metal2 jump comes within one level of a claimed pin pad on its track; other crossings of the pin may still be lost, and the access table counts what is left.
      - tests/test_layout.py (pads one level below and above the jump fail, two levels above routes); the access table and the pin_access rows of every cell.
+   * - B12
+     - high
+     - lc_dfxtp_ms_1 does not route in the one-row channel. In each latch the input (``D`` or ``b``), the storage node and both clock phases meet at one diffusion column, and with the clock inverters beside the latches three nets (``b``, ``clkn``, ``clkp``) must run the length of the cell on the two inner tracks. Negotiation over hand placements and annealed ones left 14 or more channel nodes shared.
+     - None yet. The cell needs routing room that the assembler lacks, such as poly running along the rows as the kit's own flip-flops use it.
+     - Not covered yet: the cell, its pin_access and retention rows and the ms_feedback_cut fault stay in signoff/pending.

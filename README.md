@@ -60,6 +60,10 @@ The project adds two benches of its own. benches/q_glitch.sp holds D at 0 and at
 
 The access bench, benches/access.py, reads build/access/access.csv and prints `CELL_min_m2_points`, the fewest Metal2 tracks with a legal access point on any signal pin of the cell, and every crossing that is not a legal point. A legal point is a Metal1 and Metal2 track crossing where a Via1 of the kit's technology LEF fits with its Metal1 inside the pin and its Metal2 clear of every Metal2 of the cell. The router's count, also in the table, lets the Via1's Metal1 leave the pin as long as it keeps the Metal1 space, as OpenROAD does, and is the only one of the two that may be compared with OpenROAD. The fault tests/faults/access_blocked.patch draws Metal2 over all but one legal point of the pin with the fewest and must fail the cell's pin_access row.
 
+## Capture after extraction
+
+`python -m lean_clock.capture NETLIST CELL` drives an extracted cell at the tt models and 1.2 V with a 2 ns clock, sets every data input to a fixed pseudo-random bit before each of 12 rising edges and reads every output 0.9 ns after the edge, with 2 fF on each output. A value between 20 and 80 % of VDD, a missing value or any output that differs from the data it should have taken fails. tests/test_capture.py extracts every cell of the library with `signoff extract` and runs the check on it, and also on schematic stubs that invert the output, capture on the falling edge or swap two bits, all of which must fail.
+
 ## Routability
 
 A cell that is clean in DRC and LVS can still stop the detailed router. `python -m lean_clock.pin_access` places every cell of the library in R0, MX and MY between kit cells in a small OpenROAD floorplan, with every signal pin on a net of its own and the tracks of block/flow/make_tracks.tcl (Metal2 every 0.48 um and Metal1 every 0.42 um from the row origin, so that they meet the site grid). It runs `pin_access` and fails on any signal pin without an access point, also a pin left open, which OpenROAD skips without a word. tests/test_pin_access.py runs it in CI, and reports/access.md compares the router's count with OpenROAD's on-track points on lc_dfxtp_tspc_1.
