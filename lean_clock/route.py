@@ -122,9 +122,9 @@ def route(width, nets, levels, pad_levels, order=None, seed=SEED, orders=ORDERS,
     raise FlowError(f"channel router: no planar route for nets {names}{wanted} in {len(seen)} orders")
 
 
-def _route_order(width, nets, order, levels, pad_levels, stacks, pads, jumpers):
-    grid = _Grid(width, levels, jumpers)
-    owner = grid.owner
+def _fixed_nodes(nets, levels, pad_levels, stacks):
+    """Column terminals and the reserved pads of stacked P-only and N-only gates, or None."""
+    owner = {}
     for net, terminals in nets.items():
         for terminal in terminals:
             if terminal.kind == "top":
@@ -145,26 +145,43 @@ def _route_order(width, nets, order, levels, pad_levels, stacks, pads, jumpers):
                     return None
                 owner[node] = net
                 reserved[position, net] = node
+    return owner, reserved
+
+
+def _terminal_groups(terminals, net, levels, reserved, pad_levels):
+    """Candidate nodes of each terminal, fixed terminals first, or None for a gate with no pad level."""
+    groups, gates = [], []
+    for terminal in terminals:
+        if terminal.kind == "top":
+            groups.append([(terminal.position, levels)])
+        elif terminal.kind == "bottom":
+            groups.append([(terminal.position, 1)])
+        elif (terminal.position, net) in reserved:
+            groups.append([reserved[terminal.position, net]])
+        else:
+            groups.append([(terminal.position, level) for level in sorted(pad_levels.get(terminal.position, ()))])
+            if not groups[-1]:
+                return None
+        gates.append(terminal.kind not in ("top", "bottom"))
+    ranked = sorted(range(len(groups)), key=lambda index: (gates[index], len(groups[index])))
+    return [groups[index] for index in ranked], [gates[index] for index in ranked]
+
+
+def _route_order(width, nets, order, levels, pad_levels, stacks, pads, jumpers):
+    grid = _Grid(width, levels, jumpers)
+    owner = grid.owner
+    fixed = _fixed_nodes(nets, levels, pad_levels, stacks)
+    if fixed is None:
+        return None
+    owner.update(fixed[0])
+    reserved = fixed[1]
     routed = Routed()
 
     for net in order:
-        groups, gates = [], []
-        for terminal in nets[net]:
-            if terminal.kind == "top":
-                groups.append([(terminal.position, levels)])
-            elif terminal.kind == "bottom":
-                groups.append([(terminal.position, 1)])
-            elif (terminal.position, net) in reserved:
-                groups.append([reserved[terminal.position, net]])
-            else:
-                allowed = pad_levels.get(terminal.position, ())
-                groups.append([(terminal.position, level) for level in sorted(allowed)])
-                if not groups[-1]:
-                    return None
-            gates.append(terminal.kind not in ("top", "bottom"))
-        ranked = sorted(range(len(groups)), key=lambda index: (gates[index], len(groups[index])))
-        groups = [groups[index] for index in ranked]
-        gates = [gates[index] for index in ranked]
+        grouped = _terminal_groups(nets[net], net, levels, reserved, pad_levels)
+        if grouped is None:
+            return None
+        groups, gates = grouped
 
         # seed the tree at the first fixed terminal or a free contact
         start = [node for node in groups[0] if owner.get(node, net) == net]
@@ -200,6 +217,15 @@ def _route_order(width, nets, order, levels, pad_levels, stacks, pads, jumpers):
     return routed
 
 
+def _pad_choices(request, remaining, tracks):
+    """Windows to try next for a pad request, or None once it is met."""
+    if request.named:
+        return remaining[:1] if remaining else None
+    if len(tracks) >= request.tracks:
+        return None
+    return [window for window in remaining if window.track not in tracks]
+
+
 def _claim_pads(net, request, tree, grid, routed):
     """Join the tree to pad windows, nearest first, each on a track of its own."""
     owner = grid.owner
@@ -207,14 +233,9 @@ def _claim_pads(net, request, tree, grid, routed):
     tracks = set()
     remaining = list(request.windows)
     while True:
-        if request.named:
-            if not remaining:
-                return True
-            choices = remaining[:1]
-        else:
-            if len(tracks) >= request.tracks:
-                return True
-            choices = [window for window in remaining if window.track not in tracks]
+        choices = _pad_choices(request, remaining, tracks)
+        if choices is None:
+            return True
         targets = {}
         for window in choices:
             if all(owner.get(node, net) == net for node in window.nodes):
@@ -360,29 +381,6 @@ class _Grid:
 ROUNDS = 60
 
 
-def _fixed_nodes(nets, levels, pad_levels, stacks):
-    """Column terminals and the reserved pads of stacked P-only and N-only gates, or None."""
-    owner = {}
-    for net, terminals in nets.items():
-        for terminal in terminals:
-            if terminal.kind == "top":
-                owner[terminal.position, levels] = net
-            elif terminal.kind == "bottom":
-                owner[terminal.position, 1] = net
-    reserved = {}
-    for position, stack in stacks.items():
-        if "pgate" in stack and "ngate" in stack:
-            allowed = sorted(pad_levels.get(position, ()))
-            if not allowed or allowed[-1] - allowed[0] < 2:
-                return None
-            for node, net in (((position, allowed[-1]), stack["pgate"]), ((position, allowed[0]), stack["ngate"])):
-                if owner.get(node, net) != net:
-                    return None
-                owner[node] = net
-                reserved[position, net] = node
-    return owner, reserved
-
-
 @dataclass
 class _NetRoute:
     nodes: set = field(default_factory=set)
@@ -505,29 +503,18 @@ class _Negotiation:
 
     def route_net(self, net):
         route = _NetRoute()
-        groups, gates = [], []
-        for terminal in self.nets[net]:
-            if terminal.kind == "top":
-                groups.append([(terminal.position, self.levels)])
-            elif terminal.kind == "bottom":
-                groups.append([(terminal.position, 1)])
-            elif (terminal.position, net) in self.reserved:
-                groups.append([self.reserved[terminal.position, net]])
-            else:
-                groups.append([(terminal.position, level) for level in sorted(self.pad_levels.get(terminal.position, ()))])
-                if not groups[-1]:
-                    return None
-            gates.append(terminal.kind not in ("top", "bottom"))
-        ranked = sorted(range(len(groups)), key=lambda index: (gates[index], len(groups[index])))
-        first = ranked[0]
-        start = min(groups[first], key=lambda node: (self.node_price(node, net, set()) is None,
-                                                     self.node_price(node, net, set()) or 0, node))
+        grouped = _terminal_groups(self.nets[net], net, self.levels, self.reserved, self.pad_levels)
+        if grouped is None:
+            return None
+        groups, gates = grouped
+        start = min(groups[0], key=lambda node: (self.node_price(node, net, set()) is None,
+                                                 self.node_price(node, net, set()) or 0, node))
         if self.node_price(start, net, set()) is None:
             return None
         route.nodes.add(start)
-        if gates[first]:
+        if gates[0]:
             route.contacts[start[0], net] = start[1]
-        remaining = ranked[1:]
+        remaining = list(range(1, len(groups)))
         while remaining:
             targets = {}
             for index in remaining:
@@ -549,14 +536,9 @@ class _Negotiation:
         tracks = set()
         remaining = list(request.windows)
         while True:
-            if request.named:
-                if not remaining:
-                    return True
-                choices = remaining[:1]
-            else:
-                if len(tracks) >= request.tracks:
-                    return True
-                choices = [window for window in remaining if window.track not in tracks]
+            choices = _pad_choices(request, remaining, tracks)
+            if choices is None:
+                return True
             targets = {}
             for window in choices:
                 if all(self.node_price(node, net, route.nodes) is not None for node in window.nodes):

@@ -1,6 +1,5 @@
 """Capture check tests."""
 
-import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -10,30 +9,13 @@ import pytest
 from lean_clock import FlowError
 from lean_clock.capture import EDGES, check, misses, pattern, pin_pairs, read_results, subckt_ports
 from lean_clock.cells import read_cells
-from lean_clock.template import kit_root
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "capture"
 STUBS = CASES / "stubs.spice"
-KIT = kit_root()
 ONE_BIT = {"CLK": "input", "D": "input", "Q": "output", "VDD": "power", "VSS": "ground"}
 TWO_BITS = {"CLK": "input", "D0": "input", "D1": "input", "Q0": "output", "Q1": "output",
             "VDD": "power", "VSS": "ground"}
-
-
-@pytest.fixture
-def spice_env(tmp_path):
-    """ngspice set up from the kit's .spiceinit, one thread, empty HOME."""
-    init = tmp_path / "spiceinit"
-    home = tmp_path / "home"
-    init.mkdir()
-    home.mkdir()
-    text = (KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (init / ".spiceinit").write_text(text + "\nset num_threads=1\n")
-    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    env.update(HOME=str(home), SPICE_USERINIT_DIR=str(init), PDK_ROOT=str(KIT.parent), PDK=KIT.name,
-               OMP_NUM_THREADS="1")
-    return env
 
 
 def stub_check(name, pins, ports, tmp_path, env):

@@ -1,7 +1,6 @@
 """Q glitch bench tests."""
 
 import importlib.util
-import os
 import re
 import subprocess
 import sys
@@ -9,11 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from lean_clock.template import kit_root
-
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-KIT = kit_root()
 DECK = ROOT / "benches" / "q_glitch.sp"
 CORNER_BENCH = ROOT / "benches" / "q_glitch_corners.py"
 CDL = ROOT / "cells" / "lc_dfxtp_tspc_1" / "lc_dfxtp_tspc_1.cdl"
@@ -78,21 +74,6 @@ def run_corner_bench(env, folder, *args):
     env = dict(env, SIGNOFF_HEADER=str(HEADER), SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, str(CORNER_BENCH), *args], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=1800)
-
-
-@pytest.fixture
-def spice_env(tmp_path):
-    """ngspice set up from the kit's .spiceinit, one thread, empty HOME."""
-    init = tmp_path / "spiceinit"
-    home = tmp_path / "home"
-    init.mkdir()
-    home.mkdir()
-    text = (KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (init / ".spiceinit").write_text(text + "\nset num_threads=1\n")
-    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    env.update(HOME=str(home), SPICE_USERINIT_DIR=str(init), PDK_ROOT=str(KIT.parent),
-               PDK=KIT.name, OMP_NUM_THREADS="1")
-    return env
 
 
 # worst-of on stubs
