@@ -95,8 +95,8 @@ def route(width, nets, levels, pad_levels, order=None, seed=SEED, orders=ORDERS,
         shuffler.shuffle(shuffled)
         candidates.append(shuffled)
 
-    # take poly jumps only where Metal1 alone finds no route, and Metal2 only where poly finds none
-    # A cheap jump first lets a net leave Metal1 to the nets that follow it.
+    # Take poly jumps only where Metal1 alone finds no route, and Metal2 only where poly finds none.
+    # A cheap jump is tried first, because it lets a net leave Metal1 to the nets that follow it.
     stages = [Jumpers()]
     if jumpers.poly:
         stages += [Jumpers(jumpers.strips, jumpers.free, jumpers.levels, cost=cost) for cost in (1, JUMP_COST)]
@@ -113,9 +113,9 @@ def route(width, nets, levels, pad_levels, order=None, seed=SEED, orders=ORDERS,
             if result:
                 return result
 
-    # negotiate where every greedy order failed
-    if jumpers.poly or jumpers.windows:
-        result = _Negotiation(width, nets, levels, pad_levels, stacks, pads, stages[-1]).run(candidates[0])
+    # negotiate where every greedy order failed, in poly first and then with Metal2 as well
+    for allowed in [stage for stage in stages[1:] if stage.cost == JUMP_COST]:
+        result = _Negotiation(width, nets, levels, pad_levels, stacks, pads, allowed).run(candidates[0])
         if result:
             return result
     wanted = "" if not pads else f" with pads for {sorted(pads)}"
