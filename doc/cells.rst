@@ -100,6 +100,8 @@ Layout
 
 The assembler places one PMOS and one NMOS row and routes the nets in Metal1 on the horizontal tracks between them. Metal1 is one layer, so two nets can only cross where one of them leaves it. The router first tries Metal1 alone, in many net orders. Where that fails, a net may jump from one track to another at least two levels away in poly: on a gate strip or a lone gate of its own net, or at a gate position that has no poly in the channel. Only where poly finds no route either may a net jump in Metal2, on a Metal2 track between two Via1 pads. The abstract states every Metal2 jump as an obstruction, and no jump may come within a level of a pin's claimed Via1 pad on the same track. When every greedy order fails, the router negotiates: it routes all nets at once, lets them share nodes at a price that grows each round, and takes the first round in which nothing is shared.
 
+The build draws these jumps in the two new cells. lc_dfxtp_etspc_1 takes ``y`` from 1.26 to 2.10 um on its own gate strip and ``x2`` from 1.26 to 2.52 um in Metal2 on the track at x = 4.80 um. lc_mdfxtp_tspc_2b takes ``a1`` from 1.26 to 2.10 um in poly at a free gate position and ``a0`` from 1.26 to 2.52 um in Metal2 on the track at x = 4.32 um. lc_dfxtp_tspc_1 routes in Metal1 alone.
+
 A gate contact or jump pad needs the poly space to the diffusion next to it, which depends on the widths nearby. At 3.78 um the channel holds the Metal1 tracks at 1.26, 1.68, 2.10 and 2.52 um. A pad at 1.26 um fits only beside NMOS of 0.56 um or less, one at 2.10 um only beside PMOS of 0.96 um or less, and one at 2.52 um only beside PMOS of 0.56 um or less. The new cells therefore use 0.96 um where lc_dfxtp_tspc_1 uses 1.00 um PMOS.
 
 ``NMOS_SHIFT`` must be even: an odd shift puts each N gate between two P gates, where a gate's pad comes within the poly space of its neighbour.
