@@ -1,6 +1,7 @@
 """Capture check of an extracted flip-flop."""
 
 import argparse
+import os
 import random
 import re
 import subprocess
@@ -12,6 +13,8 @@ from lean_clock.cells import read_cells
 from lean_clock.template import kit_root
 
 MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
+OSDI = "libs.tech/ngspice/osdi"
+OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 EDGES = 12
 PERIOD_NS = 2.0
 SLEW_PS = 50
@@ -112,6 +115,16 @@ def check(netlist, cell, pins, ports, workdir, env=None, kit=None):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "run.sp").write_text(write_deck(netlist, cell, ports, data, outputs, kit=kit))
+
+    # Load the kit's OSDI models from this folder's own .spiceinit, so that the run needs no
+    # PDK variables and keeps to one thread whatever the caller's setup.
+    osdi = Path(kit or kit_root()) / OSDI
+    missing = [name for name in OSDI_MODELS if not (osdi / name).is_file()]
+    if missing:
+        raise FlowError(f"capture: {osdi} lacks {', '.join(missing)}")
+    init = [f"osdi '{osdi / name}'" for name in OSDI_MODELS] + ["set num_threads=1"]
+    (workdir / ".spiceinit").write_text("\n".join(init) + "\n")
+    env = dict(os.environ if env is None else env, SPICE_USERINIT_DIR=str(workdir), OMP_NUM_THREADS="1")
     try:
         proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, env=env, capture_output=True,
                               text=True, timeout=600)

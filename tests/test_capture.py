@@ -1,5 +1,6 @@
 """Capture check tests."""
 
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -28,6 +29,25 @@ def test_good_stub_passes(tmp_path, spice_env):
     print("checking the schematic TSPC stub: every edge captures")
     found = stub_check("stub_good", ONE_BIT, ["CLK", "D", "Q", "VDD", "VSS"], tmp_path, spice_env)
     assert found == []
+
+
+def test_runs_without_pdk_setup(tmp_path):
+    env = {key: value for key, value in os.environ.items()
+           if key not in ("SPICE_USERINIT_DIR", "PDK", "PDK_ROOT") and not key.startswith("SIGNOFF_")}
+    env["HOME"] = str(tmp_path / "home")
+    (tmp_path / "home").mkdir()
+    print("checking the good stub with no PDK variables, no user .spiceinit and an empty HOME")
+    assert stub_check("stub_good", ONE_BIT, ["CLK", "D", "Q", "VDD", "VSS"], tmp_path, env) == []
+    text = (tmp_path / "stub_good" / ".spiceinit").read_text()
+    assert "set num_threads=1" in text and text.count("osdi ") == 4
+
+
+def test_missing_osdi_fails(tmp_path):
+    kit = tmp_path / "nokit"
+    (kit / "libs.tech" / "ngspice" / "models").mkdir(parents=True)
+    print("checking that a kit without the OSDI models fails")
+    with pytest.raises(FlowError, match="lacks psp103.osdi"):
+        check(STUBS, "stub_good", ONE_BIT, ["CLK", "D", "Q", "VDD", "VSS"], tmp_path / "run", kit=kit)
 
 
 @pytest.mark.parametrize("name", ["stub_inverted", "stub_falling"])
