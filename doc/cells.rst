@@ -26,7 +26,7 @@ Every cell is a rising-edge D flip-flop on the kit's CoreSite, built from ``sg13
    * - lc_dfxtp_ms_1
      - transmission-gate master-slave with clocked-inverter feedback
      - static
-     - not drawn yet
+     - 29 sites, 13.92 x 3.78 um
 
 Pins follow the kit: ``CLK``, ``D``, ``Q`` and the supplies ``VDD`` and ``VSS``; the two-bit cell has ``D0``, ``D1``, ``Q0`` and ``Q1``.
 
@@ -56,7 +56,11 @@ Each bit's n-data chain is the one n-latch, which breaks r5; it passes under rE 
 lc_dfxtp_ms_1
 -------------
 
-The static master-slave flip-flop of section 2.2.2.1 is not drawn yet. Its 22 devices (a local clock inverter pair, a transmission gate and a clocked-inverter feedback in each latch, and an output inverter) did not route in the one-row channel in any placement tried. Each latch joins ``D`` or ``b``, its storage node and both clock phases at one diffusion column, and the four Metal1 tracks with the poly and Metal2 jumps give too few crossings for them. signoff/pending holds the cell, its access and retention rows and the fault that needs it.
+The static master-slave flip-flop of section 2.2.2.1. A local inverter pair makes ``clkn`` and ``clkp`` from ``CLK``, so that the clock pin sees one small inverter gate and both phases have sharp edges inside the cell. The master's transmission gate passes ``D`` to ``ma`` while ``CLK`` is low, and an inverter drives ``mb``. While ``CLK`` is high the master's clocked inverter feeds ``mb`` back to ``ma`` and the slave's transmission gate passes ``mb`` to ``sa``. The slave holds ``sa`` through its own clocked inverter from ``sb`` while ``CLK`` is low, and an output inverter (0.96 um PMOS, 0.74 um NMOS) drives ``Q``. Both latches are static, so the cell keeps its state with the clock stopped in either phase.
+
+In each clocked inverter the clocked devices sit next to the storage node and the data devices next to the rails, which keeps the inner stack node off the storage node while the feedback is off. The clock inverters and the master's inverter use 0.56 um PMOS rather than 0.84 um, because a gate pad or a poly wire at 2.52 um fits only beside PMOS of 0.56 um or less, and the cell needs that level for its poly.
+
+Each latch joins its input, its storage node and both clock phases at one diffusion column, so the clocks must cross the contact columns of the latches. The cell is routed with poly as a second layer: the clock phases run in poly under the Metal1 of the columns, as in the kit's own flip-flops. The placement was chosen by a scratch search over row orders, device flips and empty gate positions, each scored by the router, and the search script is not kept. The placement chosen leaves empty gate positions beside the master's storage node and before the slave's transmission gate, where the clock phases change levels in poly, and it needs no Metal2. The inner node of the master's NMOS stack is split by one of those positions and joined in Metal1.
 
 E-TSPC rule check
 -----------------
@@ -101,6 +105,8 @@ Layout
 The assembler places one PMOS and one NMOS row and routes the nets in Metal1 on the horizontal tracks between them. Metal1 is one layer, so two nets can only cross where one of them leaves it. The router first tries Metal1 alone, in many net orders. Where that fails, a net may jump from one track to another at least two levels away in poly: on a gate strip or a lone gate of its own net, or at a gate position that has no poly in the channel. Only where poly finds no route either may a net jump in Metal2, on a Metal2 track between two Via1 pads. The abstract states every Metal2 jump as an obstruction, and no jump may come within a level of a pin's claimed Via1 pad on the same track. When every greedy order fails, the router negotiates: it routes all nets at once, lets them share nodes at a price that grows each round, and takes the first round in which nothing is shared.
 
 The build draws these jumps in the two new cells. lc_dfxtp_etspc_1 takes ``y`` from 1.26 to 2.10 um on its own gate strip and ``x2`` from 1.26 to 2.52 um in Metal2 on the track at x = 4.80 um. lc_mdfxtp_tspc_2b takes ``a1`` from 1.26 to 2.10 um in poly at a free gate position and ``a0`` from 1.26 to 2.52 um in Metal2 on the track at x = 4.32 um. lc_dfxtp_tspc_1 routes in Metal1 alone.
+
+Where negotiation with jumps leaves nodes shared, the router negotiates once more with poly as a second routing layer. The poly grid has the nodes of the Metal1 grid. Each gate owns its poly from its diffusion to the first level at which its end keeps the end cap (Gat.c), which is level 4 (2.52 um) beside a 0.42 or 0.56 um PMOS and level 3 beside a wider one. A poly wire may run along a level or between levels wherever it keeps Gat.d to every diffusion, and it meets Metal1 through a contact pad at a gate position. Poly wires on neighbouring nodes keep the poly space (0.21 um across positions, 0.29 um across levels), but a 0.30 um pad does not, so a pad keeps other nets' poly off the two nodes beside it and other nets' pads off its four corners. The build checks these distances from the kit's rule values before it routes. Metal2 jumps are allowed in this stage only where poly alone leaves nodes shared.
 
 A gate contact or jump pad needs the poly space to the diffusion next to it, which depends on the widths nearby. At 3.78 um the channel holds the Metal1 tracks at 1.26, 1.68, 2.10 and 2.52 um. A pad at 1.26 um fits only beside NMOS of 0.56 um or less, one at 2.10 um only beside PMOS of 0.96 um or less, and one at 2.52 um only beside PMOS of 0.56 um or less. The new cells therefore use 0.96 um where lc_dfxtp_tspc_1 uses 1.00 um PMOS.
 

@@ -218,6 +218,11 @@ Found while building
      - tests/test_layout.py (pads one level below and above the jump fail, two levels above routes); the access table and the pin_access rows of every cell.
    * - B12
      - high
-     - lc_dfxtp_ms_1 does not route in the one-row channel. In each latch the input (``D`` or ``b``), the storage node and both clock phases meet at one diffusion column, and with the clock inverters beside the latches three nets (``b``, ``clkn``, ``clkp``) must run the length of the cell on the two inner tracks. Negotiation over hand placements and annealed ones left 14 or more channel nodes shared.
-     - None yet. The cell needs routing room that the assembler lacks, such as poly running along the rows as the kit's own flip-flops use it.
-     - Not covered yet: the cell, its pin_access and retention rows and the ms_feedback_cut fault stay in signoff/pending.
+     - lc_dfxtp_ms_1 does not route in the one-row channel. In each latch the input (``D`` or ``mb``), the storage node and both clock phases meet at one diffusion column, and with the clock inverters beside the latches three nets (``mb``, ``clkn``, ``clkp``) must run the length of the cell on the two inner tracks. Negotiation over hand placements and annealed ones left 14 or more channel nodes shared when poly could only jump from one track to another.
+     - The router has a last stage that routes in two layers: a gate's poly may run along the channel on the track levels under the Metal1 of the contact columns and meets Metal1 through contact pads at gate positions, as the kit's own flip-flops use poly. Each gate owns its poly from its diffusion to the first level that keeps the gate end cap, a pad keeps other nets' poly off the nodes beside it and other pads off its corners, and Metal2 jumps are tried only where poly alone leaves nodes shared. The placement of lc_dfxtp_ms_1 was chosen by a scratch search over row orders, flips and empty gate positions, scored by this stage; the search script is not part of the product.
+     - tests/test_layout.py (crossing nets route through a poly layer, and fail with pads one level apart; gates join in poly, and a gate of another net blocks the poly; the pad halo in both orders and against the poly space by hand; the gate end levels of 0.42, 0.84 and 0.96 um PMOS and 0.42 and 0.74 um NMOS); signoff drc, abutment, lvs, pex, lef and original of lc_dfxtp_ms_1 in CI; tests/test_pin_access.py (the cell in an OpenROAD floorplan) and tests/test_capture.py (12 edges captured by the extracted cell).
+   * - B13
+     - high
+     - The first CDL of lc_dfxtp_ms_1 named the slave's inner node ``d`` beside the pin ``D``. SPICE reads names without case, so the schematic had 14 nets where the layout had 15, and LVS failed. A simulation of that CDL would have tied the slave to the input.
+     - The inner nodes are named ``ma``, ``mb``, ``sa`` and ``sb``, and the CDL reader refuses two nets that differ only in case. The earlier session's note that this CDL simulated correctly before layout is not relied on; the capture check on the extracted cell now covers its function.
+     - tests/test_cells.py (a net ``a`` beside the port ``A`` is refused); signoff lvs of lc_dfxtp_ms_1.

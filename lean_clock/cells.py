@@ -157,4 +157,11 @@ def read_cdl(path):
             raise FlowError(f"{where}: cannot read '{line.strip()}'")
     if not name:
         raise FlowError(f"{path}: no .SUBCKT")
+
+    # SPICE reads names without case, so D and d would be one net in simulation and LVS
+    seen = {}
+    for net in ports + [net for item in transistors.values() for net in (item.drain, item.gate, item.source)]:
+        other = seen.setdefault(net.lower(), net)
+        if other != net:
+            raise FlowError(f"{path}: nets {other} and {net} differ only in case, which SPICE reads as one net")
     return name, ports, transistors

@@ -13,11 +13,11 @@ import klayout.db as kdb
 from lean_clock import BUILD, ROOT, FlowError
 from lean_clock.cells import CELLS, read_cdl, read_cells, read_sizing
 from lean_clock.template import kit_root, load_template
-from lean_clock.route import Jumpers, PadRequest, Terminal, Window, route
+from lean_clock.route import Jumpers, PadRequest, PolyLayer, Terminal, Window, route
 
 RULES_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 RULE_NAMES = ("Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "M1_a", "M1_b", "M1_c1", "M1_d",
-              "Gat_a", "Gat_c", "Gat_d", "Act_b", "pSD_i", "pSD_j", "V1_a", "V1_c", "V1_c1",
+              "Gat_a", "Gat_b", "Gat_c", "Gat_d", "Act_b", "pSD_i", "pSD_j", "V1_a", "V1_c", "V1_c1",
               "Mn_a", "Vn_c", "Vn_c1")
 SUPPLIES = {"pmos": "VDD", "nmos": "VSS"}
 PAD_TRACKS = 2
@@ -413,6 +413,70 @@ class CellLayout:
         return Jumpers(strips, free, {position: levels[position] for position in set(strips) | free},
                        self.windows)
 
+    def poly_layer(self, right):
+        """Where poly may run along the channel, where its pads fit, and where each gate enters."""
+        rules = self.rules
+        half = rules["Gat_a"] / 2
+        pad_half = self.cut / 2 + rules["Cnt_d"]
+        diffusions = [self.activ(device) for device in self.pmos + self.nmos]
+        edge = rules["Gat_b"] / 2
+
+        # The router keeps other poly off the nodes beside a pad and other pads off its corners.
+        # That holds only where a wire one level off and a pad two positions off keep the poly space.
+        pitch = self.levels[1] - self.levels[0]
+        if pitch - pad_half - half < rules["Gat_b"] - 1e-9 or 2 * self.half_pitch - 2 * pad_half < rules["Gat_b"] - 1e-9 \
+                or self.half_pitch - 2 * half < rules["Gat_b"] - 1e-9:
+            raise FlowError(f"{self.name}: poly wires on a {self.half_pitch} by {pitch} um grid break the poly space")
+
+        def clear(box):
+            return (box.left >= edge - 1e-9 and box.right <= self.width - edge + 1e-9
+                    and all(_distance(box, other) >= rules["Gat_d"] - 1e-9 for other in diffusions))
+
+        def node_box(node):
+            x, y = self.x(node[0]), self.levels[node[1] - 1]
+            return kdb.DBox(x - half, y - half, x + half, y + half)
+
+        # each gate owns its poly from its diffusion to the first node a gate end can reach
+        gates = []
+        owned = set()
+        self.gate_ends = []
+        top = len(self.levels)
+        for device in self.pmos + self.nmos:
+            diffusion = self.activ(device)
+            if device.row == "pmos":
+                reach = [level for level in range(1, top + 1)
+                         if self.levels[level - 1] - half <= diffusion.bottom - rules["Gat_c"] + 1e-9]
+                terminal = max(reach, default=None)
+                levels = range(terminal, top + 1) if terminal else ()
+            else:
+                reach = [level for level in range(1, top + 1)
+                         if self.levels[level - 1] + half >= diffusion.top + rules["Gat_c"] - 1e-9]
+                terminal = min(reach, default=None)
+                levels = range(1, terminal + 1) if terminal else ()
+            if terminal is None:
+                raise FlowError(f"{self.name}: gate of {device.name} reaches no channel level")
+            nodes = {(device.position, level) for level in levels}
+            gates.append((device.gate_net, (device.position, terminal), nodes))
+            self.gate_ends.append((device, (device.position, terminal)))
+            owned |= nodes
+
+        nodes = {(position, level) for position in range(right + 1) for level in range(1, top + 1)
+                 if clear(node_box((position, level)))} - owned
+        entries = nodes | {terminal for _, terminal, _ in gates}
+        segments = set()
+        for node in entries:
+            for step in ((node[0] + 1, node[1]), (node[0], node[1] + 1)):
+                if step in entries and clear(node_box(node) + node_box(step)):
+                    segments.add(frozenset((node, step)))
+
+        # pads on gate positions only, where the pad and its cut keep their space to the diffusion
+        pads = {}
+        for position, levels in self.pad_levels(right).items():
+            x = self.x(position)
+            if x - pad_half >= edge - 1e-9 and x + pad_half <= self.width - edge + 1e-9:
+                pads[position] = set(levels)
+        return PolyLayer(frozenset(nodes), frozenset(segments), pads, gates)
+
     # pin pads
 
     def pad_box(self, track, level):
@@ -515,7 +579,8 @@ class CellLayout:
                 if step in tree:
                     x2, y2 = self.x(step[0]), self.levels[step[1] - 1]
                     region.insert(kdb.DBox(x - half, y - half, x2 + half, y2 + half).to_itype(dbu))
-            if self.routed.contacts.get((position, net)) == level:
+            if (self.routed.contacts.get((position, net)) == level
+                    or (net, position, level) in self.routed.poly_contacts):
                 extent = self.cut / 2 + self.rules["M1_c1"]
                 region.insert(kdb.DBox(x - half, y - extent, x + half, y + extent).to_itype(dbu))
         return region.merged().area() * dbu * dbu
@@ -532,10 +597,11 @@ class CellLayout:
         while self.x(right + 1) + self.wire / 2 <= self.width - self.rules["M1_b"] / 2 + 1e-9:
             right += 1
         self.windows = self.pad_windows(right)
+        self.poly = self.poly_layer(right)
         self.routed = route(right, terminals, len(self.levels), self.pad_levels(),
                             order=getattr(self.source, "ROUTE_ORDER", None),
                             pads=self.pad_requests(self.windows),
-                            jumpers=self.jumpers(right, terminals))
+                            jumpers=self.jumpers(right, terminals), poly=self.poly)
         self._grow_small_nets(right, terminals)
 
         layout = kdb.Layout()
@@ -545,8 +611,11 @@ class CellLayout:
         self._draw_frame(draw)
         self._draw_devices(draw)
         self._draw_columns(draw)
-        self._draw_gates(draw)
-        self._draw_jumps(draw)
+        if self.routed.poly:
+            self._draw_poly(draw)
+        else:
+            self._draw_gates(draw)
+            self._draw_jumps(draw)
         self._draw_wires(draw)
         self._draw_vias(draw)
         self._draw_pads(draw)
@@ -676,6 +745,36 @@ class CellLayout:
                 draw.box("Cont", x - self.cut / 2, y - self.cut / 2, x + self.cut / 2, y + self.cut / 2)
                 draw.box("Metal1", x - self.wire / 2, y - self.cut / 2 - rules["M1_c1"],
                          x + self.wire / 2, y + self.cut / 2 + rules["M1_c1"], net=net)
+
+    def _draw_poly(self, draw):
+        """Gate ends, poly wires and contact pads of a route that runs in poly along the channel."""
+        rules = self.rules
+        half = rules["Gat_a"] / 2
+        pad_half = self.cut / 2 + rules["Cnt_d"]
+        shapes = {}
+
+        # gate ends, wires and pads of each net
+        for device, terminal in self.gate_ends:
+            y = self.levels[terminal[1] - 1]
+            gate = device.shapes.gate.transformed(self.device_box(device))
+            end = kdb.DBox(gate.left, min(gate.bottom, y - half), gate.right, max(gate.top, y + half))
+            shapes.setdefault(device.gate_net, []).append(end)
+        for net, segments in sorted(self.routed.poly.items()):
+            for first, second in segments:
+                (x1, y1), (x2, y2) = [(self.x(p), self.levels[level - 1]) for p, level in (first, second)]
+                shapes.setdefault(net, []).append(
+                    kdb.DBox(min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half))
+        for net, position, level in sorted(self.routed.poly_contacts):
+            x, y = self.x(position), self.levels[level - 1]
+            shapes.setdefault(net, []).append(kdb.DBox(x - pad_half, y - pad_half, x + pad_half, y + pad_half))
+            draw.box("Cont", x - self.cut / 2, y - self.cut / 2, x + self.cut / 2, y + self.cut / 2)
+            draw.box("Metal1", x - self.wire / 2, y - self.cut / 2 - rules["M1_c1"],
+                     x + self.wire / 2, y + self.cut / 2 + rules["M1_c1"], net=net)
+
+        dbu = self.template["dbu"]
+        for region in poly_regions(shapes, rules["Gat_b"], dbu, self.name).values():
+            for polygon in region.each():
+                draw.cell.shapes(draw.index("GatPoly")).insert(polygon.to_dtype(dbu))
 
     def _draw_wires(self, draw):
         half = self.wire / 2
@@ -817,6 +916,37 @@ class Drawing:
             region = kdb.Region(shapes).merged()
             shapes.clear()
             shapes.insert(region)
+
+
+def poly_regions(shapes, space, dbu, name):
+    """Merged poly of each net, with notches under the poly space filled.
+
+    A pad beside a bend of its own net's wire leaves such a notch. The fill
+    stays between shapes of one net; a net that then comes within the space
+    of another fails.
+    """
+    regions = {}
+    for net, boxes in shapes.items():
+        region = kdb.Region([box.to_itype(dbu) for box in boxes]).merged()
+        for _ in range(NOTCH_PASSES):
+            notches = region.space_check(round(space / dbu), False, kdb.Metrics.Projection)
+            if notches.is_empty():
+                break
+            for pair in notches.each():
+                region.insert(pair.bbox())
+            region.merge()
+        else:
+            raise FlowError(f"{name}: notches in the poly of {net} remain after {NOTCH_PASSES} passes")
+        regions[net] = region
+    for net, region in regions.items():
+        others = kdb.Region()
+        for other, shape in regions.items():
+            if other != net:
+                others += shape
+        close = region.separation_check(others, round(space / dbu), False, kdb.Metrics.Euclidian)
+        if not (region & others).is_empty() or not close.is_empty():
+            raise FlowError(f"{name}: poly of {net} comes within {space} um of another net")
+    return regions
 
 
 def _distance(first, second):

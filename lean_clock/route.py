@@ -39,6 +39,8 @@ class Routed:
     pads: dict = field(default_factory=dict)       # net -> list of claimed windows
     jumps: list = field(default_factory=list)      # (net, position, low level, high level) in poly
     vias: list = field(default_factory=list)       # (net, lower window, upper window) joined in Metal2
+    poly: dict = field(default_factory=dict)       # net -> poly segments ((position, level), (position, level))
+    poly_contacts: set = field(default_factory=set)   # (net, position, level) where poly meets Metal1
 
 
 @dataclass
@@ -60,14 +62,30 @@ class Jumpers:
         return bool(self.strips or self.free)
 
 
-def route(width, nets, levels, pad_levels, order=None, seed=SEED, orders=ORDERS, pads=None, jumpers=None):
+@dataclass
+class PolyLayer:
+    """Poly as a second routing layer under the channel's Metal1.
+
+    A gate enters the channel at its terminal node, and the nodes from its
+    diffusion to there are its own. A wire may lie on any listed node and run
+    along any listed segment; a contact pad may sit where pads allows.
+    """
+    nodes: frozenset                              # (position, level) clear of every diffusion
+    segments: frozenset                           # frozenset of two neighbouring nodes
+    pads: dict                                    # position -> levels where a contact pad fits
+    gates: list = field(default_factory=list)     # (net, terminal node, nodes of its own poly)
+
+
+def route(width, nets, levels, pad_levels, order=None, seed=SEED, orders=ORDERS, pads=None, jumpers=None,
+          poly=None):
     """Route nets on a grid of positions 0..width and levels 1..levels.
 
     Top terminals enter at the highest level, bottom terminals at level 1, and
     gate terminals may take a contact at any level that pad_levels allows for
     their position. Metal1 is one layer, so nets never cross on the grid. A net
     with a pad request also claims Via1 pad windows on distinct Metal2 tracks.
-    Jumpers let a net pass under other wires in poly.
+    Jumpers let a net pass under other wires in poly. Where nothing else
+    routes, a poly layer lets nets run in poly along the channel as well.
     """
     pads = pads or {}
     jumpers = jumpers or Jumpers()
@@ -118,6 +136,13 @@ def route(width, nets, levels, pad_levels, order=None, seed=SEED, orders=ORDERS,
         result = _Negotiation(width, nets, levels, pad_levels, stacks, pads, allowed).run(candidates[0])
         if result:
             return result
+
+    # route gates and crossings in a poly layer of their own, with Metal2 jumps only where that fails
+    if poly:
+        for windows in ([], jumpers.windows):
+            result = _LayeredNegotiation(width, nets, levels, pads, poly, windows).run(candidates[0])
+            if result:
+                return result
     wanted = "" if not pads else f" with pads for {sorted(pads)}"
     raise FlowError(f"channel router: no planar route for nets {names}{wanted} in {len(seen)} orders")
 
@@ -389,6 +414,8 @@ class _NetRoute:
     vias: list = field(default_factory=list)
     pads: list = field(default_factory=list)
     resources: set = field(default_factory=set)   # free poly positions and Metal2 track levels
+    segments: set = field(default_factory=set)    # poly segments of the layered router
+    poly_contacts: set = field(default_factory=set)
 
 
 class _Negotiation:
@@ -404,7 +431,7 @@ class _Negotiation:
         self.pad_levels, self.pads, self.jumpers = pad_levels, pads, jumpers
         self.fixed, self.reserved = _fixed_nodes(nets, levels, pad_levels, stacks) or (None, None)
         self.history = {}
-        self.usage = {}
+        self.users = {}
         self.present = 0.5
         self.windows_by_track = {}
         for window in jumpers.windows:
@@ -413,7 +440,7 @@ class _Negotiation:
     def price(self, key, net, own):
         if key in own:
             return 0.0
-        taken = self.usage.get(key, 0)
+        taken = len(self.users.get(key, ()))
         return 1.0 + self.history.get(key, 0.0) + self.present * taken
 
     def node_price(self, node, net, own):
@@ -467,7 +494,7 @@ class _Negotiation:
         own = route.nodes
         cost = {node: 0.0 for node in own}
         previous = {node: None for node in own}
-        queue = [(0.0, count, node) for count, node in enumerate(sorted(own))]
+        queue = [(0.0, count, node) for count, node in enumerate(self._start(own))]
         heapq.heapify(queue)
         pushed = len(queue)
         while queue:
@@ -478,17 +505,7 @@ class _Negotiation:
                 hit = node
                 while previous[node] is not None:
                     before, move = previous[node]
-                    if move and move[0] == "poly":
-                        _, position, first, second = move
-                        route.jumps.append((net, position, min(first, second), max(first, second)))
-                        if self.jumpers.strips.get(position) != net:
-                            route.resources.add(("poly", position))
-                    elif move:
-                        _, lower, upper = move
-                        lower, upper = sorted((lower, upper), key=lambda window: window.level)
-                        route.vias.append((net, lower, upper))
-                        route.nodes |= lower.nodes | upper.nodes
-                        route.resources |= self._metal2_keys(lower.track, lower.level, upper.level)
+                    self._take(route, net, move)
                     route.nodes.add(node)
                     node = before
                 return hit
@@ -500,6 +517,24 @@ class _Negotiation:
                     heapq.heappush(queue, (total, pushed, step))
                     pushed += 1
         return None
+
+    def _take(self, route, net, move):
+        """Record a poly jump or a Metal2 jump that a found path takes."""
+        if move and move[0] == "poly":
+            _, position, first, second = move
+            route.jumps.append((net, position, min(first, second), max(first, second)))
+            if self.jumpers.strips.get(position) != net:
+                route.resources.add(("poly", position))
+        elif move:
+            _, lower, upper = move
+            lower, upper = sorted((lower, upper), key=lambda window: window.level)
+            route.vias.append((net, lower, upper))
+            route.nodes |= lower.nodes | upper.nodes
+            route.resources |= self._metal2_keys(lower.track, lower.level, upper.level)
+
+    @staticmethod
+    def _start(own):
+        return sorted(own)
 
     def route_net(self, net):
         route = _NetRoute()
@@ -556,6 +591,9 @@ class _Negotiation:
             tracks.add(window.track)
             remaining.remove(window)
 
+    def clashes(self):
+        return [key for key, users in self.users.items() if len(users) > 1]
+
     def run(self, order):
         if self.fixed is None:
             return None
@@ -565,17 +603,18 @@ class _Negotiation:
                 old = routes.pop(net, None)
                 if old:
                     for key in old.nodes | old.resources:
-                        self.usage[key] -= 1
+                        self.users[key].discard(net)
                 route = self.route_net(net)
                 if route is None:
                     return None
                 routes[net] = route
                 for key in route.nodes | route.resources:
-                    self.usage[key] = self.usage.get(key, 0) + 1
-            shared = [key for key, count in self.usage.items() if count > 1]
-            if not shared:
+                    self.users.setdefault(key, set()).add(net)
+            clashing = self.clashes()
+            self.left = len(clashing)
+            if not clashing:
                 return self.routed(routes)
-            for key in shared:
+            for key in clashing:
                 self.history[key] = self.history.get(key, 0.0) + 1.0
             self.present *= 1.5
         return None
@@ -586,6 +625,157 @@ class _Negotiation:
             routed.trees[net] = route.nodes
             routed.contacts.update(route.contacts)
             routed.jumps += route.jumps
+            routed.vias += route.vias
+            routed.pads[net] = route.pads
+        return routed
+
+
+POLY_COST = 2
+CONTACT_COST = 3
+
+
+def _pad_halo(position, level):
+    """Keys that a contact pad takes: the nodes beside it, which no other net's poly may use,
+    and its four corners, which no other net's pad may share."""
+    keys = {("side", position - 1, level), ("side", position + 1, level)}
+    keys |= {("corner", 2 * position + dx, 2 * level + dy) for dx in (-1, 1) for dy in (-1, 1)}
+    return keys
+
+
+class _LayeredNegotiation(_Negotiation):
+    """Negotiated routing on two layers, Metal1 and poly, joined by contact pads.
+
+    Poly nodes are keyed ("poly", position, level). A pad keeps other nets'
+    poly off the nodes on either side of it ("side" keys, which two pads
+    may share) and other nets' pads off its four corners, so that no other
+    net's poly comes within the poly space.
+    """
+    def __init__(self, width, nets, levels, pads, poly, windows):
+        self.width, self.nets, self.levels = width, nets, levels
+        self.pads, self.poly = pads, poly
+        self.jumpers = Jumpers(windows=list(windows or []))
+        self.history, self.users = {}, {}
+        self.present = 0.5
+        self.windows_by_track = {}
+        for window in self.jumpers.windows:
+            self.windows_by_track.setdefault(window.track, []).append(window)
+
+        # columns own their end nodes, gates their poly
+        self.fixed = {}
+        self.gate_terminals = {}
+        for net, terminals in nets.items():
+            for terminal in terminals:
+                if terminal.kind == "top":
+                    self._own((terminal.position, levels), net)
+                elif terminal.kind == "bottom":
+                    self._own((terminal.position, 1), net)
+        for net, terminal, owned in poly.gates:
+            for node in owned:
+                self._own(("poly", *node), net)
+            self.gate_terminals.setdefault(net, []).append(("poly", *terminal))
+
+    @staticmethod
+    def _rivals(key):
+        """Keys whose users clash with a user of key: a pad side clashes with poly, not with another side."""
+        if key[0] == "side":
+            return [("poly", *key[1:])]
+        if key[0] == "poly":
+            return [key, ("side", *key[1:])]
+        return [key]
+
+    def price(self, key, net, own):
+        if key in own:
+            return 0.0
+        taken = len({user for rival in self._rivals(key) for user in self.users.get(rival, ()) if user != net})
+        return 1.0 + self.history.get(key, 0.0) + self.present * taken
+
+    def clashes(self):
+        clashing = []
+        for key, users in self.users.items():
+            others = {user for rival in self._rivals(key) for user in self.users.get(rival, ())}
+            if any(user != other for user in users for other in others):
+                clashing.append(key)
+        return clashing
+
+    def _own(self, key, net):
+        if self.fixed is None:
+            return
+        if self.fixed.get(key, net) != net:
+            self.fixed = None
+            return
+        self.fixed[key] = net
+
+    def edges(self, node, net, own):
+        if node[0] != "poly":
+            yield from super().edges(node, net, own)
+            position, level = node
+            if level in self.poly.pads.get(position, ()):
+                yield from self._contact(net, own, position, level, ("poly", position, level))
+            return
+        _, position, level = node
+        here = (position, level)
+        for step in ((position + 1, level), (position - 1, level), (position, level + 1), (position, level - 1)):
+            if frozenset((here, step)) not in self.poly.segments:
+                continue
+            price = self.node_price(("poly", *step), net, own)
+            if price is not None:
+                yield ("poly", *step), price + POLY_COST, ("segment", here, step)
+        if level in self.poly.pads.get(position, ()):
+            yield from self._contact(net, own, position, level, here)
+
+    def _contact(self, net, own, position, level, target):
+        keys = _pad_halo(position, level)
+        prices = [self.node_price(key, net, own) for key in keys | {("poly", position, level), (position, level)}]
+        if None in prices:
+            return
+        yield target, sum(prices) + CONTACT_COST, ("contact", position, level)
+
+    @staticmethod
+    def _start(own):
+        # Metal1 and poly keys do not compare, so the push count alone orders ties
+        return sorted(own, key=repr)
+
+    def _take(self, route, net, move):
+        if move and move[0] == "segment":
+            route.segments.add(frozenset(move[1:]))
+        elif move and move[0] == "contact":
+            _, position, level = move
+            route.poly_contacts.add((position, level))
+            route.nodes |= {("poly", position, level), (position, level)}
+            route.resources |= _pad_halo(position, level)
+        else:
+            super()._take(route, net, move)
+
+    def route_net(self, net):
+        route = _NetRoute()
+        groups = [[(terminal.position, self.levels)] if terminal.kind == "top" else [(terminal.position, 1)]
+                  for terminal in self.nets[net] if terminal.kind in ("top", "bottom")]
+        groups += [[key] for key in self.gate_terminals.get(net, [])]
+        if not groups:
+            return None
+        start = groups[0][0]
+        if self.node_price(start, net, set()) is None:
+            return None
+        route.nodes.add(start)
+        remaining = list(range(1, len(groups)))
+        while remaining:
+            targets = {node: index for index in remaining for node in groups[index]}
+            hit = self.search(route, targets, net)
+            if hit is None:
+                return None
+            remaining.remove(targets[hit])
+        if net in self.pads and not self.route_pads(net, route):
+            return None
+        return route
+
+    def routed(self, routes):
+        routed = Routed()
+        for net, route in routes.items():
+            metal = {node for node in route.nodes if node[0] != "poly"}
+            if metal:
+                routed.trees[net] = metal
+            routed.poly[net] = {tuple(sorted(segment)) for segment in route.segments}
+            routed.poly_contacts |= {(net, position, level) for position, level in route.poly_contacts}
             routed.vias += route.vias
             routed.pads[net] = route.pads
         return routed

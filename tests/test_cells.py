@@ -102,6 +102,8 @@ def test_sizing_missing_file(tmp_path):
      r"line 2: MN1 has no w="),
     ("a transistor before .SUBCKT", TRANSISTOR + SUBCKT + ".ENDS\n", r"line 1: cannot read 'MN1 "),
     ("no .SUBCKT", "* only a comment\n", r"no \.SUBCKT"),
+    ("a net named like a port but for case", SUBCKT + TRANSISTOR + TRANSISTOR.replace("MN1", "MN2").replace(" A ", " a ")
+     + ".ENDS\n", r"nets A and a differ only in case"),
 ])
 def test_cdl_failures(tmp_path, fault, text, pattern):
     path = tmp_path / "lc_case.cdl"

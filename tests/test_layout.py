@@ -11,8 +11,9 @@ import pytest
 from lean_clock import FlowError
 from lean_clock.cells import CELLS as CELLS_DIR, read_cdl, read_cells, read_sizing
 from lean_clock.devices import build_all
-from lean_clock.layout import CellLayout, Drawing, build_cell, load_source, read_device, read_rules
-from lean_clock.route import JUMP_COST, Jumpers, PadRequest, Terminal, Window, _route_order, route
+from lean_clock.layout import CellLayout, Drawing, build_cell, load_source, poly_regions, read_device, read_rules
+from lean_clock.route import (JUMP_COST, Jumpers, PadRequest, PolyLayer, Terminal, Window, _LayeredNegotiation,
+                              _pad_halo, _route_order, route)
 from lean_clock.template import kit_root, read_template
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -395,6 +396,160 @@ def test_negotiation_routes_where_every_order_fails():
             assert taken.setdefault(node, net) == net, f"{node} shared by {taken[node]} and {net}"
         assert joined(routed, net), f"{net}: tree falls apart"
     assert [net for net, _, _, _ in routed.jumps] == ["b"]
+
+
+# Poly as a routing layer
+
+def open_poly(width, levels, pads, gates=()):
+    nodes = {(position, level) for position in range(width + 1) for level in range(1, levels + 1)}
+    segments = {frozenset((node, step)) for node in nodes
+                for step in ((node[0] + 1, node[1]), (node[0], node[1] + 1)) if step in nodes}
+    return PolyLayer(frozenset(nodes), frozenset(segments), pads, list(gates))
+
+
+def joined_in_layers(routed, net):
+    """Metal1 nodes, poly nodes and contacts of a net reached from one of them."""
+    links = {}
+    for first, second in routed.poly.get(net, ()):
+        for one, other in ((first, second), (second, first)):
+            links.setdefault(("poly", *one), []).append(("poly", *other))
+    for owner, position, level in routed.poly_contacts:
+        if owner == net:
+            links.setdefault((position, level), []).append(("poly", position, level))
+            links.setdefault(("poly", position, level), []).append((position, level))
+    nodes = set(routed.trees.get(net, ())) | set(links)
+    start = min(nodes, key=repr)
+    reached, queue = {start}, deque([start])
+    while queue:
+        node = queue.popleft()
+        steps = list(links.get(node, []))
+        if node[0] != "poly":
+            position, level = node
+            steps += [(position + 1, level), (position - 1, level), (position, level + 1), (position, level - 1)]
+        for step in steps:
+            if step in nodes and step not in reached:
+                reached.add(step)
+                queue.append(step)
+    return reached == nodes
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["a_first", "b_first"])
+def test_crossing_nets_route_in_the_poly_layer(reverse):
+    nets = dict(reversed(CROSSING.items())) if reverse else CROSSING
+    print(f"checking that the crossing nets route through a poly layer with pads at 2 on levels 1 and 3, "
+          f"{'b' if reverse else 'a'} first")
+    routed = route(4, nets, 3, {}, poly=open_poly(4, 3, {2: {1, 3}}))
+    print(f"  poly {routed.poly}, contacts {sorted(routed.poly_contacts)}")
+    metal = [node for tree in routed.trees.values() for node in tree]
+    assert len(metal) == len(set(metal))
+    assert sorted((position, level) for _, position, level in routed.poly_contacts) == [(2, 1), (2, 3)]
+    assert joined_in_layers(routed, "a") and joined_in_layers(routed, "b")
+
+
+def test_poly_layer_needs_pads_two_levels_apart():
+    print("checking that pads at 2 on levels 1 and 2 only give the crossing nets no route")
+    expect_failure(lambda: route(4, CROSSING, 3, {}, poly=open_poly(4, 3, {2: {1, 2}})), r"no planar route")
+
+
+def test_gates_join_in_poly_without_contacts():
+    nets = {"g": [Terminal("pgate", 1), Terminal("ngate", 1)]}
+    gates = [("g", (1, 3), {(1, 3)}), ("g", (1, 1), {(1, 1)})]
+    print("checking that a P and an N gate of one net at 1 join in poly through level 2")
+    routed = route(2, nets, 3, {}, poly=open_poly(2, 3, {}, gates))
+    print(f"  poly {routed.poly}")
+    assert routed.poly["g"] == {((1, 1), (1, 2)), ((1, 2), (1, 3))}
+    assert not routed.poly_contacts
+
+
+@pytest.mark.parametrize("owner, routes", [("g", True), ("h", False)])
+def test_gate_poly_of_another_net_blocks(owner, routes):
+    nets = {"g": [Terminal("pgate", 1), Terminal("ngate", 1)], "h": [Terminal("pgate", 3), Terminal("ngate", 3)]}
+    gates = [("g", (1, 3), {(1, 3)}), ("g", (1, 1), {(1, 1)}), (owner, (1, 2), {(1, 2)}), ("h", (3, 3), {(3, 3)}),
+             ("h", (3, 1), {(3, 1)})]
+    column = [(1, 1), (1, 2), (1, 3), (3, 1), (3, 2), (3, 3)]
+    segments = {frozenset((first, second)) for first, second in zip(column, column[1:]) if first[0] == second[0]}
+    poly = PolyLayer(frozenset({(3, 2)}), frozenset(segments), {}, gates)
+    print(f"checking g's gates at 1 with the poly at level 2 owned by {owner}: {'routes' if routes else 'fails'}")
+    if routes:
+        assert route(3, nets, 3, {}, poly=poly).poly["g"] == {((1, 1), (1, 2)), ((1, 2), (1, 3))}
+    else:
+        expect_failure(lambda: route(3, nets, 3, {}, poly=poly), r"no planar route")
+
+
+def clash(first, second):
+    return any(rival in second for key in first for rival in _LayeredNegotiation._rivals(key))
+
+
+@pytest.mark.parametrize("other, pad, expected", [
+    ((3, 2), True, True), ((2, 3), True, True), ((3, 3), True, True), ((4, 2), True, False), ((2, 4), True, False),
+    ((3, 2), False, True), ((2, 3), False, False), ((1, 2), False, True)])
+def test_pad_halo(other, pad, expected):
+    kind = "pad" if pad else "wire"
+    print(f"checking a pad at (2, 2) against a {kind} at {other}: {'clash' if expected else 'clear'}")
+    first = _pad_halo(2, 2) | {("poly", 2, 2)}
+    second = (_pad_halo(*other) if pad else set()) | {("poly", *other)}
+    assert clash(first, second) == expected
+    assert clash(second, first) == expected
+
+
+def test_pad_halo_by_hand(rules):
+    pitch, step = 0.42, 0.34
+    pad_half = rules["Cnt_a"] / 2 + rules["Cnt_d"]
+    wire_half = rules["Gat_a"] / 2
+    print(f"checking the pad halo against the poly space {rules['Gat_b']} um with a {pad_half * 2:.2f} um pad")
+    # wire beside the pad is too near, a wire one level off is clear
+    assert step - pad_half - wire_half < rules["Gat_b"]
+    assert pitch - pad_half - wire_half >= rules["Gat_b"]
+    assert ("side", 3, 2) in _pad_halo(2, 2) and all(key[1:] != (2, 3) for key in _pad_halo(2, 2))
+    # pads one level apart are too near, two positions apart clear
+    assert pitch - 2 * pad_half < rules["Gat_b"] and 2 * step - 2 * pad_half >= rules["Gat_b"]
+
+
+def test_poly_notch_beside_a_pad_is_filled(rules):
+    pad = kdb.DBox(0.19, -0.15, 0.49, 0.15)
+    bend = [kdb.DBox(-0.065, -0.065, 0.34, 0.065), kdb.DBox(-0.065, -0.065, 0.065, 0.485)]
+    print("checking that the 0.125 um notch between a pad and its own net's bend is filled")
+    region = poly_regions({"a": [pad] + bend}, rules["Gat_b"], 0.001, "case")["a"]
+    assert region.space_check(round(rules["Gat_b"] / 0.001), False, kdb.Metrics.Projection).is_empty()
+    assert region.area() > kdb.Region([box.to_itype(0.001) for box in [pad] + bend]).merged().area()
+
+
+@pytest.mark.parametrize("gap, clear", [(0.17, False), (0.19, True)])
+def test_poly_of_two_nets_keeps_the_space(rules, gap, clear):
+    first = kdb.DBox(0, 0, 0.13, 1.0)
+    second = kdb.DBox(0.13 + gap, 0, 0.26 + gap, 1.0)
+    print(f"checking poly of two nets {gap} um apart: {'clear' if clear else 'refused'}")
+    for shapes in ({"a": [first], "b": [second]}, {"b": [second], "a": [first]}):
+        if clear:
+            assert set(poly_regions(shapes, rules["Gat_b"], 0.001, "case")) == {"a", "b"}
+        else:
+            expect_failure(lambda: poly_regions(shapes, rules["Gat_b"], 0.001, "case"), r"comes within 0.18 um")
+
+
+@pytest.mark.parametrize("device, width, level", [("MP6", 0.42, 4), ("MP1", 0.84, 3), ("MP8", 0.96, 3),
+                                                  ("MN6", 0.42, 1), ("MN8", 0.74, 2)])
+def test_gate_ends_keep_the_end_cap(template, rules, devices, device, width, level):
+    source = load_source(CELLS_DIR / ETSPC / "layout.py")
+    layout = CellLayout(ETSPC, source, template, read_sizing(), read_cdl(CELLS_DIR / ETSPC / f"{ETSPC}.cdl"),
+                        devices, rules)
+    right = max(item.position + 1 for item in layout.pmos + layout.nmos)
+    layer = layout.poly_layer(right)
+    placed = next(item for item in layout.pmos + layout.nmos if item.name == device)
+    terminal = next(end for item, end in layout.gate_ends if item is placed)
+    print(f"checking that the poly of {device} ({width} um) enters the channel at level {level}: {terminal}")
+    assert terminal == (placed.position, level)
+    activ = layout.activ(placed)
+    half = rules["Gat_a"] / 2
+    y = layout.levels[level - 1]
+    if placed.row == "pmos":
+        assert y - half <= activ.bottom - rules["Gat_c"] + 1e-9
+        assert level == 4 or layout.levels[level] - half > activ.bottom - rules["Gat_c"]
+    else:
+        assert y + half >= activ.top + rules["Gat_c"] - 1e-9
+        assert level == 1 or layout.levels[level - 2] + half < activ.top + rules["Gat_c"]
+    assert all(node not in layer.nodes for node in
+               [(placed.position, level)] + [(placed.position, other) for other in range(1, 5)
+                                             if (other > level) == (placed.row == "pmos")])
 
 
 @pytest.mark.parametrize("cell, device, width, open_", [(ETSPC, "MP8", 0.96, True), (TSPC, "MP5", 1.00, False)])

@@ -7,6 +7,7 @@ lean-clock is a library of flip-flop cells for IHP SG13G2 and the Python flow th
 | lc_dfxtp_tspc_1 | TSPC rising-edge D flip-flop: p-latch, n-precharged stage, n-latch, output inverter | dynamic | 13 sites, 6.24 x 3.78 um |
 | lc_dfxtp_etspc_1 | E-TSPC rising-edge D flip-flop: input inverter, two p-latches, n-precharged stage, n-latch, output inverter | dynamic | 19 sites, 9.12 x 3.78 um |
 | lc_mdfxtp_tspc_2b | two TSPC bits on one clock inverter, rising edge on `CLK` | dynamic | 29 sites, 13.92 x 3.78 um |
+| lc_dfxtp_ms_1 | static master-slave D flip-flop: local clock inverters, a transmission gate and a clocked-inverter feedback in each latch, output inverter | static | 29 sites, 13.92 x 3.78 um |
 
 doc/cells.rst describes each circuit and the E-TSPC rule check. The other cells of the plan are listed in signoff/pending until they are drawn.
 
@@ -46,7 +47,7 @@ A cell needs an entry in cells/cells.toml (name and pins), one row a transistor 
 
 A layout source may name a pin's crossings, in um, for example `PADS = {"D": [(0.96, 2.10), (1.44, 2.10)]}`; they must lie on two Metal2 tracks at least.
 
-Metal1 is the routing layer inside a cell, so two nets can cross only where one of them leaves it. The router first tries Metal1 alone in many net orders. Where that fails, a net may jump in poly from one track to another at least two up, on a gate strip or lone gate of its own net or at a gate position with no poly in the channel; only where that fails too may it jump in Metal2 between two Via1 pads on one Metal2 track, which the LEF states as an obstruction. Last, the router negotiates: it routes every net at once and raises the price of shared nodes each round until none is shared. When nothing works it stops and names the nets. Reorder the rows, flip a device with `NAME/NET`, add a `.` or a `|`, shift the NMOS row, and build again. A wider cell (`SITES = N`) lets the channel run on to the new side.
+Metal1 is the routing layer inside a cell, so two nets can cross only where one of them leaves it. The router first tries Metal1 alone in many net orders. Where that fails, a net may jump in poly from one track to another at least two up, on a gate strip or lone gate of its own net or at a gate position with no poly in the channel; only where that fails too may it jump in Metal2 between two Via1 pads on one Metal2 track, which the LEF states as an obstruction. Then the router negotiates: it routes every net at once and raises the price of shared nodes each round until none is shared. Last, it negotiates again with poly as a second layer under the Metal1: a gate's poly may run along the channel on the track levels, so that a clock can pass under the contact columns of a latch, and it meets Metal1 through contact pads at gate positions. A pad keeps every other net's poly off the nodes beside it and every other pad off its corners, and poly keeps the poly space to the diffusion and the gate end cap. lc_dfxtp_ms_1 is routed this way. When nothing works the router stops and names the nets. Reorder the rows, flip a device with `NAME/NET`, add a `.` or a `|`, shift the NMOS row, and build again. A wider cell (`SITES = N`) lets the channel run on to the new side.
 
 Gate contacts and jump pads keep the poly space to the diffusion beside them, so wide devices take channel tracks away: a pad at 1.26 um fits only beside NMOS of 0.56 um or less, at 2.10 um beside PMOS of 0.96 um or less and at 2.52 um beside PMOS of 0.56 um or less.
 
