@@ -62,6 +62,8 @@ In each clocked inverter the clocked devices sit next to the storage node and th
 
 Each latch joins its input, its storage node and both clock phases at one diffusion column, so the clocks must cross the contact columns of the latches. The cell is routed with poly as a second layer: the clock phases run in poly under the Metal1 of the columns, as in the kit's own flip-flops. The placement was chosen by a scratch search over row orders, device flips and empty gate positions, each scored by the router, and the search script is not kept. The placement chosen leaves empty gate positions beside the master's storage node and before the slave's transmission gate, where the clock phases change levels in poly, and it needs no Metal2. The inner node of the master's NMOS stack is split by one of those positions and joined in Metal1.
 
+Poly is a resistive wire. The longest poly of the cell is that of ``clkn``, 6.6 um of wire (51 squares), which is at most 405 ohm at the kit's highest sheet resistance of silicided poly (7.98 ohm per square, the rsil corner models). With an estimated 5 fF of gate load on ``clkn`` (six gates) that adds an RC of some 2 ps, small beside the clock inverter's own output resistance. The figure is a hand calculation from the router's wire lengths, not an extraction: the netlists that ``signoff extract`` writes for the capture check carry capacitance only.
+
 E-TSPC rule check
 -----------------
 
