@@ -251,10 +251,12 @@ def _pad_choices(request, remaining, tracks):
     return [window for window in remaining if window.track not in tracks]
 
 
-def _claim_pads(net, request, tree, grid, routed):
-    """Join the tree to pad windows, nearest first, each on a track of its own."""
-    owner = grid.owner
-    routed.pads[net] = []
+def _join_pads(request, free, join, claim):
+    """Join a net to pad windows, nearest first, each on a track of its own.
+
+    free tells whether a window is open to the net, join finds the path to
+    the nearest of the target nodes, and claim takes the window reached.
+    """
     tracks = set()
     remaining = list(request.windows)
     while True:
@@ -263,23 +265,32 @@ def _claim_pads(net, request, tree, grid, routed):
             return True
         targets = {}
         for window in choices:
-            if all(owner.get(node, net) == net for node in window.nodes):
+            if free(window):
                 for node in window.nodes:
                     targets.setdefault(node, window)
         if not targets:
             return False
-
-        # join the nearest free window and claim all of it
-        hit = grid.extend(tree, targets, net, routed)
+        hit = join(targets)
         if hit is None:
             return False
         window = targets[hit]
+        claim(window)
+        tracks.add(window.track)
+        remaining.remove(window)
+
+
+def _claim_pads(net, request, tree, grid, routed):
+    owner = grid.owner
+    routed.pads[net] = []
+
+    def claim(window):
         for node in window.nodes:
             tree.add(node)
             owner[node] = net
         routed.pads[net].append(window)
-        tracks.add(window.track)
-        remaining.remove(window)
+
+    return _join_pads(request, lambda window: all(owner.get(node, net) == net for node in window.nodes),
+                      lambda targets: grid.extend(tree, targets, net, routed), claim)
 
 
 class _Grid:
@@ -567,29 +578,15 @@ class _Negotiation:
         return route
 
     def route_pads(self, net, route):
-        request = self.pads[net]
-        tracks = set()
-        remaining = list(request.windows)
-        while True:
-            choices = _pad_choices(request, remaining, tracks)
-            if choices is None:
-                return True
-            targets = {}
-            for window in choices:
-                if all(self.node_price(node, net, route.nodes) is not None for node in window.nodes):
-                    for node in window.nodes:
-                        targets.setdefault(node, window)
-            if not targets:
-                return False
-            hit = self.search(route, targets, net)
-            if hit is None:
-                return False
-            window = targets[hit]
+        def claim(window):
             route.nodes |= window.nodes
             route.pads.append(window)
             route.resources.add(("metal2", window.track, window.level))
-            tracks.add(window.track)
-            remaining.remove(window)
+
+        return _join_pads(self.pads[net],
+                          lambda window: all(self.node_price(node, net, route.nodes) is not None
+                                             for node in window.nodes),
+                          lambda targets: self.search(route, targets, net), claim)
 
     def clashes(self):
         return [key for key, users in self.users.items() if len(users) > 1]
@@ -651,24 +648,10 @@ class _LayeredNegotiation(_Negotiation):
     net's poly comes within the poly space.
     """
     def __init__(self, width, nets, levels, pads, poly, windows):
-        self.width, self.nets, self.levels = width, nets, levels
-        self.pads, self.poly = pads, poly
-        self.jumpers = Jumpers(windows=list(windows or []))
-        self.history, self.users = {}, {}
-        self.present = 0.5
-        self.windows_by_track = {}
-        for window in self.jumpers.windows:
-            self.windows_by_track.setdefault(window.track, []).append(window)
-
-        # columns own their end nodes, gates their poly
-        self.fixed = {}
+        # columns own their end nodes; no stacked gate pads to reserve, because each gate owns its poly
+        super().__init__(width, nets, levels, {}, {}, pads, Jumpers(windows=list(windows or [])))
+        self.poly = poly
         self.gate_terminals = {}
-        for net, terminals in nets.items():
-            for terminal in terminals:
-                if terminal.kind == "top":
-                    self._own((terminal.position, levels), net)
-                elif terminal.kind == "bottom":
-                    self._own((terminal.position, 1), net)
         for net, terminal, owned in poly.gates:
             for node in owned:
                 self._own(("poly", *node), net)
