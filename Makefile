@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 STAGE = /usr/bin/time -f "budget: stage $@: wall %e s, CPU %U s user + %S s system"
 
-.PHONY: all library layouts extract characterise views signoff pytest test clean
+.PHONY: all library layouts extract characterise views signoff datasheets pytest test clean
 
 all: library
 
@@ -31,6 +31,10 @@ library: views
 
 signoff: library
 	$(STAGE) signoff run signoff/lean_clock.toml
+
+# one page a cell from the Liberty, the LEF and the bench figures of the last signoff run
+datasheets: $(VENV)/installed
+	$(PY) -m lean_clock.datasheet
 
 pytest: $(VENV)/installed
 	$(STAGE) $(PY) -m pytest tests

@@ -30,8 +30,8 @@ Review of the plan
    * - DR3
      - high
      - The clock source charge integrated over a whole cycle is about zero, and one averaged capacitance is unsafe.
-     - The clock_charge bench integrates each edge apart.
-     - Not covered yet: the bench and the Liberty it compares with are not built (signoff/pending, bench:clock_charge).
+     - The clock_charge bench integrates each edge apart, from the start of its ramp to the start of the next, and compares each with the Liberty ``rise_capacitance`` and ``fall_capacitance`` of ``CLK``. The energy per cycle is VDD times the supply charge of a cycle plus the clock charge of the rising edge.
+     - The clock_charge rows of the four cells at tt and ss, met with at most 1.48% (lc_dfxtp_tspc_1, falling edge, tt); a 5 fF capacitor on a source of the same shape in every run, which must read within 1%; tests/test_clock_charge.py (the capacitor at tt within 1% and its energy against C VDD\ :sup:`2`, edge errors unequal in both orders, swapped edges, a falling edge of the wrong sign, the energy of lc_dfxtp_tspc_1 against a hand-written deck: 14.690 and 14.681 fJ). See B25 for the spread over the stored state.
    * - DR4
      - high
      - One job a cell and corner makes characterisation run longer than CI.
@@ -56,12 +56,12 @@ Review of the plan
      - high
      - With its feedback cut, the master still holds while D stays at the stored value.
      - Drive D to the other value through the stop.
-     - Not covered yet: lc_dfxtp_ms_1 and the retention bench are not built.
+     - The retention bench captures each value, moves ``D`` back and stops the clock 1 ms high and 1 ms low: lc_dfxtp_ms_1 moves 0.093% of VDD at tt and 0.42% at ss. The ms_feedback_cut fault (tests/faults/ms_feedback_cut.patch) takes the master's clocked feedback devices MP6 and MN6 out and reads 100% at both corners, so signoff's faults check counts it caught; tests/test_retention.py (a stub whose ``Q`` follows ``D`` reads its whole swing).
    * - DR9
      - high
      - A 1 ms stop at a 5 ps step cannot finish within the bench limit.
-     - A 1 us step over holds with a breakpoint at every clock edge.
-     - Not covered yet: the retention and min_clock benches are not built.
+     - A 1 us step over holds with a breakpoint at every clock edge, and at least 100 steps a hold in min_clock (B24).
+     - tests/test_min_clock.py bisects the hold of a stored 1 of lc_dfxtp_tspc_1 at tt through a stretched high phase at the bench's step and at a ten times finer one: 19.9 and 20.0 us, within the test's 2%.
    * - DR10
      - high
      - Ratio conditions and the clock slew limit are worst at corners that signoff never simulates.
@@ -132,7 +132,7 @@ Second reading of the plan
      - high
      - The minimum clock rate of a dynamic cell is set by leakage, and the plan measured it at ss only. A one-off run on the schematic of lc_dfxtp_tspc_1 (tests/cases/tspc_hold_probe.sp, before the stacks were reordered) held a stored 1 with the clock stopped high for 2.3 us at ss 1.08 V 125 C and for 70 ns at ff 1.32 V 125 C.
      - The min_clock bench must also run the ff models at 125 C and the highest supply, both stored values and both clock phases stretched, and publish the highest rate.
-     - Not covered yet: the rule is written into the pending row of bench:min_clock.
+     - The min_clock bench runs the ff models at 1.32 V and 125 C with ``D`` 0.5 ns clear of the edge, both values and both phases: lc_dfxtp_tspc_1 keeps a stored 1 through a high phase of 68.5 ns, so its lowest rate there is 7.3 MHz, lc_dfxtp_etspc_1 7.6 MHz and lc_mdfxtp_tspc_2b 4.1 MHz (signoff run of this change, ss). The published tt and ss limits do not hold at that corner (B22).
    * - R2.2
      - high
      - The LEF had no antenna data, so a router could not protect the small gates of ``D`` and ``CLK``.
@@ -147,7 +147,7 @@ Second reading of the plan
      - high
      - A setup or hold limit judged by Q delay alone can leave a dynamic node partly charged, which leakage then finishes.
      - The min_clock bench must switch D at the published setup and hold limits with the clock at its minimum pulse widths.
-     - Not covered yet: the rule is written into the pending row of bench:min_clock; the published setup, hold and pulse limits that the bench needs now stand in lib/.
+     - The min_clock bench captures with ``D`` at its published setup limit and at its published hold limit, with the other clock phase at its minimum pulse width. It found the case: the published limits do not hold together (B21), which stays open in signoff/pending.
 
 Third round: probe of the drawn central cells
 ---------------------------------------------
@@ -172,7 +172,7 @@ These are the probe's findings on the extracted central cells (P1 to P5 of the p
      - high
      - With the clock stopped high at ff 1.32 V 125 C and ``D`` at the other value, ``Q`` of lc_dfxtp_etspc_1 flips after 71 ns and of lc_dfxtp_tspc_1 after 83 ns.
      - The min_clock bench at the ff models, 125 C and 1.32 V.
-     - Not covered yet: bench:min_clock in signoff/pending.
+     - The min_clock figures ``CELL_ff_1p32v_125c_mhz``: with the clock stopped high a stored 1 of lc_dfxtp_tspc_1 lasts 68.5 ns and of lc_dfxtp_etspc_1 66.1 ns, a stored 0 of lc_mdfxtp_tspc_2b 123 ns, so the lowest rates are 7.3, 7.6 and 4.1 MHz. The datasheets carry them.
    * - P3
      - medium
      - The shared clock inverter of lc_mdfxtp_tspc_2b delays its internal clock, so its hold for a 1 is 80 ps at tt and 130 ps at ss with a 20 ps clock.
@@ -301,3 +301,28 @@ Found while building
      - Every dynamic cell works up to the kit's last index point (2.5074 ns) at tt, ss, sf and fs, so the slew limit cuts no axis and ``max_transition`` of ``CLK`` is 2.5074 ns. At ff 1.32 V 125 C, which the plan's search leaves out, lc_dfxtp_tspc_1's ``Q`` still moves 30.5% of VDD with a 1 ns clock slew.
      - None yet. The Liberty states what the plan's corners show, and the glitch row of the fast hot corner stays open.
      - signoff/pending, the q_glitch_corners row of lc_dfxtp_tspc_1.
+   * - B21
+     - high
+     - The published setup, hold and pulse-width limits of the dynamic cells do not hold together. At tt, lc_dfxtp_tspc_1 with ``D`` arriving at its setup limit (41.5 ps) and ``CLK`` high for its minimum pulse (72.6 ps) leaves ``Q`` at 1.03 V, 86% of VDD, through the following low phase; lc_dfxtp_etspc_1 and lc_mdfxtp_tspc_2b do the same. At ss, ``D`` leaving at the hold limit does it too, and lc_mdfxtp_tspc_2b loses a stored 0 after a 3.6 ns high phase with ``D`` at its hold limit. Each limit was searched with the others relaxed, and the short judging window of the searches hides a node left partly charged.
+     - None yet. The limits must be searched so that they hold together, and over a whole clock phase, with the hold repair.
+     - The min_clock bench (``CELL_CORNER_lost_cases``, ``CELL_CORNER_mhz``, a stretch row) and the datasheets, which tell the reader not to rely on the limits together. Open: the characterise:min_clock rows of signoff/pending.
+   * - B22
+     - high
+     - At ff 1.32 V 125 C every dynamic cell loses a capture with ``D`` at the tt or the ss hold limit: lc_dfxtp_tspc_1 a stored 1, lc_dfxtp_etspc_1 both values, lc_mdfxtp_tspc_2b a stored 0, in either phase (a scratch run of each case with a 0.5 ns phase, not kept); at the setup limits all capture. The library has no Liberty at a fast corner, so no hold limit holds there.
+     - The min_clock run at that corner keeps ``D`` 0.5 ns clear of the edge; a fast-corner Liberty belongs to the later release.
+     - Open: characterise:min_clock_hot_limits and study:fast_corner in signoff/pending.
+   * - B23
+     - medium
+     - ngspice's ``tran`` command got its stop time with six digits, so a 2 ms retention run ended at exactly 2 ms, 0.2 ns before the time the bench needs, and failed.
+     - The stop time is written with ten digits; runs under 1 us, as in characterisation, end at the same time as before.
+     - The retention rows at tt and ss, whose runs last 2 ms.
+   * - B24
+     - medium
+     - With a plain 1 us maximum step, min_clock placed a flip only to within a step (lc_dfxtp_tspc_1 at tt: 19.0 us against 20.0 us at 0.1 us), and through phases of nanoseconds it let a capture reach its rail where a 5 ps step leaves ``Q`` at 86% of VDD (B21), so the first runs gave 23 MHz for that cell at tt.
+     - Each hold takes at least 100 steps, and never more than 1 us.
+     - tests/test_min_clock.py (the hold at the bench's step against a ten times finer one).
+   * - B25
+     - low
+     - The clock charge of the TSPC cells depends on the stored state: at tt and the fastest slew lc_dfxtp_tspc_1 takes 4.88 fF on a rising edge with ``D`` and ``Q`` at 0 and 3.58 fF with both at 1. Compared state by state, the Liberty mean would read 15% off.
+     - The Liberty states the mean of the two states and their spread as ``rise_capacitance_range`` and ``fall_capacitance_range``; the bench compares the mean over ``D`` of each edge.
+     - The clock_charge rows; the capacitance ranges in lib/.

@@ -206,7 +206,7 @@ class Rig:
         deck = TEMPLATES.get_template("char.sp.j2").render(
             cell=spec["cell"], corner=self.corner, group=spec["group"], models=Path(spec["kit"]) / MODELS,
             options=OPTIONS, netlist=Path(spec["netlist"]).resolve(), inputs=self.inputs,
-            outputs=self.outputs, ports=spec["ports"])
+            outputs=self.outputs, ports=spec["ports"], header=spec.get("header"))
         (self.folder / "deck.sp").write_text(deck)
         (self.folder / "ngspice.log").write_text("")
         self.session = Session(spec["kit"], self.folder / "ngspice.log", self.where)

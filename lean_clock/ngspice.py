@@ -143,7 +143,7 @@ class Session:
         A run may name its own method, which holds for that run alone.
         """
         end = math.ceil((stop + 20e-12) / 1e-11) * 1e-11
-        command = f"tran {max_step / 5:.4e} {end:.5e} 0 {max_step:.4e}"
+        command = f"tran {max_step / 5:.4e} {end:.9e} 0 {max_step:.4e}"
         method = method or self.method
         self.command("destroy all")
         self.command(f"option method={method}")

@@ -13,6 +13,8 @@ from lean_clock.characterise import CHAR, EXTRACTED, read_corners
 from lean_clock.ngspice import MODELS
 from lean_clock.template import kit_root
 
+from conftest import run_batch
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "char"
 CELL = "lc_dfxtp_tspc_1"
@@ -99,12 +101,7 @@ def test_clock_to_q_against_an_independent_deck(corner, tmp_path):
               f".include {(EXTRACTED / f'{CELL}.spice').resolve()}"]
     deck = tmp_path / "deck.sp"
     deck.write_text("\n".join(header) + "\n" + body)
-    osdi = KIT / "libs.tech" / "ngspice" / "osdi"
-    (tmp_path / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in sorted(osdi.glob("*.osdi")))
-                                         + "set num_threads=1\n")
-    proc = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path,
-                          env={"SPICE_USERINIT_DIR": str(tmp_path), "PATH": "/usr/local/bin:/usr/bin:/bin",
-                               "HOME": str(tmp_path), "OMP_NUM_THREADS": "1"})
+    proc = run_batch(deck, tmp_path)
     measured = {name: float(value) for name, value in re.findall(r"^(\w+_delay)\s*=\s*(\S+)", proc.stdout, re.M)}
     assert proc.returncode == 0 and set(measured) == {"rise_delay", "fall_delay"}, proc.stdout + proc.stderr
 

@@ -9,7 +9,7 @@ lean-clock is a library of flip-flop cells for IHP SG13G2 and the Python flow th
 | lc_mdfxtp_tspc_2b | two TSPC bits on one clock inverter, rising edge on `CLK` | dynamic | 29 sites, 13.92 x 3.78 um |
 | lc_dfxtp_ms_1 | static master-slave D flip-flop: local clock inverters, a transmission gate and a clocked-inverter feedback in each latch, output inverter | static | 29 sites, 13.92 x 3.78 um |
 
-doc/cells.rst describes each circuit and the E-TSPC rule check, and doc/characterisation.rst how the tables are measured. The other cells of the plan are listed in signoff/pending until they are drawn.
+doc/cells.rst describes each circuit and the E-TSPC rule check, doc/characterisation.rst how the tables are measured, and doc/benches.rst the benches that measure clock charge, retention and the minimum clock rate. reports/datasheets holds a one-page datasheet for each cell. The other cells of the plan are listed in signoff/pending until they are drawn.
 
 ## Set-up
 
@@ -36,6 +36,7 @@ Both create a virtual environment in build/venv and install the package with its
 | characterisation | `python -m lean_clock.characterise` | build/char/CELL/CORNER/GROUP/result.json for every job, build/char/CELL/axis.json and build/char/jobs.csv |
 | Liberty | `python -m lean_clock.liberty` | build/lib/lean_clock_tt.lib and lean_clock_ss.lib |
 | Verilog | `python -m lean_clock.verilog` | build/verilog/CELL.v, from the typical Liberty |
+| datasheets | `make datasheets`, after `make signoff` | reports/datasheets/CELL.md and CELL.png, from the Liberty, the LEF and the bench figures of the last signoff run |
 
 `python -m lean_clock build` runs the first six, and fails when a dynamic cell breaks a rule that its cells/CELL/blocks.toml says it keeps. `python -m lean_clock build --reuse CELL` draws one cell again from the template and devices already built, writes its LEF and counts the access points of every cell, which is what a fault's build does; it skips the rule check. The committed LEF in lef/, the Liberty in lib/, the Verilog in verilog/ and the access table in reports/access.csv must equal the built ones, which `signoff` checks; `make` runs every step in order.
 
@@ -64,6 +65,12 @@ The assembler reads the kit's rule values (contact size and spacing, enclosures,
 The project adds two benches of its own. benches/q_glitch.sp holds D at 0 and at 1, sweeps the clock slew from 20 ps to 1 ns with 2 fF on Q, and limits the movement of Q from its rail to 10% of VDD at the two signed-off corners. benches/q_glitch_corners.py runs the same deck over the tt, ss, ff, sf and fs models at 1.08 and 1.32 V and at -40 and 125 C. A TSPC n-latch can let its output dip on every rising clock edge while the precharged node is still falling, which a delay measurement never shows.
 
 The access bench, benches/access.py, reads build/access/access.csv and prints `CELL_min_m2_points`, the fewest Metal2 tracks with a legal access point on any signal pin of the cell, and every crossing that is not a legal point. A legal point is a Metal1 and Metal2 track crossing where a Via1 of the kit's technology LEF fits with its Metal1 inside the pin and its Metal2 clear of every Metal2 of the cell. The router's count, also in the table, lets the Via1's Metal1 leave the pin as long as it keeps the Metal1 space, as OpenROAD does, and is the only one of the two that may be compared with OpenROAD. The fault tests/faults/access_blocked.patch draws Metal2 over all but one legal point of the pin with the fewest and must fail the cell's pin_access row.
+
+Three more benches run as commands in the project's virtual environment (doc/benches.rst). clock_charge integrates the clock source current over each edge apart with `D` held, compares the charge with the Liberty `rise_capacitance` and `fall_capacitance` of `CLK`, checks itself on a 5 fF capacitor in every run, and prints the energy per clock cycle with `D` held at 0 and at 1. retention stores each value in lc_dfxtp_ms_1, moves `D` to the other value and stops the clock 1 ms high and 1 ms low. min_clock stretches one clock phase of each dynamic cell by bisection, with `D` at its published setup or hold limit and the other phase at its minimum pulse width, at the signoff corner and with the ff models at 1.32 V and 125 C; its rows are stretch rows that are printed and gate nothing. The fault tests/faults/ms_feedback_cut.patch takes the master's feedback devices out of lc_dfxtp_ms_1 and must fail the retention row.
+
+## Datasheets
+
+`make datasheets` writes reports/datasheets/CELL.md for each cell, with a layout picture rendered by KLayout, from the committed Liberty and LEF and the bench figures of the last `signoff run` (build/signoff/lean_clock). Each figure names the run that made it. Regenerate and commit them after a change that moves a figure; tests/test_datasheet.py compares the committed pages with the ones the current build gives.
 
 ## Characterisation
 
