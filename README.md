@@ -20,7 +20,7 @@ Two commands do all the set-up. The first builds the library with its Liberty an
     make
     make test
 
-Both create a virtual environment in build/venv and install the package with its dependencies from PyPI. `make test` ends by printing signoff/pending, the list of everything that is not met or not built yet. Characterisation takes most of the time, about 46 CPU-minutes for the four cells, or 23 minutes on two cores; reports/budget.md gives the figures of each stage.
+Both create a virtual environment in build/venv and install the package with its dependencies from PyPI. `make test` ends by printing signoff/pending, the list of everything that is not met or not built yet. Characterisation takes most of the time, 43 to 49 CPU-minutes for the four cells, or 25 minutes on two cores; reports/budget.md gives the figures of each stage.
 
 ## Build flow
 
@@ -66,7 +66,7 @@ The project adds two benches of its own. benches/q_glitch.sp holds D at 0 and at
 
 The access bench, benches/access.py, reads build/access/access.csv and prints `CELL_min_m2_points`, the fewest Metal2 tracks with a legal access point on any signal pin of the cell, and every crossing that is not a legal point. A legal point is a Metal1 and Metal2 track crossing where a Via1 of the kit's technology LEF fits with its Metal1 inside the pin and its Metal2 clear of every Metal2 of the cell. The router's count, also in the table, lets the Via1's Metal1 leave the pin as long as it keeps the Metal1 space, as OpenROAD does, and is the only one of the two that may be compared with OpenROAD. The fault tests/faults/access_blocked.patch draws Metal2 over all but one legal point of the pin with the fewest and must fail the cell's pin_access row.
 
-Three more benches run as commands in the project's virtual environment (doc/benches.rst). clock_charge integrates the clock source current over each edge apart with `D` held, compares the charge with the Liberty `rise_capacitance` and `fall_capacitance` of `CLK`, checks itself on a 5 fF capacitor in every run, and prints the energy per clock cycle with `D` held at 0 and at 1. retention stores each value in lc_dfxtp_ms_1, moves `D` to the other value and stops the clock 1 ms high and 1 ms low. min_clock stretches one clock phase of each dynamic cell by bisection, with `D` at its published setup or hold limit and the other phase at its minimum pulse width, at the signoff corner and with the ff models at 1.32 V and 125 C; its rows are stretch rows that are printed and gate nothing. The fault tests/faults/ms_feedback_cut.patch takes the master's feedback devices out of lc_dfxtp_ms_1 and must fail the retention row.
+Three more benches run as commands in the project's virtual environment (doc/benches.rst). clock_charge integrates the clock source current over each edge apart with `D` held, compares the charge with the Liberty `rise_capacitance` and `fall_capacitance` of `CLK`, checks itself on a 5 fF capacitor in every run, and prints the energy per clock cycle with `D` held at 0 and at 1. retention stores each value in lc_dfxtp_ms_1, moves `D` to the other value and stops the clock 1 ms high and 1 ms low. min_clock stretches one clock phase of each dynamic cell by bisection, with the other phase at its minimum pulse width: at the signoff corner with `D` at its published setup or hold limit and with `D` clear of the edge, and with the ff models at 1.32 V and 125 C with `D` clear of the edge. Its rows are stretch rows that are printed and gate nothing. The fault tests/faults/ms_feedback_cut.patch takes the master's feedback devices out of lc_dfxtp_ms_1 and must fail the retention row.
 
 ## Datasheets
 
