@@ -10,6 +10,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from lean_clock.bench import BenchError, header_at
+from lean_clock.characterise import corner_name
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "q_glitch.sp"
 CELL = "lc_dfxtp_tspc_1"
@@ -22,26 +25,13 @@ TEMPS = (-40, 125)
 # one ngspice run a core that this process may use
 JOBS = len(os.sched_getaffinity(0))
 
-# Signoff picks the process by the mos_ section of the cornerMOS lines; the rest of its header stays
-MOS_LIB = re.compile(r"^(\.lib\s+\S*cornerMOS(lv|hv)\.lib\s+)mos_(tt|ss|ff|sf|fs)(_mismatch)?\s*$", re.I)
-TEMP_LINE = re.compile(r"^\.temp\s", re.I)
 VDD_PARAM = re.compile(r"^\.param\s+vdd\s*=", re.I)
 OWN_MODELS = re.compile(r"^\.(lib|include|inc|temp)\b", re.I)
 SPICE_ERROR = re.compile(r"\berror\b|aborted|timestep too small|singular matrix", re.I)
 
 
-class BenchError(RuntimeError):
-    """A corner gave no trustworthy figure."""
-
-
 def corners():
     return [(p, v, t) for p in PROCESSES for v in SUPPLIES for t in TEMPS]
-
-
-def corner_name(process, vdd, temp):
-    volts = f"{vdd:.2f}".replace(".", "p")
-    degrees = f"m{-temp}" if temp < 0 else f"{temp}"
-    return f"{process}_{volts}v_{degrees}c"
 
 
 def corner_words(process, vdd, temp):
@@ -56,29 +46,6 @@ def worst_of(results):
         if not math.isfinite(value):
             raise BenchError(f"{corner}: result {value} is not a number")
     return min(results.items(), key=lambda item: (-item[1], item[0]))
-
-
-def corner_header(header, process, vdd, temp):
-    """Signoff's header with the MOS section, temperature and supply of one corner."""
-    out = []
-    mos_lv = temps = supplies = 0
-    for line in header.splitlines():
-        match = MOS_LIB.match(line.strip())
-        if match:
-            mos_lv += match.group(2).lower() == "lv"
-            line = f"{match.group(1)}mos_{process}{match.group(4) or ''}"
-        elif TEMP_LINE.match(line.strip()):
-            temps += 1
-            line = f".temp {temp}"
-        elif VDD_PARAM.match(line.strip()):
-            supplies += 1
-            line = f".param vdd={vdd}"
-        out.append(line)
-    if mos_lv != 1 or temps != 1 or supplies != 1:
-        raise BenchError(
-            f"header selects {mos_lv} cornerMOSlv sections, {temps} temperatures and "
-            f"{supplies} supplies; expected one of each")
-    return "\n".join(out) + "\n"
 
 
 def corner_deck(deck, header, netlist, process, vdd, temp):
@@ -100,7 +67,7 @@ def corner_deck(deck, header, netlist, process, vdd, temp):
         raise BenchError(f"{DECK.name} sets vdd {supplies} times; expected once")
     return "\n".join([
         f"{lines[0]} at {corner_words(process, vdd, temp)}",
-        corner_header(header, process, vdd, temp).rstrip("\n"),
+        header_at(header, process, vdd, temp),
         f".include {netlist}",
         *body,
         ".end",

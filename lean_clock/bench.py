@@ -10,7 +10,7 @@ from pathlib import Path
 
 from lean_clock import ROOT, FlowError
 from lean_clock.cells import pin_pairs, read_cells, subckt_ports
-from lean_clock.characterise import Corner, Rig
+from lean_clock.characterise import Corner, Rig, corner_name
 from lean_clock.template import kit_root
 
 LIBS = ROOT / "lib"
@@ -86,12 +86,6 @@ def header_at(header, process, vdd, temp):
     return "\n".join(lines)
 
 
-def corner_name(process, vdd, temp):
-    volts = f"{vdd:.2f}".replace(".", "p")
-    degrees = f"m{-temp:g}" if temp < 0 else f"{temp:g}"
-    return f"{process}_{volts}v_{degrees}c"
-
-
 def moved(setting, process, vdd, temp):
     """The same cells and folder at another process, supply and temperature."""
     corner = Corner(corner_name(process, vdd, temp), process, vdd, temp)
@@ -126,11 +120,9 @@ def rig_spec(setting, cell, group, pins):
             "pairs": pairs}
 
 
-def open_rig(setting, cell, group, pins=None, max_step=None):
+def open_rig(setting, cell, group, pins=None):
     """A Rig on the bench's own folder for this cell, group and corner."""
     spec = rig_spec(setting, cell, group, pins or cell_pins(cell))
-    if max_step:
-        spec["max_step"] = max_step
     folder = setting.folder / f"{cell}_{setting.corner.name}_{group}"
     folder.mkdir(parents=True, exist_ok=True)
     return Rig(spec, folder)

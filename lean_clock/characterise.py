@@ -92,14 +92,19 @@ def read_corners(path=LIMITS):
     return corners
 
 
+def corner_name(process, vdd, temp):
+    """A corner's name from its process, supply and temperature, as ff_1p32v_125c."""
+    volts = f"{vdd:.2f}".replace(".", "p")
+    degrees = f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+    return f"{process}_{volts}v_{degrees}c"
+
+
 def slew_corners(corners):
     """Each signed-off corner, and sf and fs at the supply and temperature of each."""
     found = list(corners)
     for corner in corners:
         for process in SLEW_PROCESSES:
-            volts = f"{corner.vdd:.2f}".replace(".", "p")
-            degrees = f"m{-corner.temp:g}" if corner.temp < 0 else f"{corner.temp:g}"
-            found.append(Corner(f"{process}_{volts}v_{degrees}c", process, corner.vdd, corner.temp))
+            found.append(Corner(corner_name(process, corner.vdd, corner.temp), process, corner.vdd, corner.temp))
     return found
 
 

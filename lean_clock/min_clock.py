@@ -1,12 +1,11 @@
 """Lowest clock rate at which a dynamic cell keeps its state."""
 
-import math
 import sys
 
 from lean_clock.bench import (HOT, BenchError, cell_pins, command, figure, moved, open_rig, pool_map, run,
                               say)
 from lean_clock.cells import pin_pairs
-from lean_clock.characterise import START, Stimulus, kit_axes, ramp, settled_after
+from lean_clock.characterise import START, Stimulus, kit_axes, log_search, ramp, settled_after
 from lean_clock.template import kit_root
 from lean_clock.verilog import cell_figures, read_library
 
@@ -82,19 +81,19 @@ def longest_hold(holds, shortest=SHORTEST, longest=LONGEST, steps=STEPS):
 
     bound is "" where the bisection found the phase, "longer" where the cell
     held through the longest phase tried and "shorter" where it lost its
-    state through the shortest.
+    state through the shortest, which the search would refuse.
     """
-    if not holds(shortest):
+    known = {}
+
+    def judged(length):
+        if length not in known:
+            known[length] = bool(holds(length))
+        return known[length]
+
+    if not judged(shortest):
         return shortest, "shorter"
-    if holds(longest):
-        return longest, "longer"
-    for _ in range(steps):
-        middle = math.sqrt(shortest * longest)
-        if holds(middle):
-            shortest = middle
-        else:
-            longest = middle
-    return shortest, ""
+    length, _ = log_search(judged, shortest, longest, steps)
+    return length, "longer" if length == longest else ""
 
 
 def rate_mhz(phase):
