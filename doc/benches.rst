@@ -63,19 +63,19 @@ The clock charge of a TSPC cell depends on its state. At tt and the fastest slew
      - 21.40
      - 42.92
    * - lc_dfxtp_ms_1
-     - 0.012
-     - 0.015
-     - 26.28
-     - 25.22
+     - 0.014
+     - 0.020
+     - 27.21
+     - 27.26
 
 Retention
 ---------
 
 The bench stores the other value first, captures the value on a clock edge, and moves ``D`` back 0.5 ns later. The clock then stands 1 ms high and 1 ms low. ``CELL_droop_pct`` is the largest distance of ``Q`` from the captured rail over both holds, from 0.5 ns after the capture edge, so an output that never takes the value counts as its whole swing. Because ``D`` stands at the other value, a master whose feedback is cut leaks towards it and does not hold by accident.
 
-The holds run with the gear method and a 1 us maximum step; the source corners place a breakpoint at every clock and data edge. lc_dfxtp_ms_1 moves at most 0.093% of VDD at tt and 0.42% at ss in the same signoff run.
+The holds run with the gear method and a 1 us maximum step; the source corners place a breakpoint at every clock and data edge. lc_dfxtp_ms_1 moves at most 0.0071% of VDD at tt and 0.17% at ss in the same signoff run.
 
-The fault tests/faults/ms_feedback_cut.patch takes the two output devices of the master's clocked feedback inverter (MP6 and MN6) out of the CDL, the sizing table and the layout source of lc_dfxtp_ms_1. Renaming their drains to a net of their own was tried first, and the channel router found no route for it. The patched cell passes signoff's LVS against its patched CDL (20 devices and 5 ports, checked once on a patched copy of the tree), and its master node leaks to the other value within the 1 ms high hold, so the retention row reads 100% of VDD at both corners and the fault is caught.
+The fault tests/faults/ms_feedback_cut.patch takes the two output devices of the master's clocked feedback inverter (MP6 and MN6) out of the CDL, the sizing table and the layout source of lc_dfxtp_ms_1. Renaming their drains to a net of their own was tried first, and the channel router found no route for it. The patched cell passes signoff's LVS against its patched CDL (22 devices and 5 ports, checked once with the patch applied to the working tree and the cell rebuilt; it is 29 sites wide, because each removed device leaves an empty gate position that breaks its row's diffusion), and its master node leaks to the other value within the 1 ms high hold, so the retention row reads 100% of VDD at both corners and the fault is caught.
 
 Minimum clock rate
 ------------------

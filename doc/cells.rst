@@ -24,9 +24,9 @@ Every cell is a rising-edge D flip-flop on the kit's CoreSite, built from ``sg13
      - dynamic
      - 29 sites, 13.92 x 3.78 um
    * - lc_dfxtp_ms_1
-     - transmission-gate master-slave with clocked-inverter feedback
+     - master-slave: clocked-inverter input, transmission-gate slave, clocked-inverter feedback in both latches
      - static
-     - 29 sites, 13.92 x 3.78 um
+     - 27 sites, 12.96 x 3.78 um
 
 Pins follow the kit: ``CLK``, ``D``, ``Q`` and the supplies ``VDD`` and ``VSS``; the two-bit cell has ``D0``, ``D1``, ``Q0`` and ``Q1``.
 
@@ -56,13 +56,44 @@ Each bit's n-data chain is the one n-latch, which breaks r5; it passes under rE 
 lc_dfxtp_ms_1
 -------------
 
-The static master-slave flip-flop of section 2.2.2.1. A local inverter pair makes ``clkn`` and ``clkp`` from ``CLK``, so that the clock pin sees one small inverter gate and both phases have sharp edges inside the cell. The master's transmission gate passes ``D`` to ``ma`` while ``CLK`` is low, and an inverter drives ``mb``. While ``CLK`` is high the master's clocked inverter feeds ``mb`` back to ``ma`` and the slave's transmission gate passes ``mb`` to ``sa``. The slave holds ``sa`` through its own clocked inverter from ``sb`` while ``CLK`` is low, and an output inverter (0.96 um PMOS, 0.74 um NMOS) drives ``Q``. Both latches are static, so the cell keeps its state with the clock stopped in either phase.
+The static master-slave flip-flop of section 2.2.2.1, sized and placed against the kit's sg13g2_dfrbpq_1. A local inverter pair makes ``clkn`` and ``clkp`` from ``CLK``. The master takes ``D`` through a clocked inverter, so that ``D`` drives two gates only and its own delay keeps the hold at the fastest clock slew below zero; ``ma`` is ``!D`` while ``CLK`` is low. The master's inverter drives ``mb``, and while ``CLK`` is high the master's clocked inverter feeds ``mb`` back to ``ma`` and the slave's transmission gate passes ``mb`` to ``sa``. The slave holds ``sa`` through its clocked inverter from ``sb`` while ``CLK`` is low. ``sb`` also drives the output inverter, so ``Q`` is two stages after ``sa``, as in the kit's flop. Both latches are static, so the cell keeps its state with the clock stopped in either phase.
 
-In each clocked inverter the clocked devices sit next to the storage node and the data devices next to the rails, which keeps the inner stack node off the storage node while the feedback is off. The clock inverters and the master's inverter use 0.56 um PMOS rather than 0.84 um, because a gate pad or a poly wire at 2.52 um fits only beside PMOS of 0.56 um or less, and the cell needs that level for its poly.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
 
-Each latch joins its input, its storage node and both clock phases at one diffusion column, so the clocks must cross the contact columns of the latches. The cell is routed with poly as a second layer: the clock phases run in poly under the Metal1 of the columns, as in the kit's own flip-flops. The placement was chosen by a scratch search over row orders, device flips and empty gate positions, each scored by the router, and the search script is not kept. The placement chosen leaves empty gate positions beside the master's storage node and before the slave's transmission gate, where the clock phases change levels in poly, and it needs no Metal2. The inner node of the master's NMOS stack is split by one of those positions and joined in Metal1.
+   * - Devices
+     - PMOS (um)
+     - NMOS (um)
+   * - clock inverter on ``CLK`` (MP1, MN1)
+     - 0.84
+     - 0.74
+   * - clock inverter on ``clkn`` (MP2, MN2)
+     - 0.96
+     - 0.54
+   * - master input, data and clocked devices (MP12, MN12, MP3, MN3)
+     - 0.36, 0.42
+     - 0.42
+   * - master inverter (MP4, MN4) and slave transmission gate (MP7, MN7)
+     - 0.64
+     - 0.54
+   * - slave inverter (MP8, MN8)
+     - 0.84
+     - 0.64
+   * - output inverter (MP11, MN11)
+     - 1.20
+     - 0.96
+   * - feedback stacks (MP5, MP6, MN5, MN6, MP9, MP10, MN9, MN10)
+     - 0.42
+     - 0.42
 
-Poly is a resistive wire. The longest poly of the cell is that of ``clkn``, 6.6 um of wire (51 squares), which is at most 405 ohm at the kit's highest sheet resistance of silicided poly (7.98 ohm per square, the rsil corner models). With an estimated 5 fF of gate load on ``clkn`` (six gates) that adds an RC of some 2 ps, small beside the clock inverter's own output resistance. The figure is a hand calculation from the router's wire lengths, not an extraction: the netlists that ``signoff extract`` writes for the capture check carry capacitance only.
+In each clocked inverter the clocked devices sit next to the storage node and the data devices next to the rails, which keeps the inner stack node off the storage node while the stage is off. The narrow data PMOS of the input slows a falling ``D`` into ``ma``, which is the hold that the late ``clkp`` sets. The output inverter is as wide as the template allows: a wider PMOS breaks the N-well and pSD enclosures at its lower edge (NW.c, pSD.c, pSD.i), and a wider NMOS the N-well space (NW.d).
+
+The kit buffers ``D`` with a gate and then passes it through a transmission gate. That circuit does not route in 27 sites here, because the buffer's output column lies between the gate strip of ``D`` and the transmission gate and leaves the clock phases no poly to cross it in. The clocked-inverter input has no such column.
+
+The cell is 27 sites wide, the width of sg13g2_dfrbpq_1. The N row sits one gate position to the left of the P row (``NMOS_SHIFT = -2``), so that the clocked gates of the two rows lie at different positions and leave poly room where the clock phases cross the contact columns of the latches. The router runs the clock phases and parts of ``ma``, ``mb``, ``sa`` and ``sb`` in poly, and joins ``ma`` and ``mb`` across the channel with two Metal2 jumps, on the Metal2 tracks at 4.8 and 6.24 um. The placement was chosen by a scratch hill-climb over row orders, device flips and empty gate positions, scored by the router's remaining clashes and then by the clock-to-Q of the extracted cell; the search script is not kept. With any device of the clock inverters, the master or the slave wider than above, none of the placements found routed, and this is what limits the clock-to-Q (reports/ms_vs_kit.md).
+
+Poly is a resistive wire. The longest poly of the cell is that of ``clkn``, 8.8 um of wire (68 squares), which is at most 543 ohm at the kit's highest sheet resistance of silicided poly (7.98 ohm per square, the rsil corner models). With about 6 fF of gate and wire load on ``clkn`` that adds an RC of some 3 ps, small beside the clock inverter's own output resistance. The figure is a hand calculation from the router's wire lengths, not an extraction: the netlists that ``signoff extract`` writes carry capacitance only.
 
 E-TSPC rule check
 -----------------

@@ -181,8 +181,8 @@ These are the probe's findings on the extracted central cells (P1 to P5 of the p
    * - P4
      - medium
      - lc_dfxtp_ms_1 has a positive hold for a 0 and a longer clock-to-Q than sg13g2_dfrbp_1 at the same 29 sites.
-     - Re-size and re-place the static cell against the kit flop.
-     - Not covered yet: study:ms_vs_kit in signoff/pending.
+     - The cell was re-sized and re-placed against sg13g2_dfrbpq_1 (B26 to B29): a clocked-inverter input, wider clock, slave and output devices, 27 sites. Its hold at the fastest clock slew is -25.4 and -8.5 ps at tt and -50.8 and -8.5 ps at ss, its width and CLK capacitance meet the targets, and clock-to-Q, hold at slower clocks and energy do not.
+     - reports/ms_vs_kit.md from reports/kit_reference.csv (``python -m lean_clock.kit_reference --library`` and ``python -m lean_clock.ms_vs_kit`` on the working tree of 1e2113d with this change); tests/test_ms_vs_kit.py (every target just met and just missed, worst points in both orders, the committed page and pending rows against the committed figures, the library rows of the reference against the committed Liberty). The unmet targets stand in signoff/pending as study:ms_vs_kit_*.
    * - P5
      - high
      - At ff 1.32 V 125 C with a 1 ns clock slew, ``Q`` moves 30.5% of VDD on lc_dfxtp_etspc_1 and 36.8% on ``Q0`` of lc_mdfxtp_tspc_2b; the glitch rows check lc_dfxtp_tspc_1 only.
@@ -326,3 +326,23 @@ Found while building
      - The clock charge of the TSPC cells depends on the stored state: at tt and the fastest slew lc_dfxtp_tspc_1 takes 4.88 fF on a rising edge with ``D`` and ``Q`` at 0 and 3.58 fF with both at 1. Compared state by state, the Liberty mean would read 15% off.
      - The Liberty states the mean of the two states and their spread as ``rise_capacitance_range`` and ``fall_capacitance_range``; the bench compares the mean over ``D`` of each edge.
      - The clock_charge rows; the capacitance ranges in lib/.
+   * - B26
+     - medium
+     - The kit's way of buffering ``D`` (an inverter and then the master's transmission gate) does not route in 27 sites. The inverter's output column sits between the gate strip of ``D`` and the transmission gate, so no poly crossing is left for ``clkn`` and ``clkp``; scratch searches found no route for that circuit in more than 600 row orders at 27 sites with wider devices, nor in six orders with every device 0.42 um wide at 25 to 32 sites.
+     - The master takes ``D`` through a clocked inverter (``D`` on the rail-side devices, the clock phases next to ``ma``). ``D`` still drives gates only and its delay keeps the hold at the fastest clock slew below zero, and the stack's inner nodes need no Metal1 column. The slave remains a transmission gate, so the cell is a static master-slave with a clocked-inverter input, and the study must name it so.
+     - signoff lvs and drc of lc_dfxtp_ms_1; its hold_rising tables in lib/ (-25.4 and -8.5 ps at tt, -50.8 and -8.5 ps at ss, fastest slews).
+   * - B27
+     - medium
+     - The channel router leaves clock-to-Q on the table. With any device of the clock inverters, the master or the slave transmission gate wider than the present sizes (0.84 and 0.96 um PMOS for the clock inverters, 0.64 um PMOS and 0.54 um NMOS for the master's inverter and the slave's gate), the placements that routed lost their route, because wide devices take the gate-pad and poly levels that the clock phases need. ``clkn`` and ``clkp`` also run from the clock inverters at the left end to the slave and carry 4.0 and 3.5 fF of wire in the extraction.
+     - Not fixed: clock-to-Q is 258.2 and 255.0 ps at tt against 232.1 and 232.8 ps of sg13g2_dfrbpq_1 on the project's characteriser.
+     - study:ms_vs_kit_clock_to_q_tt and _ss, study:ms_vs_kit_hold_tt and _ss, study:ms_vs_kit_setup_plus_clock_to_q_tt and study:ms_vs_kit_energy_tt and _ss in signoff/pending, with their figures.
+   * - B28
+     - medium
+     - The layout generator accepts a PMOS wider than the N-well and pSD allow: a 1.40 um output PMOS built, routed and matched in LVS, and only the kit's DRC found NW.c, pSD.c and pSD.i at its lower edge, and NW.d with a 0.98 um NMOS. The limits in this template are 1.24 um PMOS and 0.96 um NMOS.
+     - The output inverter is 1.20 um PMOS and 0.96 um NMOS. The generator itself still does not check the width.
+     - signoff drc of lc_dfxtp_ms_1 (the cell as built); the generator's own check is not written.
+   * - B29
+     - low
+     - The project's characteriser and the kit's Liberty disagree on the kit flops: at tt the project measures a clock-to-Q of 232.1 ps for sg13g2_dfrbpq_1 against the kit's 259.6 ps, a setup of 172.8 ps against 112.5 ps and a CLK capacitance of 3.32 fF against 2.97 fF (rising) and 2.54 fF (falling).
+     - The targets compare lc_dfxtp_ms_1 only with the project's own figures of the kit cells; reports/ms_vs_kit.md prints the kit's Liberty beside them.
+     - reports/kit_reference.csv (``kit_value`` beside every figure); tests/test_kit_reference.py.

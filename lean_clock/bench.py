@@ -128,10 +128,10 @@ def open_rig(setting, cell, group, pins=None):
     return Rig(spec, folder)
 
 
-def pool_map(function, tasks):
-    """function(*task) for each task, each in a fresh process with one ngspice session, one a core."""
+def pool_map(function, tasks, workers=None):
+    """function(*task) for each task, each in a fresh process with one ngspice session, one a core or workers."""
     tasks = list(tasks)
-    workers = max(1, min(len(tasks), len(os.sched_getaffinity(0))))
+    workers = max(1, min(len(tasks), workers or len(os.sched_getaffinity(0))))
     with ProcessPoolExecutor(max_workers=workers, max_tasks_per_child=1) as pool:
         futures = [pool.submit(function, *task) for task in tasks]
         return [future.result() for future in futures]

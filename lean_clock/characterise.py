@@ -847,6 +847,7 @@ class Job:
     group: str
     central: bool
     needs: list = field(default_factory=list)
+    char: Path = CHAR
 
     @property
     def name(self):
@@ -854,10 +855,10 @@ class Job:
 
     @property
     def folder(self):
-        return CHAR / self.cell / self.corner.name / self.group
+        return Path(self.char) / self.cell / self.corner.name / self.group
 
 
-def plan(cells, corners):
+def plan(cells, corners, char=CHAR):
     """Every job of the named cells, with the jobs each one needs first."""
     jobs = []
     for name, cell in cells.items():
@@ -867,13 +868,13 @@ def plan(cells, corners):
         limits = []
         if cell["storage"] == "dynamic":
             for corner in slew_corners(corners):
-                limits.append(Job(name, corner, "slew_limit", central))
+                limits.append(Job(name, corner, "slew_limit", central, char=char))
         jobs += limits
         for corner in corners:
-            delay = Job(name, corner, "delay", central, [job.name for job in limits])
-            power = Job(name, corner, "power", central, [job.name for job in limits])
+            delay = Job(name, corner, "delay", central, [job.name for job in limits], char)
+            power = Job(name, corner, "power", central, [job.name for job in limits], char)
             jobs += [delay, power]
-            jobs += [Job(name, corner, group, central, [delay.name]) for group in ("setup", "hold", "pulse")]
+            jobs += [Job(name, corner, group, central, [delay.name], char) for group in ("setup", "hold", "pulse")]
     return jobs
 
 
@@ -981,13 +982,16 @@ def launch(job, spec, reuse):
     return job, None, False
 
 
-def characterise(names=None, corners=None, workers=None, kit=None, reuse=False, netlists=EXTRACTED):
+def characterise(names=None, corners=None, workers=None, kit=None, reuse=False, netlists=EXTRACTED, cells=None,
+                 char=CHAR):
     """Run every job of the named cells on a pool of one worker a core.
 
-    The pool stops at the first failure of a central cell; other failures
-    are gathered and fail the whole run at its end.
+    The cells come from cells/cells.toml unless a table of the same form is
+    given, and the results go below char. The pool stops at the first
+    failure of a central cell; other failures are gathered and fail the
+    whole run at its end.
     """
-    cells = read_cells()
+    cells = read_cells() if cells is None else cells
     names = names or list(cells)
     unknown = [name for name in names if name not in cells]
     if unknown:
@@ -996,7 +1000,7 @@ def characterise(names=None, corners=None, workers=None, kit=None, reuse=False, 
     corners = corners or read_corners()
     kit = Path(kit) if kit else kit_root()
     workers = workers or len(os.sched_getaffinity(0))
-    jobs = plan(cells, corners)
+    jobs = plan(cells, corners, char)
     waiting, finished, failures, running = list(jobs), set(), [], {}
     started = time.monotonic()
     print(f"characterise: {len(jobs)} jobs for {len(cells)} cells on {workers} workers", flush=True)
@@ -1008,7 +1012,7 @@ def characterise(names=None, corners=None, workers=None, kit=None, reuse=False, 
                 job = ready.pop(0)
                 waiting.remove(job)
                 try:
-                    spec = job_spec(job, cells, corners, kit, Path(netlists))
+                    spec = job_spec(job, cells, corners, kit, Path(netlists), char)
                 except FlowError as error:
                     failures.append((job, str(error)))
                     stop = job.central
@@ -1036,19 +1040,21 @@ def characterise(names=None, corners=None, workers=None, kit=None, reuse=False, 
         raise FlowError(f"characterise: {len(failures)} jobs failed ({text})"
                         + (f"; {len(blocked)} not run" if blocked else ""))
     for name in cells:
-        axis, limit, limits = clock_axis(name, cells, corners, kit_axes(kit)[0])
+        axis, limit, limits = clock_axis(name, cells, corners, kit_axes(kit)[0], char)
         summary = {"clock_slews": axis, "max_transition": limit, "slew_limits": limits}
-        (CHAR / name / "axis.json").write_text(json.dumps(summary, indent=1) + "\n")
+        (Path(char) / name / "axis.json").write_text(json.dumps(summary, indent=1) + "\n")
 
     # the CPU and wall time of every job, for the budget
     rows = ["cell,corner,group,runs,cpu_s,wall_s"]
     for job in jobs:
         result = read_result(job.folder)
         rows.append(f"{job.cell},{job.corner.name},{job.group},{result['runs']},{result['cpu_s']},{result['wall_s']}")
-    (CHAR / "jobs.csv").write_text("\n".join(rows) + "\n")
+    listing = Path(char).resolve() / "jobs.csv"
+    listing.write_text("\n".join(rows) + "\n")
     cpu = sum(read_result(job.folder)["cpu_s"] for job in jobs)
+    shown = listing.relative_to(ROOT) if listing.is_relative_to(ROOT) else listing
     print(f"characterise: all {len(jobs)} jobs done in {time.monotonic() - started:.0f} s, {cpu / 60:.1f} CPU-minutes "
-          f"in the jobs; build/char/jobs.csv lists each", flush=True)
+          f"in the jobs; {shown} lists each", flush=True)
 
 
 def main(argv=None):

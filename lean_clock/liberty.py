@@ -117,6 +117,12 @@ def capacitance(rise, fall, rise_range=None):
             f"      fall_capacitance_range ({number(min(fall) / PF)}, {number(max(fall) / PF)});"]
 
 
+def edge_charges(runs, vdd):
+    """(rise, fall) charge over VDD of an input's edges at the fastest slew, the others held at 0 and at 1, in F."""
+    first = runs[FAST_INDEX]
+    return tuple([abs(first[f"{edge}_{level}"][0]) / vdd for level in (0, 1)] for edge in ("rise", "fall"))
+
+
 def passive_power(levels, slews, runs, level):
     """An internal_power group of an input with no output change, over the input's slews."""
     lines = ["      internal_power () {", f'        when : "{when(levels)}";']
@@ -162,10 +168,8 @@ def cell_group(name, cell, results, vdd, slews, loads):
 
     # clock pin
     clock = power["clock"]
-    first = clock[FAST_INDEX]
-    rise = [abs(first[f"rise_{level}"][0]) / vdd for level in (0, 1)]
-    fall = [abs(first[f"fall_{level}"][0]) / vdd for level in (0, 1)]
-    every_rise = rise + [abs(first["rise_capture"][0]) / vdd]
+    rise, fall = edge_charges(clock, vdd)
+    every_rise = rise + [abs(clock[FAST_INDEX]["rise_capture"][0]) / vdd]
     lines += ["    pin (CLK) {", "      clock : true;", "      direction : input;"]
     lines += capacitance(rise, fall, every_rise)
     lines.append(f"      max_transition : {number((results.axis['max_transition'] or slews[-1]) / NS)};")
@@ -180,9 +184,7 @@ def cell_group(name, cell, results, vdd, slews, loads):
 
     # data pins, all driven together, so every bit carries the same figures
     data_runs = power["data"]
-    first = data_runs[FAST_INDEX]
-    rise = [abs(first[f"rise_{level}"][0]) / vdd for level in (0, 1)]
-    fall = [abs(first[f"fall_{level}"][0]) / vdd for level in (0, 1)]
+    rise, fall = edge_charges(data_runs, vdd)
     for data in data_pins:
         lines += [f"    pin ({data}) {{", "      direction : input;", '      nextstate_type : "data";']
         lines += capacitance(rise, fall)

@@ -15,11 +15,11 @@ module lc_dfxtp_ms_1 (Q, CLK, D);
   buf (Q, state_Q);
 
   specify
-    (posedge CLK => (Q +: D)) = (0.3221, 0.2918);
-    $setuphold (posedge CLK, posedge D, -0.0093, 0.0593, notifier);
-    $setuphold (posedge CLK, negedge D, 0.0331, 0.0085, notifier);
-    $width (posedge CLK, 0.1330, 0, notifier);
-    $width (negedge CLK, 0.1330, 0, notifier);
+    (posedge CLK => (Q +: D)) = (0.2582, 0.2550);
+    $setuphold (posedge CLK, posedge D, 0.0923, -0.0254, notifier);
+    $setuphold (posedge CLK, negedge D, 0.1262, -0.0085, notifier);
+    $width (posedge CLK, 0.0905, 0, notifier);
+    $width (negedge CLK, 0.2265, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

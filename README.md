@@ -7,7 +7,7 @@ lean-clock is a library of flip-flop cells for IHP SG13G2 and the Python flow th
 | lc_dfxtp_tspc_1 | TSPC rising-edge D flip-flop: p-latch, n-precharged stage, n-latch, output inverter | dynamic | 13 sites, 6.24 x 3.78 um |
 | lc_dfxtp_etspc_1 | E-TSPC rising-edge D flip-flop: input inverter, two p-latches, n-precharged stage, n-latch, output inverter | dynamic | 19 sites, 9.12 x 3.78 um |
 | lc_mdfxtp_tspc_2b | two TSPC bits on one clock inverter, rising edge on `CLK` | dynamic | 29 sites, 13.92 x 3.78 um |
-| lc_dfxtp_ms_1 | static master-slave D flip-flop: local clock inverters, a transmission gate and a clocked-inverter feedback in each latch, output inverter | static | 29 sites, 13.92 x 3.78 um |
+| lc_dfxtp_ms_1 | static master-slave D flip-flop: local clock inverters, a clocked-inverter input to the master, a transmission gate into the slave, a clocked-inverter feedback in each latch, two output stages | static | 27 sites, 12.96 x 3.78 um |
 
 doc/cells.rst describes each circuit and the E-TSPC rule check, doc/characterisation.rst how the tables are measured, and doc/benches.rst the benches that measure clock charge, retention and the minimum clock rate. reports/datasheets holds a one-page datasheet for each cell. The other cells of the plan are listed in signoff/pending until they are drawn.
 
@@ -79,6 +79,25 @@ Three more benches run as commands in the project's virtual environment (doc/ben
 The tables follow the kit's Liberty: 7 clock slews by 7 loads for clock-to-Q, 3 data slews by 3 clock slews for setup and hold, delays at 50% and slews from 20 to 80% of VDD. Setup, hold and pulse width are the limits at which the clock-to-Q delay grows by 10% or the output leaves its rail by more than 10% of VDD before the next clock edge. Every dynamic cell works up to the kit's last slew index point (2.5074 ns) at tt, ss, sf and fs, so `max_transition` of `CLK` is 2.5074 ns and no axis is cut. lc_mdfxtp_tspc_2b has one `ff` group a bit. tests/test_char_accuracy.py compares one point of each table kind with a 1 ps step and the clock-to-Q of lc_dfxtp_tspc_1 at both corners with a hand-written deck.
 
 The fault tests/faults/tspc_d_clk_swap.patch exchanges `D` and `CLK` in the CDL of lc_dfxtp_tspc_1; its build draws that cell again, and signoff's logic check must fail it against the committed Liberty and Verilog.
+
+## Kit reference
+
+lc_dfxtp_ms_1 is sized against the kit's sg13g2_dfrbpq_1, and its CLK capacitance and energy are compared with sg13g2_dfrbp_1. `make kit-reference` (`python -m lean_clock.kit_reference`) extracts both kit cells with `signoff extract` into build/kit/extracted and wraps each in a subcircuit on the library's pins, with RESET_B tied to VDD and Q_N left open (kit_dfrbpq_1 and kit_dfrbp_1 in build/kit/netlists). The characteriser runs on the wrappers at tt and ss into build/kit/char, as on a static library cell, and the clock_charge measurement gives the CLK charge of each edge and the energy per cycle with D held at 0 and at 1.
+
+reports/kit_reference.csv holds one row for each cell, corner and figure, under the kit's own cell names, with the kit's Liberty value at the same point beside it:
+
+| measure | unit | point |
+|---|---|---|
+| clock_to_q_rise, clock_to_q_fall | ps | second clock slew and load index points (96.6 ps, 23.4 fF) |
+| setup_rise, setup_fall, hold_rise, hold_fall | ps | every data slew (data_slew_ns) and clock slew (clock_slew_ns) of the 3 by 3 constraint grid |
+| min_pulse_high, min_pulse_low | ps | every clock slew of the constraint grid |
+| clk_rise_capacitance, clk_fall_capacitance | fF | as the Liberty writer takes them, at the fastest clock slew |
+| charge_rise_capacitance, charge_fall_capacitance | fF | clock_charge bench, clock slew 96.6 ps |
+| energy_d0, energy_d1 | fJ | clock_charge bench, clock slew 96.6 ps; the kit has no such figure |
+
+The kit's constraint and pulse width tables are indexed at 18.6, 516.36, 1263 and 2507.4 ps, so the value at the middle constraint point (329.4 ps) is interpolated bilinearly and its kit_from column reads `interpolated`; a value read at an index point reads `liberty`. Give `--jobs N` to limit the workers, `--reuse` to keep the job results whose inputs have not changed, and `--library` to add the rows of lc_dfxtp_ms_1, read from its own characterisation in build/char and measured on build/extracted, so that run it after `make library`. A run of the two kit cells took 38 CPU-minutes, or 10 minutes on four workers; with `--reuse` and `--library` after that, 80 s.
+
+`make ms-vs-kit` (`python -m lean_clock.ms_vs_kit`) judges lc_dfxtp_ms_1 against the kit cells from that table and writes reports/ms_vs_kit.md: clock-to-Q, hold and setup plus clock-to-Q against sg13g2_dfrbpq_1, CLK capacitance and energy per cycle against sg13g2_dfrbp_1, and the width against sg13g2_dfrbpq_1 in the kit's LEF, at tt and ss. Every unmet target needs a row `study:ms_vs_kit_TARGET_CORNER` in signoff/pending; `--check` fails on an unmet target without a row and on a row of a met one, and tests/test_ms_vs_kit.py runs that check on the committed files.
 
 ## Capture after extraction
 
