@@ -87,7 +87,7 @@ The static master-slave flip-flop of section 2.2.2.1, sized and placed against t
      - 0.42
      - 0.42
 
-In each clocked inverter the clocked devices sit next to the storage node and the data devices next to the rails, which keeps the inner stack node off the storage node while the stage is off. The narrow data PMOS of the input slows a falling ``D`` into ``ma``, which is the hold that the late ``clkp`` sets. The output inverter is as wide as the template allows: a wider PMOS breaks the N-well and pSD enclosures at its lower edge (NW.c, pSD.c, pSD.i), and a wider NMOS the N-well space (NW.d).
+In each clocked inverter the clocked devices sit next to the storage node and the data devices next to the rails, which keeps the inner stack node off the storage node while the stage is off. The narrow data PMOS of the input slows a falling ``D`` into ``ma``, which is the hold that the late ``clkp`` sets. The output inverter is close to the widest that the template allows, 1.24 um PMOS and 0.96 um NMOS: a wider PMOS breaks the N-well and pSD enclosures at its lower edge (NW.c, pSD.c, pSD.i), and a wider NMOS the N-well space (NW.d).
 
 The kit buffers ``D`` with a gate and then passes it through a transmission gate. That circuit does not route in 27 sites here, because the buffer's output column lies between the gate strip of ``D`` and the transmission gate and leaves the clock phases no poly to cross it in. The clocked-inverter input has no such column.
 

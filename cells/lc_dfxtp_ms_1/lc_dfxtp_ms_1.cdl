@@ -30,7 +30,7 @@ MP9 n3 sb VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
 MP10 sa clkp n3 VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
 MN9 n4 sb VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MN10 sa clkn n4 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-* output inverter on the slave's inner node, at the widest that keeps the N-well and pSD enclosures
+* output inverter on the slave's inner node, close to the widest that keeps the N-well and pSD enclosures (1.24 and 0.96 um)
 MP11 Q sb VDD VDD sg13_lv_pmos m=1 w=1.20u l=130.00n ng=1
 MN11 Q sb VSS VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
 .ENDS
