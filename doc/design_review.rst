@@ -339,8 +339,8 @@ Found while building
    * - B28
      - medium
      - The layout generator accepts a PMOS wider than the N-well and pSD allow: a 1.40 um output PMOS built, routed and matched in LVS, and only the kit's DRC found NW.c, pSD.c and pSD.i at its lower edge, and NW.d with a 0.98 um NMOS. The limits in this template are 1.24 um PMOS and 0.96 um NMOS.
-     - The output inverter is 1.20 um PMOS and 0.96 um NMOS. The generator itself still does not check the width.
-     - signoff drc of lc_dfxtp_ms_1 (the cell as built); the generator's own check is not written.
+     - The output inverter is 1.20 um PMOS and 0.96 um NMOS. The layout generator now refuses a PMOS whose diffusion comes within NW.c of the N-well edge or within pSD.c and pSD.i of the pSD edge, and an NMOS within NW.d of the N-well, before it routes.
+     - signoff drc of lc_dfxtp_ms_1; tests/test_layout.py (a 1.24 um PMOS and a 0.96 um NMOS accepted, 1.25 and 0.97 um refused). The kit's DRC was not run on a 1.24 um device; the limit is computed from the rule values.
    * - B29
      - low
      - The project's characteriser and the kit's Liberty disagree on the kit flops: at tt the project measures a clock-to-Q of 232.1 ps for sg13g2_dfrbpq_1 against the kit's 259.6 ps, a setup of 172.8 ps against 112.5 ps and a CLK capacitance of 3.32 fF against 2.97 fF (rising) and 2.54 fF (falling).

@@ -92,11 +92,19 @@ def read_corners(path=LIMITS):
     return corners
 
 
+def supply_text(vdd):
+    """A supply as file and corner names write it, as 1p32."""
+    return f"{vdd:.2f}".replace(".", "p")
+
+
+def temperature_text(temp):
+    """A temperature as file and corner names write it, as 125 or m40."""
+    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+
+
 def corner_name(process, vdd, temp):
     """A corner's name from its process, supply and temperature, as ff_1p32v_125c."""
-    volts = f"{vdd:.2f}".replace(".", "p")
-    degrees = f"m{-temp:g}" if temp < 0 else f"{temp:g}"
-    return f"{process}_{volts}v_{degrees}c"
+    return f"{process}_{supply_text(vdd)}v_{temperature_text(temp)}c"
 
 
 def slew_corners(corners):

@@ -18,7 +18,7 @@ from lean_clock.bench import Setting, header_at, pool_map
 from lean_clock.cells import subckt_ports
 from lean_clock.characterise import CHAR as LIBRARY_CHAR
 from lean_clock.characterise import (CONSTRAINT_POINTS, EXTRACTED, FAST_INDEX, KIT_LIB, characterise, kit_axes,
-                                     read_corners)
+                                     read_corners, supply_text, temperature_text)
 from lean_clock.clock_charge import SLEW_INDEX, edge_capacitance, energy_per_cycle, liberty_capacitance
 from lean_clock.liberty import NS, PF, CellResults, edge_charges
 from lean_clock.ngspice import MODELS
@@ -132,9 +132,9 @@ def kit_liberty(kit, corner):
     """The kit's Liberty at a corner's process, supply and temperature."""
     if corner.process not in KIT_PROCESS:
         raise FlowError(f"the kit has no Liberty of process {corner.process}")
-    volts = f"{corner.vdd:.2f}".replace(".", "p")
-    degrees = f"m{-corner.temp:g}" if corner.temp < 0 else f"{corner.temp:g}"
-    path = Path(kit) / Path(KIT_LIB).parent / f"sg13g2_stdcell_{KIT_PROCESS[corner.process]}_{volts}V_{degrees}C.lib"
+    supply, temperature = supply_text(corner.vdd), temperature_text(corner.temp)
+    name = f"sg13g2_stdcell_{KIT_PROCESS[corner.process]}_{supply}V_{temperature}C.lib"
+    path = Path(kit) / Path(KIT_LIB).parent / name
     if not path.is_file():
         raise FlowError(f"{path}: the kit's Liberty of {corner.name} not found")
     return path

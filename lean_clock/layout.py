@@ -17,8 +17,8 @@ from lean_clock.route import Jumpers, PadRequest, PolyLayer, Terminal, Window, r
 
 RULES_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 RULE_NAMES = ("Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "M1_a", "M1_b", "M1_c1", "M1_d",
-              "Gat_a", "Gat_b", "Gat_c", "Gat_d", "Act_b", "pSD_i", "pSD_j", "V1_a", "V1_c", "V1_c1",
-              "Mn_a", "Vn_c", "Vn_c1")
+              "Gat_a", "Gat_b", "Gat_c", "Gat_d", "Act_b", "pSD_c", "pSD_i", "pSD_j", "V1_a", "V1_c", "V1_c1",
+              "Mn_a", "Vn_c", "Vn_c1", "NW_c", "NW_d")
 SUPPLIES = {"pmos": "VDD", "nmos": "VSS"}
 PAD_TRACKS = 2
 NOTCH_PASSES = 4
@@ -263,6 +263,27 @@ class CellLayout:
             self.sites = wanted
         self.width = round(self.sites * site, 3)
         self.height = template["site"]["height"]
+        self._check_wells()
+
+    def _check_wells(self):
+        """Refuse a device whose diffusion comes too near the edge of the N-well or of the pSD.
+
+        The rows put a PMOS top and an NMOS bottom at fixed edges, so a wide device
+        grows towards the well edge, which the router and LVS never see.
+        """
+        rules, well, psd = self.rules, self.template["nwell"], self.template["psd"]
+        floor = max(well["bottom"] + rules["NW_c"], psd["device_bottom"] + max(rules["pSD_c"], rules["pSD_i"]))
+        ceiling = well["bottom"] - rules["NW_d"]
+        for device in self.pmos + self.nmos:
+            box = self.activ(device)
+            if device.row == "pmos" and box.bottom < floor - 1e-9:
+                raise FlowError(f"{self.name}: {device.name} ({device.shapes.width:g} um) reaches down to "
+                                f"{box.bottom:.3f} um; NW.c, pSD.c and pSD.i keep PMOS diffusion above {floor:.3f} um, "
+                                f"{self.vdd_edge - floor:.3f} um wide at most")
+            if device.row == "nmos" and box.top > ceiling + 1e-9:
+                raise FlowError(f"{self.name}: {device.name} ({device.shapes.width:g} um) reaches up to {box.top:.3f} "
+                                f"um; NW.d keeps NMOS diffusion below {ceiling:.3f} um, "
+                                f"{ceiling - self.vss_edge:.3f} um wide at most")
 
     def x(self, position):
         return round(self.x0 + position * self.half_pitch, 4)

@@ -585,6 +585,32 @@ def test_bad_layout_source(tmp_path, template, devices, fault, text, pattern):
     expect_failure(lambda: build_cell(STACK, template, tmp_path / "gds", devices, folder), pattern)
 
 
+@pytest.mark.parametrize("kind, width, refused", [("pmos", 1.24, False), ("pmos", 1.25, True),
+                                                   ("nmos", 0.96, False), ("nmos", 0.97, True)])
+def test_device_width_against_the_wells(tmp_path, template, rules, kind, width, refused):
+    name, device = "lc_case_wide", "MP1" if kind == "pmos" else "MN1"
+    folder = tmp_path / "wide"
+    (folder / name).mkdir(parents=True)
+    supply = "VDD" if kind == "pmos" else "VSS"
+    (folder / name / f"{name}.cdl").write_text(
+        f".SUBCKT {name} A Y VDD VSS\n{device} Y A {supply} {supply} sg13_lv_{kind} m=1 w={width * 1000:.2f}n "
+        f"l=130.00n ng=1\n.ENDS\n")
+    gate = "bottom" if kind == "pmos" else "top"
+    (folder / "sizing.csv").write_text(f"cell,device,type,w_um,l_um,nf,gate\n{name},{device},sg13_lv_{kind},"
+                                       f"{width:.2f},0.13,1,{gate}\n")
+    rows = {"PMOS": [device] if kind == "pmos" else [], "NMOS": [device] if kind == "nmos" else []}
+    source = type("Source", (), rows)
+    sizing = read_sizing(folder / "sizing.csv")
+    build_all(sizing, template["layers"], tmp_path / "devices")
+    print(f"checking that a {width} um {kind.upper()} is {'refused' if refused else 'accepted'} by the well rules")
+    make = lambda: CellLayout(name, source, template, sizing, read_cdl(folder / name / f"{name}.cdl"),
+                              tmp_path / "devices", rules)
+    if refused:
+        expect_failure(make, "NW.c, pSD.c and pSD.i" if kind == "pmos" else "NW.d")
+    else:
+        make()
+
+
 def test_device_of_wrong_width(tmp_path, template, devices):
     wrong = tmp_path / "devices"
     wrong.mkdir()
