@@ -5,7 +5,7 @@ Besides the tables of the Liberty, each cell is measured by the project's own be
 
     signoff sim signoff/lean_clock.toml clock_charge --corner tt
 
-The three benches below simulate through libngspice in the project's virtual environment, one process and one ngspice thread for each cell and corner, one process a core. Each prints its progress on stderr and exits non-zero when a simulation fails.
+The benches below run in the project's virtual environment with one ngspice thread for each cell and corner and one process a core. Each prints its progress on stderr and exits non-zero when a simulation fails.
 
 .. list-table::
    :header-rows: 1
@@ -27,6 +27,18 @@ The three benches below simulate through libngspice in the project's virtual env
      - dynamic
      - stretches one clock phase at a time by bisection until the cell loses its state
      - ``min_clock.CELL_mhz`` at most 100 (stretch, printed only)
+   * - hold_level
+     - all
+     - stores a value and moves ``D`` away from it at the Liberty hold limit of every point of the hold tables
+     - ``hold_level.CELL_worst_pct`` at most 10% of VDD
+   * - q_glitch
+     - dynamic
+     - holds ``D`` at 0 and at 1 and sweeps the clock slew up to the ``CLK`` ``max_transition``
+     - ``q_glitch.q_glitch_CELL_pct`` at most 10% of VDD
+   * - q_glitch_corners
+     - dynamic
+     - the same at 20 process, supply and temperature corners
+     - ``q_glitch_corners.q_glitch_corners_CELL_pct`` at most 10% of VDD
 
 Clock charge
 ------------
@@ -116,4 +128,78 @@ Long holds use a maximum step of 1 us and at least 100 steps a hold, because a f
      - 0.15
      - 4.05
 
-"lost" means that a stored 1 is lost even through a 0.5 ns phase. With ``D`` at its setup limit and ``CLK`` high for only its minimum pulse width, lc_dfxtp_tspc_1 at tt leaves ``Q`` at 1.03 V (86% of VDD) for the whole low phase; at ss ``D`` at its hold limit does the same. The published setup, hold and pulse widths are each searched with the others relaxed, and the bench shows that they do not hold together. The figure is printed and gates nothing, and signoff/pending keeps each cell's case until the characteriser's limits hold together. With ``D`` clear of the edge the single-bit dynamic cells need 7.3 to 7.6 MHz at the hot fast corner, and the 2-bit cell 4.1 MHz.
+"lost" means that a stored 1 is lost even through a 0.5 ns phase. With ``D`` at its setup limit and ``CLK`` high for only its minimum pulse width, lc_dfxtp_tspc_1 at tt leaves ``Q`` at 1.03 V (86% of VDD) for the whole low phase, and at ss the stored 1 is lost too. With ``D`` at its hold limit the single-bit cells lost a stored 1 at ss until the hold search judged from the stored value as well (design review B30); lc_mdfxtp_tspc_2b still loses a stored 0 at ss after a 3.6 ns high phase. The published setup, hold and pulse widths are each searched with the others relaxed, and the bench shows that they do not hold together. The figure is printed and gates nothing, and signoff/pending keeps each cell's case until the characteriser's limits hold together. With ``D`` clear of the edge the single-bit dynamic cells need 7.3 to 7.6 MHz at the hot fast corner, and the 2-bit cell 4.1 MHz.
+
+Hold level
+----------
+
+A TSPC cell has no regenerative stage, so a ``D`` that leaves too early can leave ``Q`` at a mid level for nanoseconds, and a push-out criterion does not see it. The bench reads the ``hold_rising`` tables of lib/lean_clock_CORNER.lib and tries every point of the 3 by 3 table whose clock slew is at most the ``CLK`` ``max_transition`` (else ``default_max_transition``), for a stored 0 (``rise_constraint``) and a stored 1 (``fall_constraint``).
+
+A fast clock pulse first stores the value with ``D`` at it. The capture edge comes with the point's clock slew, and ``D`` moves to the other value with the point's data slew, its 50% point exactly the Liberty hold limit after the clock's, or before it where the limit is negative. ``CLK`` then stays high for one phase and low for one phase, each as long as the clock ramp (slew / 0.6) plus 1 ns. Every output carries 1 fF, the lightest load of the tables, and the run takes a 2 ps maximum step. The figure is the largest distance of an output from the stored rail, from the capture edge's 50% point to the start of the next rising ramp. Both bits of lc_mdfxtp_tspc_2b move in the same capture, each at its own pin's limit.
+
+This is the trial from the stored value that the characteriser's hold search also runs (doc/characterisation.rst), so the bench checks that the published tables hold what the search found, point by point and after the Liberty has been written and read back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``CELL_worst_pct``
+     - largest movement over every case, in % of VDD
+   * - ``CELL_d0_worst_pct``, ``CELL_d1_worst_pct``
+     - the same for a stored 0 and a stored 1
+
+A Liberty without the cell, without a ``hold_rising`` arc, with an unreadable value, with axes other than 3 by 3, or without a ``max_transition`` fails the bench, as does a failed run. tests/test_hold_level.py compares one point of lc_dfxtp_tspc_1 (its schematic at tt, a stored 0, 2.5074 ns slews, ``D`` 120 ps after the edge) with a hand-written deck at a 1 ps step (tests/cases/hold_level/tspc_hold_check.sp): 32.58% of VDD from the bench against 32.77% from the deck.
+
+.. list-table:: Worst movement of the ``signoff sim`` runs of this change, in % of VDD
+   :header-rows: 1
+
+   * - Cell
+     - tt
+     - ss
+   * - lc_dfxtp_tspc_1
+     - 2.28
+     - 2.11
+   * - lc_dfxtp_etspc_1
+     - 2.27
+     - 2.16
+   * - lc_mdfxtp_tspc_2b
+     - 3.45
+     - 3.27
+   * - lc_dfxtp_ms_1
+     - 0.12
+     - 0.10
+
+Q glitch
+--------
+
+A TSPC n-latch can let ``Q`` dip on a rising clock edge while its precharged node is still falling, and a slow clock edge turns the clocked P and N devices on together, so a dynamic cell is judged with ``D`` held. The q_glitch bench (``python -m lean_clock.q_glitch``) renders lean_clock/templates/q_glitch.sp.j2 for every dynamic cell from its pins in cells/cells.toml and runs one transient a cell and corner with ``ngspice -b``. Every data input gets the same waveform and every output carries 2 fF.
+
+The clock is one train whose slew steps up through the sweep: 20, 50, 100, 200, 300, 500, 700, 1000, 1500 and 2000 ps, cut below the largest ``CLK`` ``max_transition`` of the cell in lib/lean_clock_*.lib and ending exactly at it (2507.4 ps today). For each value of ``D``, one edge at 20 ps loads the value, three held edges at 20 ps follow, and then one held edge at each slew. The slew changes on the falling ramp, so every rising ramp follows a fall of its own slew: a slow rise glitches differently after a faster fall (lc_dfxtp_etspc_1 at ff 1.32 V 125 C reads 16.2% of VDD on a 1 ns rise after a 700 ps fall and 30.3% after a 1 ns one). Each window runs from the start of the fall at its slew to the start of the next fall and gives the largest movement of each output from its rail, in % of VDD; the first one opens 1 ns after the loading ramp, so it holds four held edges. A held edge stays high for 500 ps and every edge stays low for 2 ns, and the run takes a 5 ps maximum step. The deck in the bench's run folder lists every edge with its slews.
+
+q_glitch_corners (``--corners``) runs the same deck at tt, ss, ff, sf and fs, at 1.08 and 1.32 V and at -40 and 125 C, one ngspice run a core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``q_glitch_CELL_pct``
+     - worst over outputs, both values of ``D`` and every slew
+   * - ``q_glitch_CELL_d0_pct``, ``q_glitch_CELL_d1_pct``
+     - worst with ``D`` held at 0 or at 1
+   * - ``q_glitch_CELL_d0_s20ps_pct`` and the like
+     - each slew, named in whole picoseconds
+   * - ``q_glitch_CELL_q0_pct`` and the like
+     - each output of a multi-bit cell
+   * - ``q_glitch_CELL_worst_slew_ps``
+     - the slew of the worst
+   * - ``q_glitch_corners_CELL_CORNER_pct``
+     - each corner, for example ``ff_1p32v_125c``
+   * - ``q_glitch_corners_CELL_pct``
+     - worst over the corners, with ``_worst_at_CORNER_pct`` and ``_worst_slew_ps``
+
+The train replaced a deck that ran twelve edges at one slew for each slew of the sweep and cost about 90 CPU-minutes for the 20 corners of three cells. In a one-off comparison run when the train was written (its scripts are not kept), on all three extracted cells at tt 1.20 V 25 C and ff 1.32 V 125 C, 171 of the 176 figures of each slew, value and output agree with that deck within the larger of 0.1 points and 3% of the value, and every figure above 3.3% within 0.11% of its value. The five others are lc_dfxtp_tspc_1 with ``D`` at 1 at 50 to 300 ps, where the old deck read 0.15 to 0.37% on the first held edge after a load at that slew and the train reads the steady 0.03 to 0.15%; the cell's worst with ``D`` at 1 (0.605% at 20 ps) is the same in both. tests/test_q_glitch.py runs the bench on stub cells, one of which couples ``Q`` to ``CLK`` through 1 fF so that each window must read the slope of its own slew, and compares two slews of lc_dfxtp_tspc_1's schematic at tt with a hand-written deck (tests/cases/q_glitch_check.sp) within 0.01 points.
+
+At tt and ss every dynamic cell stays within 3.2% of VDD. At the 1.32 V and 125 C corners, and at ff 1.08 V 125 C and ff 1.32 V -40 C, ``Q`` flips with the slowest clock edges: the ``CLK`` ``max_transition`` of 2.5074 ns comes from the slew-limit search at tt, ss, sf and fs only (design review B20), and these rows stay open in signoff/pending.
+

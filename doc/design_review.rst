@@ -142,7 +142,7 @@ Second reading of the plan
      - high
      - With D held at 0, the n-latch of the TSPC cell pulls qn down on every rising edge until the precharged node has fallen, and Q pulses. On the schematic with the first sizes the pulse reached 99.5% of VDD at ff 1.2 V 125 C with a 1 ns clock slew, and 5.5% at tt.
      - MP3 narrowed, MN2, MN3 and MN6 widened, MP4 and MP5 widened, and the n-latch stack reordered so that the device gated by y sits on the qn side. The q_glitch bench limits the movement of Q to 10% of VDD, and q_glitch_corners does the same over the tt, ss, ff, sf and fs models at 1.08 and 1.32 V and at -40 and 125 C.
-     - The spec rows q_glitch_lc_dfxtp_tspc_1 (tt and ss) and q_glitch_corners_lc_dfxtp_tspc_1 in signoff/lean_clock.toml, on the extracted netlist; tests/test_q_glitch.py checks both benches on stub cells and against a second deck. The corner row still fails at ff 1.32 V 125 C above about 700 ps of clock slew and stands in signoff/pending until characterisation sets the clock slew limit.
+     - The spec rows q_glitch_CELL (tt and ss) and q_glitch_corners_CELL of the three dynamic cells in signoff/lean_clock.toml, on the extracted netlist; tests/test_q_glitch.py checks both benches on stub cells and against a second deck. The corner rows fail at the 1.32 V and 125 C corners with the slowest clock edges and stand in signoff/pending (B20).
    * - R2.4
      - high
      - A setup or hold limit judged by Q delay alone can leave a dynamic node partly charged, which leakage then finishes.
@@ -166,8 +166,8 @@ These are the probe's findings on the extracted central cells (P1 to P5 of the p
    * - P1
      - high
      - lc_dfxtp_tspc_1 at ff 1.32 V 125 C, 300 ps clock slew, 5 fF: ``D`` rising 10 ps after the edge leaves ``Q`` near 48% of VDD for the whole low phase, which a push-out criterion does not see.
-     - The characteriser's setup, hold and pulse searches also require every output to stay within 10% of VDD of its rail through the rest of the period; the hold_level bench is to drive ``D`` at the published hold limit.
-     - tests/test_characterise.py (an output resting at 91%, 89% and 48% of VDD after its edge: the first passes, the others fail). Not covered yet: the probe's own stimulus as a test case and the hold_level bench (bench:hold_level and the four hold_level rows in signoff/pending).
+     - The characteriser's setup, hold and pulse searches require every output to stay within 10% of VDD of its rail through the rest of the high phase and 0.4 ns beyond its falling ramp. Each hold trial that passes is also run from the stored value: ``Q`` already holds the value, ``D`` leaves at the same time, and ``Q`` must stay within 10% of VDD of that rail through a high and a low phase (B30). The hold_level bench drives that trial at every published hold limit.
+     - tests/test_characterise.py: the probe's stimulus on the extracted lc_dfxtp_tspc_1 moves ``Q`` 41% of VDD from its stored 0 with ``D`` 10 ps late and 0.9% with ``D`` 60 ps late, and the hold search's own capture from a 1 fails at 10 ps and passes at 0.5 ns; made-up waves of a captured 0 resting at 9.9% and 10.1% of VDD pass and fail, and at 91%, 89% and 48% for a 1. The hold_level rows of the four cells at tt and ss, met with at most 3.45% (lc_mdfxtp_tspc_2b at tt) in the ``signoff sim`` runs of this change; tests/test_hold_level.py (the bench against a hand-written deck, 32.58% against 32.77%).
    * - P2
      - high
      - With the clock stopped high at ff 1.32 V 125 C and ``D`` at the other value, ``Q`` of lc_dfxtp_etspc_1 flips after 71 ns and of lc_dfxtp_tspc_1 after 83 ns.
@@ -186,8 +186,8 @@ These are the probe's findings on the extracted central cells (P1 to P5 of the p
    * - P5
      - high
      - At ff 1.32 V 125 C with a 1 ns clock slew, ``Q`` moves 30.5% of VDD on lc_dfxtp_etspc_1 and 36.8% on ``Q0`` of lc_mdfxtp_tspc_2b; the glitch rows check lc_dfxtp_tspc_1 only.
-     - Run the corner glitch bench on every dynamic cell up to its ``max_transition``.
-     - Not covered yet: bench:q_glitch_corners in signoff/pending; the row of lc_dfxtp_tspc_1 is open at 30.5% (B20).
+     - The glitch benches run on every dynamic cell, and each cell's sweep ends at its ``CLK`` ``max_transition`` (2507.4 ps), read from the Liberty. Both now run one clock train a cell and corner whose slew steps up through the sweep (B33).
+     - The q_glitch rows of the three cells at tt and ss (at most 3.2% of VDD) and their q_glitch_corners rows, which fail at the 1.32 V and 125 C corners and stand in signoff/pending (B20); tests/test_q_glitch.py.
 
 Found while building
 --------------------
@@ -298,14 +298,14 @@ Found while building
      - tests/test_char_accuracy.py (one point of each table kind against 1 ps, within 0.5 ps).
    * - B20
      - medium
-     - Every dynamic cell works up to the kit's last index point (2.5074 ns) at tt, ss, sf and fs, so the slew limit cuts no axis and ``max_transition`` of ``CLK`` is 2.5074 ns. At ff 1.32 V 125 C, which the plan's search leaves out, lc_dfxtp_tspc_1's ``Q`` still moves 30.5% of VDD with a 1 ns clock slew.
-     - None yet. The Liberty states what the plan's corners show, and the glitch row of the fast hot corner stays open.
-     - signoff/pending, the q_glitch_corners row of lc_dfxtp_tspc_1.
+     - Every dynamic cell works up to the kit's last index point (2.5074 ns) at tt, ss, sf and fs, so the slew limit cuts no axis and ``max_transition`` of ``CLK`` is 2.5074 ns. At the 1.32 V and 125 C corners, which the plan's search leaves out, ``Q`` flips with the slowest clock edges: at ff 1.32 V 125 C and 2507.4 ps lc_dfxtp_tspc_1 and lc_dfxtp_etspc_1 read 100.6% of VDD and lc_mdfxtp_tspc_2b 99.4% on ``Q0``, and every cell moves more than 10% at 1 ns there.
+     - None yet. The Liberty states what the plan's corners show; a cut of the clock axis at those corners, or a fast-corner Liberty, is left to the fast corner of the later release.
+     - The q_glitch_corners rows of the three dynamic cells, open in signoff/pending with their figures.
    * - B21
      - high
      - The published setup, hold and pulse-width limits of the dynamic cells do not hold together. At tt, lc_dfxtp_tspc_1 with ``D`` arriving at its setup limit (41.5 ps) and ``CLK`` high for its minimum pulse (72.6 ps) leaves ``Q`` at 1.03 V, 86% of VDD, through the following low phase; lc_dfxtp_etspc_1 and lc_mdfxtp_tspc_2b do the same. At ss, ``D`` leaving at the hold limit does it too, and lc_mdfxtp_tspc_2b loses a stored 0 after a 3.6 ns high phase with ``D`` at its hold limit. Each limit was searched with the others relaxed, and the short judging window of the searches hides a node left partly charged.
      - None yet. The limits must be searched so that they hold together, and over a whole clock phase, with the hold repair.
-     - The min_clock bench (``CELL_CORNER_lost_cases``, ``CELL_CORNER_mhz``, a stretch row) and the datasheets, which tell the reader not to rely on the limits together. Open: the characterise:min_clock rows of signoff/pending.
+     - The min_clock bench (``CELL_CORNER_lost_cases``, ``CELL_CORNER_mhz``, a stretch row) and the datasheets, which tell the reader not to rely on the limits together. Since the hold search also judges from the stored value (B30), ``D`` at the ss hold limit no longer loses a stored 1 of lc_dfxtp_tspc_1 or lc_dfxtp_etspc_1 through 0.5 ns; the setup cases and lc_mdfxtp_tspc_2b's 3.6 ns case remain. Open: the characterise:min_clock rows and the four limits_together rows of signoff/pending.
    * - B22
      - high
      - At ff 1.32 V 125 C every dynamic cell loses a capture with ``D`` at the tt or the ss hold limit: lc_dfxtp_tspc_1 a stored 1, lc_dfxtp_etspc_1 both values, lc_mdfxtp_tspc_2b a stored 0, in either phase (a scratch run of each case with a 0.5 ns phase, not kept); at the setup limits all capture. The library has no Liberty at a fast corner, so no hold limit holds there.
@@ -346,3 +346,23 @@ Found while building
      - The project's characteriser and the kit's Liberty disagree on the kit flops: at tt the project measures a clock-to-Q of 232.1 ps for sg13g2_dfrbpq_1 against the kit's 259.6 ps, a setup of 172.8 ps against 112.5 ps and a CLK capacitance of 3.32 fF against 2.97 fF (rising) and 2.54 fF (falling).
      - The targets compare lc_dfxtp_ms_1 only with the project's own figures of the kit cells; reports/ms_vs_kit.md prints the kit's Liberty beside them.
      - reports/kit_reference.csv (``kit_value`` beside every figure); tests/test_kit_reference.py.
+   * - B30
+     - high
+     - The hold search judged each capture only from the other value. Driven at its published hold limits with ``Q`` already at the value (the hold_level bench), lc_dfxtp_tspc_1 lost a stored 1 at ss with ``D`` falling 59.3 ps before the edge at the fastest slews (``Q`` 99.8% of VDD off its rail as ``CLK`` fell), and lc_dfxtp_etspc_1 lost stored 1s at tt and ss (100%). A capture from 0 at the same time passed, because the cell's inner nodes start elsewhere.
+     - Each hold trial that passes is run a second time from the stored value, and the hold passes only from both. In the falling-``D`` hold tables of the two cells, 24 of the 36 entries at tt and ss changed: 18 moved later by 4 to 81 ps, and 6 of lc_dfxtp_tspc_1 at ss moved earlier by 8 to 65 ps, because each search starts from its neighbour's result and ends anywhere in a last bracket of up to 138 ps at the slowest slews (L4). Every published entry passed both trials where it was tried.
+     - The hold_level rows at tt and ss (``signoff sim`` runs of this change: lc_dfxtp_tspc_1 2.28% and 2.11%, lc_dfxtp_etspc_1 2.27% and 2.16%); tests/test_hold_level.py.
+   * - B31
+     - medium
+     - At lc_dfxtp_tspc_1's published hold of a falling ``D`` at tt (-83.6 ps, data slew 18.6 ps, clock slew 329.4 ps), the trial from the stored value read 9.78% of VDD at the searches' 4 ps step, 11.54% at 5 ps, and 10.72%, 10.62% and 10.67% at 2, 1 and 0.5 ps. The edge of a hold is a cliff, so a step error of two points decides the trial.
+     - The trial from the stored value runs at a 2 ps step; the hold moved to -67.0 ps. The push-out trials keep 4 ps (B19).
+     - tests/test_hold_level.py (one point against a hand-written deck at 1 ps); the hold_level rows.
+   * - B32
+     - medium
+     - With the 2 ps step, ngspice stopped with 'timestep too small' at the end of a clock ramp (lc_dfxtp_ms_1 at tt, clock slew 2.5 ns) under both the trapezoidal and the gear method, so a characterisation job failed. A step of 1.99 or 2.1 ps ran through.
+     - Where both methods fail before the end of a run, it is made once more with the first method and a maximum step 1% shorter; a third failure still fails the job.
+     - tests/test_ngspice.py (each try, a failure after the stop, three failures, another error tried once); every characterisation job of CI.
+   * - B33
+     - medium
+     - The corner glitch bench ran twelve edges at one slew for each slew of the sweep. With three cells and the sweep to 2507.4 ps it took about 90 CPU-minutes for its 20 corners, and signoff stopped it at its 30-minute limit. A train whose slew changed on the rising ramp read up to 14 points of VDD low, because the glitch of a slow rise depends on the fall before it (lc_dfxtp_etspc_1 at ff 1.32 V 125 C: 16.2% on a 1 ns rise after a 700 ps fall, 30.3% after a 1 ns fall).
+     - One train a cell and corner: each value of ``D`` is loaded at 20 ps and held over three edges at 20 ps and one edge at each slew, with the slew changing on the falling ramp and one window a slew from the start of its fall. Held edges stay high for 500 ps. The two glitch benches take about 13 CPU-minutes together.
+     - A one-off comparison with the old deck on the three cells at tt and ff 1.32 V 125 C (171 of 176 figures within the larger of 0.1 points and 3%, doc/benches.rst); tests/test_q_glitch.py (a stub that reads the slope of each window's own slew, a hand-written deck within 0.01 points).

@@ -141,6 +141,17 @@ def say(bench, text):
     print(f"{bench}: {text}", file=sys.stderr, flush=True)
 
 
+def worst(found, what="case"):
+    """(key, value) of the largest value; a tie goes to the key that sorts first, and no number fails."""
+    if not found:
+        raise BenchError(f"no {what} to choose from")
+    for key, value in found.items():
+        if value != value or value in (float("inf"), float("-inf")):
+            raise BenchError(f"{key}: {what} {value} is not a number")
+    key = min(found, key=lambda key: (-found[key], key))
+    return key, found[key]
+
+
 def figure(name, value):
     """A figure as signoff reads it; a value that is not a finite number is no figure."""
     if value != value or value in (float("inf"), float("-inf")):

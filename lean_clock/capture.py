@@ -19,6 +19,9 @@ SLEW_PS = 50
 LOAD_FF = 2
 SEED = 1
 RESULT = re.compile(r"^(q_\w+_\d+)\s*=\s*(\S+)", re.M)
+PHASES = ("high", "low")
+# where D turns to the other value in each period, a fifth of a period after the rising edge
+DECOY = 0.7
 
 
 def pattern(pins, seed=SEED):
@@ -28,10 +31,14 @@ def pattern(pins, seed=SEED):
 
 
 def write_deck(netlist, cell, ports, data, outputs, vdd=1.2, kit=None):
-    """A deck that sets each D before a rising CLK edge and samples each Q after it.
+    """A deck that sets each D before a rising CLK edge and samples each Q in both clock phases.
 
-    D changes a tenth of a period after the falling edge, so it is held for
-    four tenths of a period before the rising edge and for six after it.
+    D takes its bit a tenth of a period after the falling edge, so it is held
+    for four tenths of a period before the rising edge. A fifth of a period
+    after the rising edge it turns to the other value, so that a latch open
+    while CLK is high shows it at the high-phase sample. The low-phase sample
+    comes after D has taken the next bit, so that a latch open while CLK is
+    low shows that one.
     """
     kit = Path(kit or kit_root())
     period = PERIOD_NS * 1e-9
@@ -45,55 +52,59 @@ def write_deck(netlist, cell, ports, data, outputs, vdd=1.2, kit=None):
 
     # data inputs
     for pin, bits in data.items():
-        points = []
+        points, level = [], 0
         for edge, bit in enumerate(bits):
-            start = edge * period + 0.1 * period
-            before = bits[edge - 1] if edge else 0
-            points += [f"{start:.4g} {vdd * before:.4g}", f"{start + slew:.4g} {vdd * bit:.4g}"]
+            for start, new in ((edge + 0.1, bit), (edge + DECOY, 1 - bit)):
+                start *= period
+                points += [f"{start:.4g} {vdd * level:.4g}", f"{start + slew:.4g} {vdd * new:.4g}"]
+                level = new
         lines.append(f"V{pin} {pin} 0 PWL({' '.join(points)})")
 
     # cell and loads
     lines.append(f"Xdut {' '.join(ports)} {cell}")
     lines += [f"C{pin} {pin} 0 {LOAD_FF}f" for pin in outputs]
 
-    # sample each output 0.45 periods after each rising edge
-    lines += [".control", f"tran 5p {EDGES * period:.4g}"]
+    # sample each output late in the high phase after each rising edge and late in the low phase before the next
+    lines += [".control", f"tran 5p {(EDGES + 0.5) * period:.4g}"]
     for edge in range(EDGES):
-        at = edge * period + period / 2 + 0.45 * period
-        lines += [f"meas tran q_{pin.lower()}_{edge} find v({pin}) at={at:.4g}" for pin in outputs]
+        for phase, at in (("high", edge + 0.95), ("low", edge + 1.45)):
+            lines += [f"meas tran q_{pin.lower()}_{phase}_{edge} find v({pin}) at={at * period:.4g}" for pin in outputs]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def read_results(text, outputs, vdd=1.2):
-    """Logic value of each output at each edge; a missing or unreadable value fails."""
+    """Logic value of each output in each phase after each edge; a missing or unreadable value fails."""
     found = dict(RESULT.findall(text))
     values = {}
     for pin in outputs:
-        values[pin] = []
-        for edge in range(EDGES):
-            key = f"q_{pin.lower()}_{edge}"
-            if key not in found:
-                raise FlowError(f"capture: no value for {pin} at edge {edge} in the ngspice output")
-            try:
-                volts = float(found[key])
-            except ValueError:
-                raise FlowError(f"capture: cannot read {key} = {found[key]}") from None
-            if 0.2 * vdd < volts < 0.8 * vdd:
-                raise FlowError(f"capture: {pin} at edge {edge} sits at {volts:.3f} V, between the rails")
-            values[pin].append(1 if volts >= 0.8 * vdd else 0)
+        for phase in PHASES:
+            values[pin, phase] = []
+            for edge in range(EDGES):
+                key = f"q_{pin.lower()}_{phase}_{edge}"
+                if key not in found:
+                    raise FlowError(f"capture: no value for {pin} in the {phase} phase after edge {edge} in the "
+                                    f"ngspice output")
+                try:
+                    volts = float(found[key])
+                except ValueError:
+                    raise FlowError(f"capture: cannot read {key} = {found[key]}") from None
+                if 0.2 * vdd < volts < 0.8 * vdd:
+                    raise FlowError(f"capture: {pin} in the {phase} phase after edge {edge} sits at {volts:.3f} V, "
+                                    f"between the rails")
+                values[pin, phase].append(1 if volts >= 0.8 * vdd else 0)
     return values
 
 
 def misses(data, values, pairs):
-    """Edges at which an output differs from the data its input held before the edge."""
+    """Samples at which an output differs from the data its input held before the last rising edge."""
     found = []
     for data_pin, output in pairs:
-        for edge, (wanted, got) in enumerate(zip(data[data_pin], values[output])):
-            if wanted != got:
-                found.append(f"{output} at edge {edge}: {got}, {data_pin} was {wanted}")
+        for phase in PHASES:
+            for edge, (wanted, got) in enumerate(zip(data[data_pin], values[output, phase])):
+                if wanted != got:
+                    found.append(f"{output} in the {phase} phase after edge {edge}: {got}, {data_pin} was {wanted}")
     return found
-
 
 
 def check(netlist, cell, pins, ports, workdir, env=None, kit=None):

@@ -57,6 +57,10 @@ SETTLE_LIGHT = 0.4e-9
 MARGIN = 0.1e-9
 SETUP_MARGIN = 0.5e-9
 WIDTH = 60e-12
+# each clock phase of a hold trial from the stored value lasts its ramp and this much more
+HOLD_PHASE = 1e-9
+# Near the edge of a hold, Q's level in that trial moved 2 points of VDD between 4 ps and 1 ps steps, 0.1 at 2 ps
+HOLD_STEP = 2e-12
 PHASE_TRIES = 3
 LEAK_WAIT = 30e-9
 LEAK_STEP = 50e-12
@@ -537,8 +541,57 @@ def constraint_stimulus(rig, kind, new, offset, clock_slew, data_slew, delay):
     return stimulus, edge
 
 
+def stored_hold_stimulus(inputs, outputs, value, clock_slew, moves, preset_slew, load):
+    """Store value, then capture it again while each D leaves it at its own offset from the clock edge.
+
+    moves holds (pin, data slew, offset) for every data pin that moves. A
+    fast clock pulse with D at the value stores it first. The capture edge
+    comes late enough for every D ramp to start after the stored value has
+    stood HOLD_PHASE with CLK low, and CLK then stays high for one phase and
+    low for one phase. Returns (stimulus, capture edge, time at which the
+    stored value is read).
+    """
+    data = [pin for pin, _, _ in moves]
+    stimulus = Stimulus(dict.fromkeys(inputs, 0) | dict.fromkeys(data, value), loads=dict.fromkeys(outputs, load),
+                        max_step=HOLD_STEP)
+    preset_ramp = ramp(preset_slew)
+    preset = START + preset_ramp / 2
+    stimulus.move(["CLK"], preset, 1, preset_slew)
+    stimulus.move(["CLK"], preset + preset_ramp + HOLD_PHASE, 0, preset_slew)
+    stored = preset + 1.5 * preset_ramp + 2 * HOLD_PHASE
+
+    # give the capture edge, move D and hold CLK one high and one low phase
+    clock_ramp = ramp(clock_slew)
+    edge = max([stored + clock_ramp / 2] + [stored + ramp(slew) / 2 - offset for _, slew, offset in moves])
+    for pin, slew, offset in moves:
+        stimulus.move([pin], edge + offset, 1 - value, slew)
+    phase = clock_ramp + HOLD_PHASE
+    stimulus.move(["CLK"], edge, 1, clock_slew)
+    stimulus.move(["CLK"], edge + phase, 0, clock_slew)
+    stimulus.stop = edge + 2 * phase - clock_ramp / 2
+    return stimulus, edge, stored
+
+
+def stored_hold_movement(rig, value, clock_slew, moves, preset_slew, load):
+    """{output: largest distance from the stored value's rail, in parts of VDD} after the capture edge.
+
+    The window runs from the capture edge's 50% point to the start of the
+    next rising clock ramp. An output that is off its rail before the
+    capture fails the run, because the figure would then not be a hold's.
+    """
+    stimulus, edge, stored = stored_hold_stimulus(rig.inputs, rig.outputs, value, clock_slew, moves, preset_slew,
+                                                  load)
+    waves = rig.run(stimulus)
+    for output in rig.outputs:
+        if abs(waves.at(output, stored) - value * rig.vdd) > LEVEL * rig.vdd:
+            raise rig.failed(f"{output} is not at {value} before the capture edge, so the preset pulse did not "
+                             f"store it (clock slew {clock_slew * 1e12:.4g} ps)")
+    return {output: waves.departure(output, value, rig.vdd, edge, stimulus.stop) for output in rig.outputs}
+
+
 def run_constraint(rig, kind):
     spec = rig.spec
+    data = [pin for pin, _ in capture_pairs(spec)]
     outputs = [output for _, output in capture_pairs(spec)]
     table = {"rise": [], "fall": []}
     trials = 0
@@ -554,7 +607,15 @@ def run_constraint(rig, kind):
                 def judge(offset):
                     stimulus, edge = constraint_stimulus(rig, kind, new, offset, clock_slew, data_slew,
                                                          max(reference.values()))
-                    return capture_score(rig, stimulus, edge, dict.fromkeys(outputs, new), reference)
+                    score = capture_score(rig, stimulus, edge, dict.fromkeys(outputs, new), reference)
+                    if kind != "hold" or score > 0:
+                        return score
+
+                    # A TSPC cell that already holds the value can lose it to a D that leaves earlier than
+                    # one that has to be captured from the other value, so a hold passes only from both.
+                    moves = [(pin, data_slew, offset) for pin in data]
+                    held = stored_hold_movement(rig, new, clock_slew, moves, spec["fast"], spec["loads"][0])
+                    return score if max(held.values()) <= LEVEL else math.inf
 
                 width = spec["width"] + (ramp(clock_slew) + ramp(data_slew)) / 8
                 try:

@@ -16,6 +16,8 @@ OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 ERROR = re.compile(r"\berror\b|aborted|timestep too small|singular matrix|could not find|"
                    r"unknown subckt|no such vector|cannot open", re.I)
 LAST_STEP = re.compile(r"timestep too small; time = ([-+.e\d]+)", re.I)
+# how much shorter the maximum step of the last try of a run is
+STEP_NUDGE = 0.01
 
 
 class SimulationError(FlowError):
@@ -137,26 +139,30 @@ class Session:
 
         ngspice 45 can fail with 'timestep too small' at a source's breakpoint,
         after a step of about 1e-24 s: at the very last point of a run, and in
-        the middle of some runs with a 1 ps step. The run goes on 20 ps past the
-        time asked for, and such a failure at its end keeps the points before
-        it; a failure before that runs once more with the fallback method.
+        the middle of some runs with a 1 or 2 ps step. The run goes on 20 ps past
+        the time asked for, and such a failure at its end keeps the points before
+        it. A failure before that runs once more with the fallback method, and
+        where that fails too, once more with the first method and a maximum step
+        1% shorter, which moves ngspice's time points off the breakpoint.
         A run may name its own method, which holds for that run alone.
         """
         end = math.ceil((stop + 20e-12) / 1e-11) * 1e-11
-        command = f"tran {max_step / 5:.4e} {end:.9e} 0 {max_step:.4e}"
         method = method or self.method
-        self.command("destroy all")
-        self.command(f"option method={method}")
+        other = self.fallback if method == self.method else self.method
+        tries = [(method, max_step), (other, max_step), (method, max_step * (1 - STEP_NUDGE))]
         try:
-            self.command(command)
-        except SimulationError as error:
-            last = LAST_STEP.search(str(error))
-            if not last:
-                raise
-            if float(last.group(1)) < stop:
+            for at, (how, step) in enumerate(tries):
                 self.command("destroy all")
-                self.command(f"option method={self.fallback if method == self.method else self.method}")
-                self.command(command)
+                self.command(f"option method={how}")
+                try:
+                    self.command(f"tran {step / 5:.4e} {end:.9e} 0 {step:.4e}")
+                    break
+                except SimulationError as error:
+                    last = LAST_STEP.search(str(error))
+                    if not last or at == len(tries) - 1:
+                        raise
+                    if float(last.group(1)) >= stop:
+                        break
         finally:
             self.command(f"option method={self.method}")
         found = {"time": self.vector("time")}

@@ -2,7 +2,7 @@
 
 import sys
 
-from lean_clock.bench import BenchError, cell_pins, command, figure, open_rig, pool_map, run, say
+from lean_clock.bench import cell_pins, command, figure, open_rig, pool_map, run, say, worst
 from lean_clock.cells import pin_pairs
 from lean_clock.characterise import LEVEL, START, Stimulus, kit_axes, ramp
 from lean_clock.template import kit_root
@@ -52,14 +52,6 @@ def droop(setting, cell, hold=HOLD, max_step=HOLD_STEP, pins=None):
     return {"cell": cell, "droop": found}
 
 
-def worst(found):
-    """(case, error) of the largest error; a tie goes to the case that sorts first."""
-    if not found:
-        raise BenchError("no hold to choose from")
-    case = min(found, key=lambda case: (-found[case], case))
-    return case, found[case]
-
-
 def report(argv):
     setting, cells, _ = command(argv, __doc__, "static")
     say(BENCH, f"{' '.join(cells)} at {setting.words}, clock stopped {HOLD * 1e3:g} ms high and "
@@ -68,7 +60,7 @@ def report(argv):
         cell = result["cell"]
         for (value, phase), error in sorted(result["droop"].items()):
             figure(f"{cell}_q{value}_{phase}_pct", error * 100)
-        (value, phase), error = worst(result["droop"])
+        (value, phase), error = worst(result["droop"], "hold")
         figure(f"{cell}_droop_pct", error * 100)
         if error > LEVEL:
             say(BENCH, f"{cell} loses a stored {value} with the clock stopped {phase}: {error * 100:.1f}% of VDD")

@@ -10,8 +10,10 @@ import numpy as np
 import pytest
 
 from lean_clock import FlowError
-from lean_clock.characterise import (Corner, Stimulus, Waves, base_spec, capture_score, clock_axis, cut_axis,
-                                     energy, kit_axes, plan, ramp, read_corners, slew_corners, table_spec)
+from lean_clock.characterise import (CONSTRAINT_STEP, EXTRACTED, LEVEL, Corner, Rig, Stimulus, Waves, base_spec,
+                                     capture_score, clock_axis, constraint_stimulus, crossing, cut_axis, energy,
+                                     kit_axes, plan, ramp, read_corners, slew_corners, stored_hold_movement,
+                                     table_spec)
 from lean_clock.template import kit_root
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -186,6 +188,16 @@ def test_capture_score_needs_q_to_hold_its_level(rest, passes):
     assert math.isfinite(score) == passes
 
 
+@pytest.mark.parametrize("rest, passes", [(1.2 * 0.099, True), (1.2 * 0.101, False)])
+def test_capture_of_a_0_needs_q_within_10_percent_of_its_rail(rest, passes):
+    # Q falls at 1.1 ns and then creeps back up, as a TSPC latch does when D leaves too early
+    stimulus = Stimulus({}, stop=3e-9)
+    fall = edge_wave(1.1e-9, 1.2 - rest)
+    score = capture_score(FakeRig(lambda time: 1.2 - fall(time)), stimulus, 1e-9, {"Q": 0}, {"Q": 100e-12})
+    print(f"  Q falling and then resting at {rest / 1.2:.1%} of VDD: score {score}")
+    assert math.isfinite(score) == passes
+
+
 def test_capture_score_without_an_edge_fails():
     stimulus = Stimulus({}, stop=3e-9)
     score = capture_score(FakeRig(lambda time: 0 * time), stimulus, 1e-9, {"Q": 1}, {"Q": 100e-12})
@@ -275,3 +287,47 @@ def test_cut_axis_below_the_second_point():
     print(f"  cut at 60 ps: {[round(value * 1e12, 1) for value in cut]} ps")
     assert len(cut) == 7 and cut[0] == slews[0] and cut[-1] == 60e-12
     assert all(later > earlier for earlier, later in zip(cut, cut[1:]))
+
+
+# the hold case of the design review's probe (P1) on the extracted cell
+
+P1_CELL = "lc_dfxtp_tspc_1"
+P1_CORNER = Corner("ff_1p32v_125c", "ff", 1.32, 125.0)
+P1_CLOCK_SLEW = 300e-12
+P1_LOAD = 5e-15
+
+
+def p1_hold_score(rig, offset, reference):
+    """The hold search's own capture of a 0, with D rising offset after the clock edge."""
+    stimulus, edge = constraint_stimulus(rig, "hold", 0, offset, P1_CLOCK_SLEW, rig.spec["fast"], reference)
+    stimulus.loads = {"Q": P1_LOAD}
+    return capture_score(rig, stimulus, edge, {"Q": 0}, {"Q": reference})
+
+
+def test_p1_late_d_is_a_hold_violation(tmp_path):
+    netlist = EXTRACTED / f"{P1_CELL}.spice"
+    assert netlist.is_file(), f"{netlist} not built; run make first"
+    spec = base_spec(P1_CELL, ONE_BIT, P1_CORNER, "hold", KIT, netlist) | {"max_step": CONSTRAINT_STEP}
+    rig = Rig(spec, tmp_path)
+
+    # clock-to-Q with D clear of the edge, as the delay table gives the hold search its reference
+    stimulus, edge = constraint_stimulus(rig, "hold", 0, 0.5e-9, P1_CLOCK_SLEW, spec["fast"], 150e-12)
+    stimulus.loads = {"Q": P1_LOAD}
+    waves = rig.run(stimulus)
+    reference = crossing(waves.time, waves.volts["Q"], 0.5 * rig.vdd, False, edge) - edge
+    print(f"{P1_CELL} at {P1_CORNER.name}, clock slew 300 ps, 5 fF: clock-to-Q of a 0 {reference * 1e12:.1f} ps")
+
+    # the probe's stimulus: Q holds 0 and must stay within 10% of it through the high and the low phase
+    departures = {}
+    for offset in (60e-12, 10e-12):
+        moves = [("D", spec["fast"], offset)]
+        departures[offset] = stored_hold_movement(rig, 0, P1_CLOCK_SLEW, moves, spec["fast"], P1_LOAD)["Q"]
+        print(f"  Q stored 0, D rising {offset * 1e12:.0f} ps after the edge: Q moves {departures[offset]:.1%} of VDD")
+    assert departures[60e-12] <= LEVEL
+    assert departures[10e-12] > LEVEL
+
+    # the hold search's own capture from the other value, at the same offsets
+    clear, late = p1_hold_score(rig, 0.5e-9, reference), p1_hold_score(rig, 10e-12, reference)
+    print(f"  hold search score with D rising 0.5 ns after the edge {clear:.3f}, 10 ps after {late}")
+    assert clear <= 0
+    assert late > 0

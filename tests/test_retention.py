@@ -6,7 +6,8 @@ import pytest
 
 from lean_clock.bench import BenchError, pool_map
 from lean_clock.characterise import EXTRACTED, kit_axes
-from lean_clock.retention import HOLD_STEP, SETTLE, droop, retention_stimulus, worst
+from lean_clock.bench import worst
+from lean_clock.retention import HOLD_STEP, SETTLE, droop, retention_stimulus
 from lean_clock.template import kit_root
 
 CASES = Path(__file__).resolve().parent / "cases" / "bench"
@@ -53,4 +54,4 @@ def test_worst_hold_in_either_order(order):
 def test_worst_hold_tie_and_empty():
     assert worst({(1, "low"): 0.2, (0, "high"): 0.2})[0] == (0, "high")
     with pytest.raises(BenchError, match="no hold"):
-        worst({})
+        worst({}, "hold")

@@ -18,9 +18,15 @@ Xdut CLK D Q VDD VSS lc_dfxtp_tspc_1
 Cq Q 0 2f
 .tran 5p {1n+12*cycle} 0 5p
 
-* extremes of Q, from 1 ns after the loading edge's ramp
-.meas tran q1_lo MIN v(q) FROM={3n+2*cycle+ramp} TO={1n+7*cycle}
-.meas tran q1_hi MAX v(q) FROM={3n+2*cycle+ramp} TO={1n+7*cycle}
-.meas tran q0_lo MIN v(q) FROM={3n+7*cycle+ramp} TO={1n+12*cycle}
-.meas tran q0_hi MAX v(q) FROM={3n+7*cycle+ramp} TO={1n+12*cycle}
+* extremes of Q over the fourth held edge of each D value, from the fall before it to its own fall
+.meas tran q1_lo MIN v(q) FROM={4n+5*cycle+ramp} TO={4n+6*cycle+ramp}
+.meas tran q1_hi MAX v(q) FROM={4n+5*cycle+ramp} TO={4n+6*cycle+ramp}
+.meas tran q0_lo MIN v(q) FROM={4n+10*cycle+ramp} TO={4n+11*cycle+ramp}
+.meas tran q0_hi MAX v(q) FROM={4n+10*cycle+ramp} TO={4n+11*cycle+ramp}
+
+* the same from 1 ns after the loading ramp, as the bench reads its first slew
+.meas tran l1_lo MIN v(q) FROM={3n+2*cycle+ramp} TO={4n+6*cycle+ramp}
+.meas tran l1_hi MAX v(q) FROM={3n+2*cycle+ramp} TO={4n+6*cycle+ramp}
+.meas tran l0_lo MIN v(q) FROM={3n+7*cycle+ramp} TO={4n+11*cycle+ramp}
+.meas tran l0_hi MAX v(q) FROM={3n+7*cycle+ramp} TO={4n+11*cycle+ramp}
 .end

@@ -39,3 +39,27 @@ X1 clkb D Q VDD VSS tspc_core
 X0 CLK D0 Q1 VDD VSS tspc_core
 X1 CLK D1 Q0 VDD VSS tspc_core
 .ends
+
+* a latch open while CLK is high (clocked inverter, then an inverter): must miss where D turns in the high phase
+.subckt stub_latch_high CLK D Q VDD VSS
+XPc clkb CLK VDD VDD sg13_lv_pmos w=840.00n l=130.00n
+XNc clkb CLK VSS VSS sg13_lv_nmos w=420.00n l=130.00n
+XP1 p1 D VDD VDD sg13_lv_pmos w=840.00n l=130.00n
+XP2 qn clkb p1 VDD sg13_lv_pmos w=840.00n l=130.00n
+XN2 qn CLK n1 VSS sg13_lv_nmos w=420.00n l=130.00n
+XN1 n1 D VSS VSS sg13_lv_nmos w=420.00n l=130.00n
+XP3 Q qn VDD VDD sg13_lv_pmos w=840.00n l=130.00n
+XN3 Q qn VSS VSS sg13_lv_nmos w=420.00n l=130.00n
+.ends
+
+* the same latch open while CLK is low: must miss where D turns in the low phase
+.subckt stub_latch_low CLK D Q VDD VSS
+XPc clkb CLK VDD VDD sg13_lv_pmos w=840.00n l=130.00n
+XNc clkb CLK VSS VSS sg13_lv_nmos w=420.00n l=130.00n
+XP1 p1 D VDD VDD sg13_lv_pmos w=840.00n l=130.00n
+XP2 qn CLK p1 VDD sg13_lv_pmos w=840.00n l=130.00n
+XN2 qn clkb n1 VSS sg13_lv_nmos w=420.00n l=130.00n
+XN1 n1 D VSS VSS sg13_lv_nmos w=420.00n l=130.00n
+XP3 Q qn VDD VDD sg13_lv_pmos w=840.00n l=130.00n
+XN3 Q qn VSS VSS sg13_lv_nmos w=420.00n l=130.00n
+.ends

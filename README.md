@@ -62,11 +62,11 @@ The assembler reads the kit's rule values (contact size and spacing, enclosures,
 
 `make signoff` runs `signoff run signoff/lean_clock.toml` on what was just built. signoff/lean_clock.toml includes the locked specification signoff/lean_clock.limits.toml, which is a copy of the shared one and must not be edited. While you work, `signoff run signoff/lean_clock.toml --only drc,lvs` runs a part.
 
-The project adds two benches of its own. benches/q_glitch.sp holds D at 0 and at 1, sweeps the clock slew from 20 ps to 1 ns with 2 fF on Q, and limits the movement of Q from its rail to 10% of VDD at the two signed-off corners. benches/q_glitch_corners.py runs the same deck over the tt, ss, ff, sf and fs models at 1.08 and 1.32 V and at -40 and 125 C. A TSPC n-latch can let its output dip on every rising clock edge while the precharged node is still falling, which a delay measurement never shows.
+The project adds benches of its own, which signoff runs on its extraction of the cells (doc/benches.rst). q_glitch (`python -m lean_clock.q_glitch`) holds `D` at 0 and at 1 on each dynamic cell, sweeps the clock slew from 20 ps up to the cell's `CLK` `max_transition` with 2 fF on each output, and limits the movement of every output from its rail to 10% of VDD at the two signed-off corners. q_glitch_corners (`--corners`) does the same over the tt, ss, ff, sf and fs models at 1.08 and 1.32 V and at -40 and 125 C. A TSPC n-latch can let its output dip on every rising clock edge while the precharged node is still falling, which a delay measurement never shows. hold_level (`python -m lean_clock.hold_level`) stores a value in each cell and moves `D` away from it at the Liberty hold limit of every point of the hold tables, and limits the movement of `Q` from the stored rail to 10% of VDD through the following high and low phase.
 
 The access bench, benches/access.py, reads build/access/access.csv and prints `CELL_min_m2_points`, the fewest Metal2 tracks with a legal access point on any signal pin of the cell, and every crossing that is not a legal point. A legal point is a Metal1 and Metal2 track crossing where a Via1 of the kit's technology LEF fits with its Metal1 inside the pin and its Metal2 clear of every Metal2 of the cell. The router's count, also in the table, lets the Via1's Metal1 leave the pin as long as it keeps the Metal1 space, as OpenROAD does, and is the only one of the two that may be compared with OpenROAD. The fault tests/faults/access_blocked.patch draws Metal2 over all but one legal point of the pin with the fewest and must fail the cell's pin_access row.
 
-Three more benches run as commands in the project's virtual environment (doc/benches.rst). clock_charge integrates the clock source current over each edge apart with `D` held, compares the charge with the Liberty `rise_capacitance` and `fall_capacitance` of `CLK`, checks itself on a 5 fF capacitor in every run, and prints the energy per clock cycle with `D` held at 0 and at 1. retention stores each value in lc_dfxtp_ms_1, moves `D` to the other value and stops the clock 1 ms high and 1 ms low. min_clock stretches one clock phase of each dynamic cell by bisection, with the other phase at its minimum pulse width: at the signoff corner with `D` at its published setup or hold limit and with `D` clear of the edge, and with the ff models at 1.32 V and 125 C with `D` clear of the edge. Its rows are stretch rows that are printed and gate nothing. The fault tests/faults/ms_feedback_cut.patch takes the master's feedback devices out of lc_dfxtp_ms_1 and must fail the retention row.
+Three more benches run as commands in the project's virtual environment. clock_charge integrates the clock source current over each edge apart with `D` held, compares the charge with the Liberty `rise_capacitance` and `fall_capacitance` of `CLK`, checks itself on a 5 fF capacitor in every run, and prints the energy per clock cycle with `D` held at 0 and at 1. retention stores each value in lc_dfxtp_ms_1, moves `D` to the other value and stops the clock 1 ms high and 1 ms low. min_clock stretches one clock phase of each dynamic cell by bisection, with the other phase at its minimum pulse width: at the signoff corner with `D` at its published setup or hold limit and with `D` clear of the edge, and with the ff models at 1.32 V and 125 C with `D` clear of the edge. Its rows are stretch rows that are printed and gate nothing. The fault tests/faults/ms_feedback_cut.patch takes the master's feedback devices out of lc_dfxtp_ms_1 and must fail the retention row.
 
 ## Datasheets
 
@@ -101,7 +101,7 @@ The kit's constraint and pulse width tables are indexed at 18.6, 516.36, 1263 an
 
 ## Capture after extraction
 
-`python -m lean_clock.capture NETLIST CELL` drives an extracted cell at the tt models and 1.2 V with a 2 ns clock, sets every data input to a fixed pseudo-random bit before each of 12 rising edges and reads every output 0.9 ns after the edge, with 2 fF on each output. A value between 20 and 80 % of VDD, a missing value or any output that differs from the data it should have taken fails. tests/test_capture.py extracts every cell of the library with `signoff extract` and runs the check on it, and also on schematic stubs that invert the output, capture on the falling edge or swap two bits, all of which must fail.
+`python -m lean_clock.capture NETLIST CELL` drives an extracted cell at the tt models and 1.2 V with a 2 ns clock and 2 fF on each output. Every data input takes a fixed pseudo-random bit 0.8 ns before each of 12 rising edges and turns to the other value 0.4 ns after the edge, while `CLK` is still high. Every output is read 0.9 ns after each edge, late in the high phase, and again 0.9 ns after the falling edge, when the inputs already hold the next bit. Both reads must give the bit of the last rising edge, so a latch that is open while `CLK` is high or low fails. A value between 20 and 80 % of VDD and a missing value fail too. tests/test_capture.py extracts every cell of the library with `signoff extract` and runs the check on it, and also on schematic stubs that invert the output, capture on the falling edge, swap two bits, or are a latch open in either clock phase, all of which must fail.
 
 ## Routability
 

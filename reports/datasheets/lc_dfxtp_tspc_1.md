@@ -42,7 +42,7 @@ Delays are measured at 50% of VDD and slews from 20 to 80% of VDD. Each figure i
 | setup, D rising | 41.53 | 66.94 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
 | setup, D falling | 66.94 | 100.8 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
 | hold, D rising | 25.41 | 42.34 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
-| hold, D falling | -33.88 | -59.28 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
+| hold, D falling | -33.88 | -50.81 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
 | minimum pulse width, CLK high | 72.62 | 107.5 | ps | CLK slew 18.6 ps | lib |
 | minimum pulse width, CLK low | 90.50 | 133.0 | ps | CLK slew 18.6 ps | lib |
 | maximum CLK slew (max_transition) | 2507.4 | 2507.4 | ps | 20 to 80% of VDD | lib |
@@ -63,7 +63,7 @@ The clock_charge bench clocks the cell at a 2 ns period with a CLK slew of 96.6 
 
 ## Minimum clock rate
 
-With D and CLK at their published limits together the cell loses a stored value even through a 0.5 ns phase (2 of the bench's cases at ss), so do not rely on the setup, hold and pulse width limits together. With D 0.5 ns clear of the clock edge, run the clock at 7.30 MHz or faster.
+With D and CLK at their published limits together the cell loses a stored value even through a 0.5 ns phase (1 of the bench's cases at ss), so do not rely on the setup, hold and pulse width limits together. With D 0.5 ns clear of the clock edge, run the clock at 7.30 MHz or faster.
 
 The min_clock bench stretches one clock phase at a time, with the other at its minimum pulse width, and finds the longest phase through which the cell keeps a 0 and a 1. The rate is that of a clock with even phases of that length. The retention bench does not apply to a dynamic cell.
 
@@ -94,4 +94,4 @@ The run column of each table above is a key into this one.
 | lef | lef/lc_dfxtp_tspc_1.lef | `make layouts` (python -m lean_clock.abstract) |
 | gds | build/gds/lc_dfxtp_tspc_1.gds | `make layouts` (python -m lean_clock.layout) |
 | etspc | build/etspc/lc_dfxtp_tspc_1.txt | `make layouts` (python -m lean_clock.etspc) |
-| git | commit c426133 with uncommitted changes | `git rev-parse --short HEAD` |
+| git | commit 692db9c with uncommitted changes | `git rev-parse --short HEAD` |
