@@ -135,7 +135,7 @@ Hold level
 
 A TSPC cell has no regenerative stage, so a ``D`` that leaves too early can leave ``Q`` at a mid level for nanoseconds, and a push-out criterion does not see it. The bench reads the ``hold_rising`` tables of lib/lean_clock_CORNER.lib and tries every point of the 3 by 3 table whose clock slew is at most the ``CLK`` ``max_transition`` (else ``default_max_transition``), for a stored 0 (``rise_constraint``) and a stored 1 (``fall_constraint``).
 
-A fast clock pulse first stores the value with ``D`` at it. The capture edge comes with the point's clock slew, and ``D`` moves to the other value with the point's data slew, its 50% point exactly the Liberty hold limit after the clock's, or before it where the limit is negative. ``CLK`` then stays high for one phase and low for one phase, each as long as the clock ramp (slew / 0.6) plus 1 ns. Every output carries 1 fF, the lightest load of the tables, and the run takes a 2 ps maximum step. The figure is the largest distance of an output from the stored rail, from the capture edge's 50% point to the start of the next rising ramp. Both bits of lc_mdfxtp_tspc_2b move in the same capture, each at its own pin's limit.
+A fast clock pulse first stores the value with ``D`` at it. The capture edge comes with the point's clock slew, and ``D`` moves to the other value with the point's data slew, its 50% point exactly the Liberty hold limit after the clock's, or before it where the limit is negative. ``CLK`` then stays high for one phase and low for one phase, each as long as the clock ramp (slew / 0.6) plus 1 ns. Every output carries 1 fF, the lightest load of the tables, and the run takes a 4 ps maximum step; where an output ends within 3 points of VDD of the 10% limit, the run is made again at 2 ps and that one stands. The figure is the largest distance of an output from the stored rail, from the capture edge's 50% point to the start of the next rising ramp. Both bits of lc_mdfxtp_tspc_2b move in the same capture, each at its own pin's limit.
 
 This is the trial from the stored value that the characteriser's hold search also runs (doc/characterisation.rst), so the bench checks that the published tables hold what the search found, point by point and after the Liberty has been written and read back.
 

@@ -54,7 +54,7 @@ Clock-to-Q
 Setup and hold
    Each trial is one capture of about 4 ns from a preset state, at the lightest load. A trial passes when every output takes its new value, its clock-to-Q delay is at most 10% above the delay at the same clock slew in the delay table, and the output stays within 10% of VDD of its rail through the rest of the high phase and into the low phase. The last part catches a dynamic cell that leaves its output at mid-level after a late change of ``D``, which a push-out criterion never sees. Liberty names a constraint by the edge of ``D``: the setup of a rising ``D`` brings a 1 in, the hold of a rising ``D`` is the latest moment at which a 0 can leave.
 
-   A hold trial that passes is run a second time from the stored value. A preset pulse stores the value with ``D`` at it, the capture edge comes with ``D`` still at the value, and ``D`` leaves at the same time after the edge. ``CLK`` then stays high for one phase and low for one phase, each as long as the clock ramp plus 1 ns, and every output must stay within 10% of VDD of the stored rail from the edge to the next rising ramp. A TSPC cell that already holds the value can lose it to a ``D`` that leaves earlier than one it has to capture from the other value: before this second trial, lc_dfxtp_tspc_1 published a hold of -59.3 ps for a falling ``D`` at ss, where the stored 1 fell to 0 as ``CLK`` fell. The hold_level bench drives the same trial at every published hold limit (doc/benches.rst).
+   A hold trial that passes is run a second time from the stored value. A preset pulse stores the value with ``D`` at it, the capture edge comes with ``D`` still at the value, and ``D`` leaves at the same time after the edge. ``CLK`` then stays high for one phase and low for one phase, each as long as the clock ramp plus 1 ns, and every output must stay within 10% of VDD of the stored rail from the edge to the next rising ramp. The edge of a hold is a cliff, where the level read at a 4 ps step was 0.9 points of VDD below the one at 1 ps, so a trial whose level ends within 3 points of the limit is run again at 2 ps (design review B31). A TSPC cell that already holds the value can lose it to a ``D`` that leaves earlier than one it has to capture from the other value: before this second trial, lc_dfxtp_tspc_1 published a hold of -59.3 ps for a falling ``D`` at ss, where the stored 1 fell to 0 as ``CLK`` fell. The hold_level bench drives the same trial at every published hold limit (doc/benches.rst).
 
 Search
    A search tries the neighbouring grid point's result less and plus a width, widens that bracket until it holds the threshold, and then halves it four times; each widening earns one more halving, so every result lies within an eighth of the first width of the threshold, on the passing side. False position was tried first and crept along the flat passing side of the score (see design review B15).

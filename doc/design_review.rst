@@ -354,8 +354,8 @@ Found while building
    * - B31
      - medium
      - At lc_dfxtp_tspc_1's published hold of a falling ``D`` at tt (-83.6 ps, data slew 18.6 ps, clock slew 329.4 ps), the trial from the stored value read 9.78% of VDD at the searches' 4 ps step, 11.54% at 5 ps, and 10.72%, 10.62% and 10.67% at 2, 1 and 0.5 ps. The edge of a hold is a cliff, so a step error of two points decides the trial.
-     - The trial from the stored value runs at a 2 ps step; the hold moved to -67.0 ps. The push-out trials keep 4 ps (B19).
-     - tests/test_hold_level.py (one point against a hand-written deck at 1 ps); the hold_level rows.
+     - The trial from the stored value runs at 4 ps, and again at 2 ps wherever an output ends within 3 points of VDD of the 10% limit, three times the error seen; the hold moved to -67.0 ps. The push-out trials keep 4 ps (B19).
+     - tests/test_characterise.py (this point judged a failure, 10.72% after a second run; levels just inside and just outside the 3-point band taken again or not); tests/test_hold_level.py (one point against a hand-written deck at 1 ps); the hold_level rows.
    * - B32
      - medium
      - With the 2 ps step, ngspice stopped with 'timestep too small' at the end of a clock ramp (lc_dfxtp_ms_1 at tt, clock slew 2.5 ns) under both the trapezoidal and the gear method, so a characterisation job failed. A step of 1.99 or 2.1 ps ran through.

@@ -59,8 +59,10 @@ SETUP_MARGIN = 0.5e-9
 WIDTH = 60e-12
 # each clock phase of a hold trial from the stored value lasts its ramp and this much more
 HOLD_PHASE = 1e-9
-# Near the edge of a hold, Q's level in that trial moved 2 points of VDD between 4 ps and 1 ps steps, 0.1 at 2 ps
-HOLD_STEP = 2e-12
+# Near the edge of a hold, Q's level in that trial moved 0.9 points of VDD between 4 ps and 1 ps steps and
+# 0.1 at 2 ps, so a level within HOLD_GUARD of the limit is taken again at the finer step.
+HOLD_FINE_STEP = 2e-12
+HOLD_GUARD = 0.03
 PHASE_TRIES = 3
 LEAK_WAIT = 30e-9
 LEAK_STEP = 50e-12
@@ -553,7 +555,7 @@ def stored_hold_stimulus(inputs, outputs, value, clock_slew, moves, preset_slew,
     """
     data = [pin for pin, _, _ in moves]
     stimulus = Stimulus(dict.fromkeys(inputs, 0) | dict.fromkeys(data, value), loads=dict.fromkeys(outputs, load),
-                        max_step=HOLD_STEP)
+                        max_step=CONSTRAINT_STEP)
     preset_ramp = ramp(preset_slew)
     preset = START + preset_ramp / 2
     stimulus.move(["CLK"], preset, 1, preset_slew)
@@ -578,15 +580,22 @@ def stored_hold_movement(rig, value, clock_slew, moves, preset_slew, load):
     The window runs from the capture edge's 50% point to the start of the
     next rising clock ramp. An output that is off its rail before the
     capture fails the run, because the figure would then not be a hold's.
+    Where an output ends within HOLD_GUARD of LEVEL, the run is made again
+    at HOLD_FINE_STEP and that one stands.
     """
     stimulus, edge, stored = stored_hold_stimulus(rig.inputs, rig.outputs, value, clock_slew, moves, preset_slew,
                                                   load)
-    waves = rig.run(stimulus)
-    for output in rig.outputs:
-        if abs(waves.at(output, stored) - value * rig.vdd) > LEVEL * rig.vdd:
-            raise rig.failed(f"{output} is not at {value} before the capture edge, so the preset pulse did not "
-                             f"store it (clock slew {clock_slew * 1e12:.4g} ps)")
-    return {output: waves.departure(output, value, rig.vdd, edge, stimulus.stop) for output in rig.outputs}
+    for step in (stimulus.max_step, HOLD_FINE_STEP):
+        stimulus.max_step = step
+        waves = rig.run(stimulus)
+        for output in rig.outputs:
+            if abs(waves.at(output, stored) - value * rig.vdd) > LEVEL * rig.vdd:
+                raise rig.failed(f"{output} is not at {value} before the capture edge, so the preset pulse did not "
+                                 f"store it (clock slew {clock_slew * 1e12:.4g} ps)")
+        found = {output: waves.departure(output, value, rig.vdd, edge, stimulus.stop) for output in rig.outputs}
+        if all(abs(level - LEVEL) > HOLD_GUARD for level in found.values()):
+            break
+    return found
 
 
 def run_constraint(rig, kind):

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 from lean_clock.bench import BenchError, cell_pins, command, figure, open_rig, pool_map, run, say, worst
 from lean_clock.cells import pin_pairs
-from lean_clock.characterise import HOLD_STEP, kit_axes, stored_hold_movement
+from lean_clock.characterise import CONSTRAINT_STEP, HOLD_FINE_STEP, kit_axes, stored_hold_movement
 from lean_clock.template import kit_root
 from lean_clock.verilog import read_library
 
@@ -193,7 +193,7 @@ def report(argv):
     setting, cells, lib = command(argv, __doc__, lib="of the hold limits")
     points = {cell: hold_points(lib, cell, cell_pins(cell)) for cell in cells}
     say(BENCH, f"{' '.join(cells)} at {setting.words}, D at the hold limits of {lib}, "
-               f"{HOLD_STEP * 1e12:g} ps step")
+               f"{CONSTRAINT_STEP * 1e12:g} ps step, {HOLD_FINE_STEP * 1e12:g} ps near the limit")
     for result in pool_map(cell_levels, [(setting, cell, points[cell]) for cell in cells]):
         cell, found = result["cell"], result["found"]
         for case in sorted(found):

@@ -10,10 +10,11 @@ import numpy as np
 import pytest
 
 from lean_clock import FlowError
-from lean_clock.characterise import (CONSTRAINT_STEP, EXTRACTED, LEVEL, Corner, Rig, Stimulus, Waves, base_spec,
-                                     capture_score, clock_axis, constraint_stimulus, crossing, cut_axis, energy,
-                                     kit_axes, plan, ramp, read_corners, slew_corners, stored_hold_movement,
-                                     table_spec)
+from lean_clock.bench import pool_map
+from lean_clock.characterise import (CONSTRAINT_STEP, EXTRACTED, HOLD_FINE_STEP, HOLD_GUARD, LEVEL, Corner, Rig,
+                                     Stimulus, Waves, base_spec, capture_score, clock_axis, constraint_stimulus,
+                                     crossing, cut_axis, energy, kit_axes, plan, ramp, read_corners, slew_corners,
+                                     stored_hold_movement, stored_hold_stimulus, table_spec)
 from lean_clock.template import kit_root
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -204,6 +205,37 @@ def test_capture_score_without_an_edge_fails():
     assert score == math.inf
 
 
+# the trial from the stored value on made-up waves
+
+class StepRig:
+    """Q holds 1 until the capture edge and then sits level * VDD below it, by the run's maximum step."""
+
+    def __init__(self, levels):
+        self.inputs, self.outputs, self.vdd, self.levels, self.steps = ["CLK", "D"], ["Q"], 1.2, levels, []
+
+    def run(self, stimulus):
+        self.steps.append(stimulus.max_step)
+        _, edge, _ = stored_hold_stimulus(self.inputs, self.outputs, 1, 329.4e-12, [("D", 18.6e-12, -80e-12)],
+                                          18.6e-12, 1e-15)
+        time = np.linspace(0, stimulus.stop, 4001)
+        drop = self.levels[stimulus.max_step] * self.vdd
+        return Waves(time, {"Q": np.where(time < edge, self.vdd, self.vdd - drop)}, {})
+
+    def failed(self, what):
+        return FlowError(what)
+
+
+@pytest.mark.parametrize("coarse, again", [(LEVEL - HOLD_GUARD - 5e-4, False), (LEVEL - HOLD_GUARD + 5e-4, True),
+                                           (LEVEL + HOLD_GUARD - 5e-4, True), (LEVEL + HOLD_GUARD + 5e-4, False)])
+def test_stored_hold_level_near_the_limit_is_taken_again_at_the_fine_step(coarse, again):
+    rig = StepRig({CONSTRAINT_STEP: coarse, HOLD_FINE_STEP: 0.5})
+    found = stored_hold_movement(rig, 1, 329.4e-12, [("D", 18.6e-12, -80e-12)], 18.6e-12, 1e-15)["Q"]
+    print(f"  {coarse:.2%} of VDD at {CONSTRAINT_STEP * 1e12:g} ps: runs at {[step * 1e12 for step in rig.steps]} ps, "
+          f"figure {found:.2%}")
+    assert rig.steps == ([CONSTRAINT_STEP, HOLD_FINE_STEP] if again else [CONSTRAINT_STEP])
+    assert found == pytest.approx(0.5 if again else coarse, abs=1e-9)
+
+
 # energy on made-up waves
 
 @pytest.mark.parametrize("settled", [1.0, 0.97])
@@ -304,30 +336,55 @@ def p1_hold_score(rig, offset, reference):
     return capture_score(rig, stimulus, edge, {"Q": 0}, {"Q": reference})
 
 
-def test_p1_late_d_is_a_hold_violation(tmp_path):
-    netlist = EXTRACTED / f"{P1_CELL}.spice"
-    assert netlist.is_file(), f"{netlist} not built; run make first"
-    spec = base_spec(P1_CELL, ONE_BIT, P1_CORNER, "hold", KIT, netlist) | {"max_step": CONSTRAINT_STEP}
-    rig = Rig(spec, tmp_path)
+def p1_case(folder):
+    """The probe's figures on the extracted cell, in a process of its own because a process holds one session."""
+    spec = base_spec(P1_CELL, ONE_BIT, P1_CORNER, "hold", KIT, EXTRACTED / f"{P1_CELL}.spice")
+    rig = Rig(spec | {"max_step": CONSTRAINT_STEP}, folder)
 
     # clock-to-Q with D clear of the edge, as the delay table gives the hold search its reference
     stimulus, edge = constraint_stimulus(rig, "hold", 0, 0.5e-9, P1_CLOCK_SLEW, spec["fast"], 150e-12)
     stimulus.loads = {"Q": P1_LOAD}
     waves = rig.run(stimulus)
     reference = crossing(waves.time, waves.volts["Q"], 0.5 * rig.vdd, False, edge) - edge
-    print(f"{P1_CELL} at {P1_CORNER.name}, clock slew 300 ps, 5 fF: clock-to-Q of a 0 {reference * 1e12:.1f} ps")
 
-    # the probe's stimulus: Q holds 0 and must stay within 10% of it through the high and the low phase
-    departures = {}
+    # the probe's stimulus from a stored 0, and the hold search's own capture from a 1
+    found = {"reference": reference}
     for offset in (60e-12, 10e-12):
         moves = [("D", spec["fast"], offset)]
-        departures[offset] = stored_hold_movement(rig, 0, P1_CLOCK_SLEW, moves, spec["fast"], P1_LOAD)["Q"]
-        print(f"  Q stored 0, D rising {offset * 1e12:.0f} ps after the edge: Q moves {departures[offset]:.1%} of VDD")
-    assert departures[60e-12] <= LEVEL
-    assert departures[10e-12] > LEVEL
+        found["stored", offset] = stored_hold_movement(rig, 0, P1_CLOCK_SLEW, moves, spec["fast"], P1_LOAD)["Q"]
+    for offset in (0.5e-9, 10e-12):
+        found["search", offset] = p1_hold_score(rig, offset, reference)
+    return found
 
-    # the hold search's own capture from the other value, at the same offsets
-    clear, late = p1_hold_score(rig, 0.5e-9, reference), p1_hold_score(rig, 10e-12, reference)
-    print(f"  hold search score with D rising 0.5 ns after the edge {clear:.3f}, 10 ps after {late}")
-    assert clear <= 0
-    assert late > 0
+
+def b31_case(folder):
+    """The published hold of a falling D before the trial from the stored value (B31): (movement, runs)."""
+    spec = base_spec(P1_CELL, ONE_BIT, Corner("tt", "tt", 1.2, 25.0), "hold", KIT, EXTRACTED / f"{P1_CELL}.spice")
+    rig = Rig(spec, folder)
+    found = stored_hold_movement(rig, 1, 329.4e-12, [("D", 18.6e-12, -83.5625e-12)], spec["fast"], 1e-15)["Q"]
+    return found, rig.runs
+
+
+def test_p1_late_d_is_a_hold_violation(tmp_path):
+    assert (EXTRACTED / f"{P1_CELL}.spice").is_file(), "build/extracted not built; run make first"
+    found = pool_map(p1_case, [(tmp_path,)])[0]
+    print(f"{P1_CELL} at {P1_CORNER.name}, clock slew 300 ps, 5 fF: clock-to-Q of a 0 {found['reference'] * 1e12:.1f} ps")
+    for offset in (60e-12, 10e-12):
+        print(f"  Q stored 0, D rising {offset * 1e12:.0f} ps after the edge: Q moves {found['stored', offset]:.1%} of VDD")
+    print(f"  hold search score with D rising 0.5 ns after the edge {found['search', 0.5e-9]:.3f}, "
+          f"10 ps after {found['search', 10e-12]}")
+
+    # Q must stay within 10% of its stored 0 through the high and the low phase
+    assert found["stored", 60e-12] <= LEVEL
+    assert found["stored", 10e-12] > LEVEL
+    assert found["search", 0.5e-9] <= 0
+    assert found["search", 10e-12] > 0
+
+
+def test_b31_hold_on_its_cliff_fails_at_the_fine_step(tmp_path):
+    assert (EXTRACTED / f"{P1_CELL}.spice").is_file(), "build/extracted not built; run make first"
+    found, runs = pool_map(b31_case, [(tmp_path,)])[0]
+    print(f"{P1_CELL} at tt, stored 1, D falling 83.56 ps before a 329.4 ps clock edge: Q moves {found:.2%} of VDD "
+          f"in {runs} runs")
+    assert runs == 2
+    assert found > LEVEL

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from lean_clock.bench import BenchError, pool_map, worst
-from lean_clock.characterise import HOLD_PHASE, HOLD_STEP, kit_axes, ramp, stored_hold_stimulus
+from lean_clock.characterise import CONSTRAINT_STEP, HOLD_PHASE, kit_axes, ramp, stored_hold_stimulus
 from lean_clock.hold_level import Point, cell_levels, hold_points, main
 from lean_clock.ngspice import MODELS
 from lean_clock.template import kit_root
@@ -29,7 +29,7 @@ NS = 1e-9
 # the point of tspc_hold_check.sp: stores 0, 2.5074 ns slews, D rising 120 ps after the edge
 CHECK = Point(0, 2.5074e-9, (("D", 2.5074e-9, 120e-12),))
 # Q stops near a third of VDD there and moves about 1.4 points a ps of D timing. The deck's 1 ps step
-# puts it 0.2 points from the bench's 2 ps; a factor of 2 (16 points), the wrong rail (about 67)
+# puts it 0.3 points from the bench's 4 ps; a factor of 2 (16 points), the wrong rail (about 67)
 # or D 1 ps off (1.4) all fall outside
 CHECK_TOLERANCE = 1.0
 
@@ -138,7 +138,7 @@ def test_d_moves_at_its_offset_after_a_stored_value(offset):
     assert stimulus.stop == pytest.approx(edge + 2 * high - ramp(point.clock_slew) / 2)
     # the stored value is read after the preset pulse and before anything moves again
     assert clock[4][0] + HOLD_PHASE == pytest.approx(stored) and stored <= min(clock[5][0], data[1][0]) + 1e-15
-    assert stimulus.loads == {"Q": LOAD} and stimulus.max_step == HOLD_STEP == 2e-12
+    assert stimulus.loads == {"Q": LOAD} and stimulus.max_step == CONSTRAINT_STEP == 4e-12
 
 
 def test_two_bits_each_at_their_own_offset():

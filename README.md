@@ -76,7 +76,7 @@ Three more benches run as commands in the project's virtual environment. clock_c
 
 `python -m lean_clock.characterise` runs one job for each cell, corner and group of tables (clock slew limit, clock-to-Q, setup, hold, pulse width, and capacitance, energy and leakage) on a pool of one worker a core; each job is a process with one ngspice session on one thread. Give cell names and `--corner tt` to run a part, and `--reuse` to keep the results whose inputs have not changed. A job that cannot finish, an output that does not capture or settle and a measurement that is missing fail the run with the cell, the corner and the deck named.
 
-The tables follow the kit's Liberty: 7 clock slews by 7 loads for clock-to-Q, 3 data slews by 3 clock slews for setup and hold, delays at 50% and slews from 20 to 80% of VDD. Setup, hold and pulse width are the limits at which the clock-to-Q delay grows by 10% or the output leaves its rail by more than 10% of VDD before the next clock edge. Every dynamic cell works up to the kit's last slew index point (2.5074 ns) at tt, ss, sf and fs, so `max_transition` of `CLK` is 2.5074 ns and no axis is cut. lc_mdfxtp_tspc_2b has one `ff` group a bit. tests/test_char_accuracy.py compares one point of each table kind with a 1 ps step and the clock-to-Q of lc_dfxtp_tspc_1 at both corners with a hand-written deck.
+The tables follow the kit's Liberty: 7 clock slews by 7 loads for clock-to-Q, 3 data slews by 3 clock slews for setup and hold, delays at 50% and slews from 20 to 80% of VDD. Setup, hold and pulse width are the limits at which the clock-to-Q delay grows by 10% or the output leaves its rail by more than 10% of VDD before the next clock edge. A hold must also pass with the output already at the value: `D` leaves it at the same time, and the output must stay within 10% of VDD of its rail through the following high and low phase. Every dynamic cell works up to the kit's last slew index point (2.5074 ns) at tt, ss, sf and fs, so `max_transition` of `CLK` is 2.5074 ns and no axis is cut. lc_mdfxtp_tspc_2b has one `ff` group a bit. tests/test_char_accuracy.py compares one point of each table kind with a 1 ps step and the clock-to-Q of lc_dfxtp_tspc_1 at both corners with a hand-written deck.
 
 The fault tests/faults/tspc_d_clk_swap.patch exchanges `D` and `CLK` in the CDL of lc_dfxtp_tspc_1; its build draws that cell again, and signoff's logic check must fail it against the committed Liberty and Verilog.
 
