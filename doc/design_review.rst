@@ -350,7 +350,7 @@ Found while building
      - high
      - The hold search judged each capture only from the other value. Driven at its published hold limits with ``Q`` already at the value (the hold_level bench), lc_dfxtp_tspc_1 lost a stored 1 at ss with ``D`` falling 59.3 ps before the edge at the fastest slews (``Q`` 99.8% of VDD off its rail as ``CLK`` fell), and lc_dfxtp_etspc_1 lost stored 1s at tt and ss (100%). A capture from 0 at the same time passed, because the cell's inner nodes start elsewhere.
      - Each hold trial that passes is run a second time from the stored value, and the hold passes only from both. In the falling-``D`` hold tables of the two cells, 24 of the 36 entries at tt and ss changed: 18 moved later by 4 to 81 ps, and 6 of lc_dfxtp_tspc_1 at ss moved earlier by 8 to 65 ps, because each search starts from its neighbour's result and ends anywhere in a last bracket of up to 138 ps at the slowest slews (L4). Every published entry passed both trials where it was tried.
-     - The hold_level rows at tt and ss (``signoff sim`` runs of this change: lc_dfxtp_tspc_1 2.28% and 2.11%, lc_dfxtp_etspc_1 2.27% and 2.16%); tests/test_hold_level.py.
+     - The hold_level rows at tt and ss (``signoff sim`` runs of this change: lc_dfxtp_tspc_1 2.28% and 2.11%, lc_dfxtp_etspc_1 2.27% and 2.16%); tests/test_hold_level.py; the tspc_hold_early fault, which publishes the hold of a falling ``D`` of lc_dfxtp_tspc_1 at tt (data 18.6 ps, clock 329.4 ps) as -100 ps where the search found -67.0 ps and must fail spec:hold_level_lc_dfxtp_tspc_1 (``Q`` flips there, 100% of VDD, in a run of the bench on the patched Liberty).
    * - B31
      - medium
      - At lc_dfxtp_tspc_1's published hold of a falling ``D`` at tt (-83.6 ps, data slew 18.6 ps, clock slew 329.4 ps), the trial from the stored value read 9.78% of VDD at the searches' 4 ps step, 11.54% at 5 ps, and 10.72%, 10.62% and 10.67% at 2, 1 and 0.5 ps. The edge of a hold is a cliff, so a step error of two points decides the trial.

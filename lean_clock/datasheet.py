@@ -503,8 +503,8 @@ def corner_rows(logs, label, figure, unit, check=finite, digits=4):
                unit, RUN_SIGNOFF, digits=digits)
 
 
-def collect(name, entry, sources):
-    """Every figure of one cell's page, read and checked."""
+def collect(name, entry, sources, commit=None):
+    """Every figure of one cell's page, read and checked; commit names the tree, else git is asked."""
     pairs = describe(name, entry)
     kit = sources.kit_root()
     liberties = {corner: Liberty(sources.liberty(corner), corner) for corner in CORNERS}
@@ -598,7 +598,7 @@ def collect(name, entry, sources):
     ]
     if sheet.etspc is not None:
         sheet.runs.append((RUN_ETSPC, shown(report), "`make layouts` (python -m lean_clock.etspc)"))
-    sheet.runs.append((RUN_GIT, f"commit {git_commit()}", "`git rev-parse --short HEAD`"))
+    sheet.runs.append((RUN_GIT, f"commit {commit or git_commit()}", "`git rev-parse --short HEAD`"))
     return sheet
 
 
@@ -775,16 +775,21 @@ def library_cells(sources):
     return [name for name in cells if name in held]
 
 
-def write_sheet(name, sources=Sources(), out=OUT):
-    """Write NAME.md and NAME.png; a cell that fails leaves neither behind."""
+def write_sheet(name, sources=Sources(), out=OUT, commit=None):
+    """Write NAME.md and NAME.png; a cell that fails leaves neither behind.
+
+    The tree is read before any page goes, because the old page and picture,
+    deleted or rewritten, would themselves show as uncommitted changes.
+    """
     cells = read_cells(sources.cells)
     if name not in cells:
         raise FlowError(f"{sources.cells}: no cell {name}")
     out = Path(out)
     page, picture = out / f"{name}.md", out / f"{name}.png"
+    commit = commit or git_commit()
     page.unlink(missing_ok=True)
     picture.unlink(missing_ok=True)
-    sheet = collect(name, cells[name], sources)
+    sheet = collect(name, cells[name], sources, commit)
     text = markdown(sheet)
     render_layout(sheet.gds, picture, name, sheet.layers)
     page.write_text(text)
@@ -806,13 +811,14 @@ def main(argv=None):
     sources = Sources(args.cell_list, args.lib, args.lef, args.gds, args.etspc, args.signoff, args.kit)
     try:
         names = args.cells or library_cells(sources)
+        commit = git_commit()
     except FlowError as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1
     failed = False
     for name in names:
         try:
-            page, picture = write_sheet(name, sources, args.out)
+            page, picture = write_sheet(name, sources, args.out, commit)
         except FlowError as error:
             print(f"datasheet: error: {name}: {error}", file=sys.stderr)
             failed = True

@@ -449,6 +449,24 @@ def test_command_writes_every_library_cell(case, capsys):
     assert written == sorted(f"{name}.{kind}" for name in CELLS for kind in ("md", "png"))
 
 
+def test_command_reads_the_commit_once_before_any_page(case, capsys, monkeypatch):
+    import lean_clock.datasheet as datasheet
+    asked = []
+
+    def commit():
+        # a page already written would show as a change of the tree
+        asked.append(sorted(path.name for path in (case / "out").glob("*")) if (case / "out").exists() else [])
+        return "abc1234" if len(asked) == 1 else "abc1234 with uncommitted changes"
+
+    monkeypatch.setattr(datasheet, "git_commit", commit)
+    assert main(arguments(case)) == 0
+    print(capsys.readouterr().out)
+    print(f"  git asked {len(asked)} times, with {asked[0]} in the folder the first time")
+    assert asked == [[]]
+    for name in CELLS:
+        assert "| git | commit abc1234 |" in (case / "out" / f"{name}.md").read_text()
+
+
 def test_command_fails_on_a_missing_figure(case, capsys):
     edit_log(case, "clock_charge", "ss", "lc_dfxtp_ms_1_fall_ff = 2.37574\n", "")
     assert main(arguments(case)) == 1
