@@ -151,20 +151,20 @@ This is the trial from the stored value that the characteriser's hold search als
 
 A Liberty without the cell, without a ``hold_rising`` arc, with an unreadable value, with axes other than 3 by 3, or without a ``max_transition`` fails the bench, as does a failed run. tests/test_hold_level.py compares one point of lc_dfxtp_tspc_1 (its schematic at tt, a stored 0, 2.5074 ns slews, ``D`` 120 ps after the edge) with a hand-written deck at a 1 ps step (tests/cases/hold_level/tspc_hold_check.sp): 32.58% of VDD from the bench against 32.77% from the deck.
 
-.. list-table:: Worst movement of the ``signoff sim`` runs of this change, in % of VDD
+.. list-table:: Worst movement in the signoff run of commit 3759ffe in its CI pass, in % of VDD
    :header-rows: 1
 
    * - Cell
      - tt
      - ss
    * - lc_dfxtp_tspc_1
-     - 2.28
-     - 2.11
+     - 2.27
+     - 2.13
    * - lc_dfxtp_etspc_1
      - 2.27
-     - 2.16
+     - 2.17
    * - lc_mdfxtp_tspc_2b
-     - 3.45
+     - 3.43
      - 3.27
    * - lc_dfxtp_ms_1
      - 0.12
@@ -201,5 +201,5 @@ q_glitch_corners (``--corners``) runs the same deck at tt, ss, ff, sf and fs, at
 
 The train replaced a deck that ran twelve edges at one slew for each slew of the sweep and cost about 90 CPU-minutes for the 20 corners of three cells. In a one-off comparison run when the train was written (its scripts are not kept), on all three extracted cells at tt 1.20 V 25 C and ff 1.32 V 125 C, 171 of the 176 figures of each slew, value and output agree with that deck within the larger of 0.1 points and 3% of the value, and every figure above 3.3% within 0.11% of its value. The five others are lc_dfxtp_tspc_1 with ``D`` at 1 at 50 to 300 ps, where the old deck read 0.15 to 0.37% on the first held edge after a load at that slew and the train reads the steady 0.03 to 0.15%; the cell's worst with ``D`` at 1 (0.605% at 20 ps) is the same in both. tests/test_q_glitch.py runs the bench on stub cells, one of which couples ``Q`` to ``CLK`` through 1 fF so that each window must read the slope of its own slew, and compares two slews of lc_dfxtp_tspc_1's schematic at tt with a hand-written deck (tests/cases/q_glitch_check.sp) within 0.01 points.
 
-At tt and ss every dynamic cell stays within 3.2% of VDD. At the 1.32 V and 125 C corners, and at ff 1.08 V 125 C and ff 1.32 V -40 C, ``Q`` flips with the slowest clock edges: the ``CLK`` ``max_transition`` of 2.5074 ns comes from the slew-limit search at tt, ss, sf and fs only (design review B20), and these rows stay open in signoff/pending.
+In the signoff run of commit 3759ffe in its CI pass, every dynamic cell stays within 3.2% of VDD at tt and ss (lc_mdfxtp_tspc_2b 3.19% at tt and 3.05% at ss, the single-bit cells 2.0 to 2.1%). At the 1.32 V and 125 C corners, and at ff 1.08 V 125 C and ff 1.32 V -40 C, ``Q`` flips with the slowest clock edges: the ``CLK`` ``max_transition`` of 2.5074 ns comes from the slew-limit search at tt, ss, sf and fs only (design review B20), and these rows stay open in signoff/pending.
 

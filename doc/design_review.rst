@@ -167,7 +167,7 @@ These are the probe's findings on the extracted central cells (P1 to P5 of the p
      - high
      - lc_dfxtp_tspc_1 at ff 1.32 V 125 C, 300 ps clock slew, 5 fF: ``D`` rising 10 ps after the edge leaves ``Q`` near 48% of VDD for the whole low phase, which a push-out criterion does not see.
      - The characteriser's setup, hold and pulse searches require every output to stay within 10% of VDD of its rail through the rest of the high phase and 0.4 ns beyond its falling ramp. Each hold trial that passes is also run from the stored value: ``Q`` already holds the value, ``D`` leaves at the same time, and ``Q`` must stay within 10% of VDD of that rail through a high and a low phase (B30). The hold_level bench drives that trial at every published hold limit.
-     - tests/test_characterise.py: the probe's stimulus on the extracted lc_dfxtp_tspc_1 moves ``Q`` 41% of VDD from its stored 0 with ``D`` 10 ps late and 0.9% with ``D`` 60 ps late, and the hold search's own capture from a 1 fails at 10 ps and passes at 0.5 ns; made-up waves of a captured 0 resting at 9.9% and 10.1% of VDD pass and fail, and at 91%, 89% and 48% for a 1. The hold_level rows of the four cells at tt and ss, met with at most 3.45% (lc_mdfxtp_tspc_2b at tt) in the ``signoff sim`` runs of this change; tests/test_hold_level.py (the bench against a hand-written deck, 32.58% against 32.77%).
+     - tests/test_characterise.py: the probe's stimulus on the extracted lc_dfxtp_tspc_1 moves ``Q`` 41% of VDD from its stored 0 with ``D`` 10 ps late and 0.9% with ``D`` 60 ps late, and the hold search's own capture from a 1 fails at 10 ps and passes at 0.5 ns; made-up waves of a captured 0 resting at 9.9% and 10.1% of VDD pass and fail, and at 91%, 89% and 48% for a 1. The hold_level rows of the four cells at tt and ss, met with at most 3.43% (lc_mdfxtp_tspc_2b at tt) in the signoff run of commit 3759ffe in its CI pass; tests/test_hold_level.py (the bench against a hand-written deck, 32.58% against 32.77%).
    * - P2
      - high
      - With the clock stopped high at ff 1.32 V 125 C and ``D`` at the other value, ``Q`` of lc_dfxtp_etspc_1 flips after 71 ns and of lc_dfxtp_tspc_1 after 83 ns.
@@ -187,7 +187,7 @@ These are the probe's findings on the extracted central cells (P1 to P5 of the p
      - high
      - At ff 1.32 V 125 C with a 1 ns clock slew, ``Q`` moves 30.5% of VDD on lc_dfxtp_etspc_1 and 36.8% on ``Q0`` of lc_mdfxtp_tspc_2b; the glitch rows check lc_dfxtp_tspc_1 only.
      - The glitch benches run on every dynamic cell, and each cell's sweep ends at its ``CLK`` ``max_transition`` (2507.4 ps), read from the Liberty. Both now run one clock train a cell and corner whose slew steps up through the sweep (B33).
-     - The q_glitch rows of the three cells at tt and ss (at most 3.2% of VDD) and their q_glitch_corners rows, which fail at the 1.32 V and 125 C corners and stand in signoff/pending (B20); tests/test_q_glitch.py.
+     - The q_glitch rows of the three cells at tt and ss (at most 3.19% of VDD in the signoff run of commit 3759ffe in its CI pass) and their q_glitch_corners rows, which fail at the 1.32 V and 125 C corners and stand in signoff/pending (B20); tests/test_q_glitch.py.
 
 Found while building
 --------------------
@@ -298,7 +298,7 @@ Found while building
      - tests/test_char_accuracy.py (one point of each table kind against 1 ps, within 0.5 ps).
    * - B20
      - medium
-     - Every dynamic cell works up to the kit's last index point (2.5074 ns) at tt, ss, sf and fs, so the slew limit cuts no axis and ``max_transition`` of ``CLK`` is 2.5074 ns. At the 1.32 V and 125 C corners, which the plan's search leaves out, ``Q`` flips with the slowest clock edges: at ff 1.32 V 125 C and 2507.4 ps lc_dfxtp_tspc_1 and lc_dfxtp_etspc_1 read 100.6% of VDD and lc_mdfxtp_tspc_2b 99.4% on ``Q0``, and every cell moves more than 10% at 1 ns there.
+     - Every dynamic cell works up to the kit's last index point (2.5074 ns) at tt, ss, sf and fs, so the slew limit cuts no axis and ``max_transition`` of ``CLK`` is 2.5074 ns. At the 1.32 V and 125 C corners, which the plan's search leaves out, ``Q`` flips with the slowest clock edges (signoff run of 3759ffe): at ff 1.32 V 125 C and 2507.4 ps lc_dfxtp_tspc_1 and lc_dfxtp_etspc_1 read 100.6% of VDD and lc_mdfxtp_tspc_2b 99.4% on ``Q0``, and every cell moves more than 10% at 1 ns there.
      - None yet. The Liberty states what the plan's corners show; a cut of the clock axis at those corners, or a fast-corner Liberty, is left to the fast corner of the later release.
      - The q_glitch_corners rows of the three dynamic cells, open in signoff/pending with their figures.
    * - B21
@@ -350,7 +350,7 @@ Found while building
      - high
      - The hold search judged each capture only from the other value. Driven at its published hold limits with ``Q`` already at the value (the hold_level bench), lc_dfxtp_tspc_1 lost a stored 1 at ss with ``D`` falling 59.3 ps before the edge at the fastest slews (``Q`` 99.8% of VDD off its rail as ``CLK`` fell), and lc_dfxtp_etspc_1 lost stored 1s at tt and ss (100%). A capture from 0 at the same time passed, because the cell's inner nodes start elsewhere.
      - Each hold trial that passes is run a second time from the stored value, and the hold passes only from both. In the falling-``D`` hold tables of the two cells, 24 of the 36 entries at tt and ss changed: 18 moved later by 4 to 81 ps, and 6 of lc_dfxtp_tspc_1 at ss moved earlier by 8 to 65 ps, because each search starts from its neighbour's result and ends anywhere in a last bracket of up to 138 ps at the slowest slews (L4). Every published entry passed both trials where it was tried.
-     - The hold_level rows at tt and ss (``signoff sim`` runs of this change: lc_dfxtp_tspc_1 2.28% and 2.11%, lc_dfxtp_etspc_1 2.27% and 2.16%); tests/test_hold_level.py; the tspc_hold_early fault, which publishes the hold of a falling ``D`` of lc_dfxtp_tspc_1 at tt (data 18.6 ps, clock 329.4 ps) as -100 ps where the search found -67.0 ps and must fail spec:hold_level_lc_dfxtp_tspc_1 (``Q`` flips there, 100% of VDD, in a run of the bench on the patched Liberty).
+     - The hold_level rows at tt and ss (the signoff run of commit 3759ffe in its CI pass: lc_dfxtp_tspc_1 2.27% and 2.13%, lc_dfxtp_etspc_1 2.27% and 2.17%); tests/test_hold_level.py; the tspc_hold_early fault, which publishes the hold of a falling ``D`` of lc_dfxtp_tspc_1 at tt (data 18.6 ps, clock 329.4 ps) as -100 ps where the search found -67.0 ps and must fail spec:hold_level_lc_dfxtp_tspc_1 (``Q`` flips there, 100% of VDD, in a run of the bench on the patched Liberty).
    * - B31
      - medium
      - At lc_dfxtp_tspc_1's published hold of a falling ``D`` at tt (-83.6 ps, data slew 18.6 ps, clock slew 329.4 ps), the trial from the stored value read 9.78% of VDD at the searches' 4 ps step, 11.54% at 5 ps, and 10.72%, 10.62% and 10.67% at 2, 1 and 0.5 ps. The edge of a hold is a cliff, so a step error of two points decides the trial.
@@ -364,5 +364,5 @@ Found while building
    * - B33
      - medium
      - The corner glitch bench ran twelve edges at one slew for each slew of the sweep. With three cells and the sweep to 2507.4 ps it took about 90 CPU-minutes for its 20 corners, and signoff stopped it at its 30-minute limit. A train whose slew changed on the rising ramp read up to 14 points of VDD low, because the glitch of a slow rise depends on the fall before it (lc_dfxtp_etspc_1 at ff 1.32 V 125 C: 16.2% on a 1 ns rise after a 700 ps fall, 30.3% after a 1 ns fall).
-     - One train a cell and corner: each value of ``D`` is loaded at 20 ps and held over three edges at 20 ps and one edge at each slew, with the slew changing on the falling ramp and one window a slew from the start of its fall. Held edges stay high for 500 ps. The two glitch benches take about 13 CPU-minutes together.
+     - One train a cell and corner: each value of ``D`` is loaded at 20 ps and held over three edges at 20 ps and one edge at each slew, with the slew changing on the falling ramp and one window a slew from the start of its fall. Held edges stay high for 500 ps. The two glitch benches took 16.6 CPU-minutes together, timed alone with ``signoff sim`` on 8 cores at 3759ffe (reports/budget.md).
      - A one-off comparison with the old deck on the three cells at tt and ff 1.32 V 125 C (171 of 176 figures within the larger of 0.1 points and 3%, doc/benches.rst); tests/test_q_glitch.py (a stub that reads the slope of each window's own slew, a hand-written deck within 0.01 points).

@@ -20,7 +20,7 @@ Two commands do all the set-up. The first builds the library with its Liberty an
     make
     make test
 
-Both create a virtual environment in build/venv and install the package with its dependencies from PyPI. `make test` ends by printing signoff/pending, the list of everything that is not met or not built yet. Characterisation takes most of the time, 43 to 49 CPU-minutes for the four cells, or 25 minutes on two cores; reports/budget.md gives the figures of each stage.
+Both create a virtual environment in build/venv and install the package with its dependencies from PyPI. `make test` ends by printing signoff/pending, the list of everything that is not met or not built yet. Characterisation takes most of the time, 44 to 53 CPU-minutes for the four cells, or 27 minutes on two cores, and a whole `make test` took 52 minutes on two cores; reports/budget.md gives the figures of each stage.
 
 ## Build flow
 

@@ -1,47 +1,59 @@
 # CI budget
 
-One CI pass builds every cell from source, characterises it, runs `signoff run signoff/lean_clock.toml` whole and then the tests. The figures below come from two real passes of `.ci/run` on commit 70b5e03, each in a fresh clone with an empty HOME, on the 8-core session machine with nothing else running. The first pass used all 8 cores; the second ran under `taskset -c 0,1`. Both ended with exit 0, SIGNOFF OPEN and 716 tests passed. The Makefile prints a `budget:` line for each stage with GNU time, and the table copies those lines. CPU time is user plus system time of the stage and every process it waited for.
+One CI pass builds every cell from source, characterises it, runs `signoff run signoff/lean_clock.toml` whole and then the tests. The figures below come from two real passes of `.ci/run` on commit 3759ffe, each in a fresh clone with an empty HOME, on the 8-core session machine with nothing else running. The first pass used all 8 cores; the second ran under `taskset -c 0,1`. Both ended with exit 0, SIGNOFF OPEN and 821 tests passed. The Makefile prints a `budget:` line for each stage with GNU time, and the table copies those lines. CPU time is user plus system time of the stage and every process it waited for.
 
 | stage | 8 cores: wall | 8 cores: CPU | 2 cores: wall | 2 cores: CPU |
 |---|---|---|---|---|
-| install (venv and PyPI packages) | 45.1 s | 44.0 s | 44.8 s | 43.7 s |
-| layouts (template, devices, 4 layouts, 4 LEFs, access table, E-TSPC rule check) | 19.8 s | 26.3 s | 19.5 s | 23.1 s |
-| extraction (`signoff extract`, 4 cells) | 2.3 s | 5.2 s | 2.8 s | 3.8 s |
-| characterisation (58 jobs) | 346.8 s | 2555.0 s | 1243.7 s | 2481.5 s |
-| Liberty and Verilog | 1.9 s | 3.6 s | 2.2 s | 2.3 s |
-| `signoff run`, whole, with the access_blocked, tspc_d_clk_swap and ms_feedback_cut faults | 196.6 s | 1287.8 s | 655.0 s | 1270.5 s |
-| project tests (716) | 227.5 s | 316.3 s | 268.8 s | 319.2 s |
-| total | 839.9 s (14.0 minutes) | 4238.1 s (70.6 CPU-minutes) | 2236.8 s (37.3 minutes) | 4144.2 s (69.1 CPU-minutes) |
+| install (venv and PyPI packages) | 29.6 s | 29.0 s | 48.4 s | 47.1 s |
+| layouts (template, devices, 4 layouts, 4 LEFs, access table, E-TSPC rule check) | 11.7 s | 17.3 s | 22.9 s | 26.6 s |
+| extraction (`signoff extract`, 4 cells) | 2.0 s | 4.5 s | 3.2 s | 4.3 s |
+| characterisation (58 jobs) | 374.1 s | 2682.6 s | 1614.3 s | 3218.5 s |
+| Liberty and Verilog | 2.4 s | 3.8 s | 2.3 s | 2.4 s |
+| `signoff run`, whole, with the access_blocked, tspc_d_clk_swap, ms_feedback_cut and tspc_hold_early faults | 298.1 s | 2145.0 s | 1099.5 s | 2146.5 s |
+| project tests (821) | 269.6 s | 353.5 s | 303.8 s | 343.9 s |
+| total | 987.4 s (16.5 minutes) | 5235.6 s (87.3 CPU-minutes) | 3094.2 s (51.6 minutes) | 5789.2 s (96.5 CPU-minutes) |
 
-The apt step of `.ci/run` (make, patch and time, already installed) is not timed; the totals are the stages' sums, and the whole `.ci/run` took 845 s and 2242 s of wall time.
+The apt step of `.ci/run` (make, patch and time, already installed) is not timed; the totals are the stages' sums, and the whole `.ci/run` took 991 s and 3101 s of wall time. The same CPU seconds of work took longer under `taskset -c 0,1`: 52.9 CPU-minutes of characterisation jobs against 44.1 on 8 cores.
 
-The three benches of doc/benches.rst, timed alone with `signoff sim` (which also extracts the cells) on four cores of the same machine at commit 538e4ba, take these CPU times at tt and ss together: clock_charge 65 s, retention 15 s and min_clock 265 s, about 5.8 CPU-minutes of the `signoff run` stage.
+Against the pass of 70b5e03 (70.6 CPU-minutes on 8 cores, 37.3 minutes on two), the pass grew by the hold search's trial from the stored value (the hold jobs went from 11.6 to 17.5 CPU-minutes on 8 cores) and by the new benches. On two cores the pass now takes 51.6 of its 60 minutes.
 
-`make kit-reference`, which characterises sg13g2_dfrbpq_1 and sg13g2_dfrbp_1 for reports/kit_reference.csv, is not part of CI. Its one run on four workers took 38.6 CPU-minutes and 10.3 minutes of wall time; a rerun with `--reuse --library` after a change of lc_dfxtp_ms_1 takes about 80 s.
+Each new bench, timed alone with `signoff sim` (which also extracts the cells) on the 8 cores of the same machine in the clone of 3759ffe:
+
+| bench | corners | wall | CPU |
+|---|---|---|---|
+| hold_level, four cells | tt | 41.5 s | 106.8 s |
+| hold_level, four cells | ss | 40.4 s | 110.7 s |
+| q_glitch, three dynamic cells | tt | 28.2 s | 49.9 s |
+| q_glitch, three dynamic cells | ss | 27.0 s | 50.6 s |
+| q_glitch_corners, three dynamic cells | 20 own corners | 135.5 s | 893.4 s |
+
+Together they take 20.2 CPU-minutes of the `signoff run` stage. `signoff run --only spec` in the same clone, which runs every bench of the spec rows and nothing else, took 227.7 s and 1610.5 CPU-s (26.8 CPU-minutes) on 8 cores, against 968 CPU-s at commit 692db9c. Before the glitch benches ran on one clock train a cell and corner, their 20 corners alone took about 90 CPU-minutes for the three cells (design review B33). The three benches of doc/benches.rst timed at commit 538e4ba took clock_charge 65 s, retention 15 s and min_clock 265 s of CPU at tt and ss together.
+
+`make kit-reference`, which characterises sg13g2_dfrbpq_1 and sg13g2_dfrbp_1 for reports/kit_reference.csv, is not part of CI. Its one run on four workers took 38.6 CPU-minutes and 10.3 minutes of wall time; a rerun with `--reuse --library` after a change of lc_dfxtp_ms_1 takes about 80 s. A full run with the hold search of efd7e62 (the trial from the stored value, at a 2 ps step throughout), on four workers with other work on the machine, took 48.7 CPU-minutes and 12.7 minutes, and gave a table equal to the committed one in every row. The search of 3759ffe, which gave lc_dfxtp_ms_1 and every other library cell the same tables as that of efd7e62, was not run on the kit cells.
 
 ## Characterisation by cell and corner
 
-Each row sums the jobs of one cell at one corner (delay, setup, hold, pulse and power) from build/char/jobs.csv of the two passes on commit 70b5e03; the slew-limit jobs of each dynamic cell run at four corners and have a row of their own. Wall time is the jobs' own, added up; the pool runs them side by side.
+Each row sums the jobs of one cell at one corner (delay, setup, hold, pulse and power) from build/char/jobs.csv of the two passes on commit 3759ffe; the slew-limit jobs of each dynamic cell run at six corners (tt, ss, and sf and fs at the supply and temperature of each) and have a row of their own. Wall time is the jobs' own, added up; the pool runs them side by side.
 
 | cell | corner | ngspice runs | 8 cores: CPU-minutes | 8 cores: wall | 2 cores: CPU-minutes | 2 cores: wall |
 |---|---|---|---|---|---|---|
-| lc_dfxtp_tspc_1 | slew limits | 4 | 0.06 | 4 s | 0.05 | 3 s |
-| lc_dfxtp_tspc_1 | tt | 330 | 2.88 | 174 s | 2.66 | 160 s |
-| lc_dfxtp_tspc_1 | ss | 326 | 3.11 | 188 s | 2.78 | 167 s |
-| lc_dfxtp_etspc_1 | slew limits | 4 | 0.08 | 5 s | 0.07 | 4 s |
-| lc_dfxtp_etspc_1 | tt | 338 | 4.28 | 259 s | 4.20 | 252 s |
-| lc_dfxtp_etspc_1 | ss | 334 | 4.61 | 278 s | 4.32 | 260 s |
-| lc_mdfxtp_tspc_2b | slew limits | 4 | 0.12 | 8 s | 0.09 | 5 s |
-| lc_mdfxtp_tspc_2b | tt | 340 | 6.52 | 393 s | 6.79 | 408 s |
-| lc_mdfxtp_tspc_2b | ss | 340 | 6.84 | 412 s | 6.75 | 405 s |
-| lc_dfxtp_ms_1 | tt | 329 | 6.31 | 382 s | 6.13 | 368 s |
-| lc_dfxtp_ms_1 | ss | 335 | 7.01 | 423 s | 6.90 | 414 s |
-| all | | 2684 | 41.8 | | 40.7 | |
+| lc_dfxtp_tspc_1 | slew limits | 6 | 0.08 | 5 s | 0.10 | 6 s |
+| lc_dfxtp_tspc_1 | tt | 384 | 2.92 | 176 s | 3.84 | 230 s |
+| lc_dfxtp_tspc_1 | ss | 381 | 3.17 | 191 s | 3.88 | 233 s |
+| lc_dfxtp_etspc_1 | slew limits | 6 | 0.11 | 6 s | 0.13 | 8 s |
+| lc_dfxtp_etspc_1 | tt | 388 | 3.83 | 230 s | 5.66 | 340 s |
+| lc_dfxtp_etspc_1 | ss | 399 | 4.35 | 261 s | 6.05 | 364 s |
+| lc_mdfxtp_tspc_2b | slew limits | 6 | 0.14 | 9 s | 0.20 | 12 s |
+| lc_mdfxtp_tspc_2b | tt | 396 | 7.67 | 463 s | 7.41 | 445 s |
+| lc_mdfxtp_tspc_2b | ss | 389 | 7.58 | 459 s | 7.48 | 449 s |
+| lc_dfxtp_ms_1 | tt | 391 | 7.03 | 423 s | 9.03 | 542 s |
+| lc_dfxtp_ms_1 | ss | 391 | 7.18 | 431 s | 9.14 | 550 s |
+| all | | 3137 | 44.1 | | 52.9 | |
 
-By group, on 8 cores: delay 10.7 CPU-minutes, setup 10.8, hold 11.6, pulse 4.3, power 4.0 and slew limits 0.4. Every slew-limit search ends after one run, because every dynamic cell works at the kit's last slew index point.
+By group, on 8 cores: delay 8.0 CPU-minutes, setup 9.3, hold 17.5, pulse 4.8, power 4.1 and slew limits 0.3. Every slew-limit search ends after one run, because every dynamic cell works at the kit's last slew index point.
 
 ## Against the plan
 
-The whole pass uses 70.6 CPU-minutes on 8 cores and 69.1 on two against the plan's 100, and 37.3 minutes of wall time on two cores against the 60-minute CI limit. The plan gives extraction and characterisation of all ten cells 45 CPU-minutes; the four central cells already take 41 to 42, so the second group of cells needs a cheaper characterisation before it is started, and signoff/pending says so.
+The whole pass uses 87.3 CPU-minutes on 8 cores and 96.5 on two against the plan's 100, and 51.6 minutes of wall time on two cores against the 60-minute CI limit. The plan gives extraction and characterisation of all ten cells 40 CPU-minutes and the project's own benches 25; the four central cells already take 44 to 53 for characterisation, and the benches of the spec stage about 27, so the second group of cells needs a cheaper characterisation and cheaper benches before it is started, and signoff/pending says so.
 
-The faults check took 26 s on 8 cores and 38 s on two with the three faults; each fault's build draws one cell again in a few seconds, and the ms_feedback_cut fault simulates the retention row alone.
+The faults check took 58 s on 8 cores with the four faults; each fault's build draws one cell again in a few seconds or none, ms_feedback_cut simulates the retention row alone and tspc_hold_early the hold_level row alone.

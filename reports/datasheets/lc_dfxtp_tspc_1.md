@@ -94,4 +94,4 @@ The run column of each table above is a key into this one.
 | lef | lef/lc_dfxtp_tspc_1.lef | `make layouts` (python -m lean_clock.abstract) |
 | gds | build/gds/lc_dfxtp_tspc_1.gds | `make layouts` (python -m lean_clock.layout) |
 | etspc | build/etspc/lc_dfxtp_tspc_1.txt | `make layouts` (python -m lean_clock.etspc) |
-| git | commit 692db9c with uncommitted changes | `git rev-parse --short HEAD` |
+| git | commit 3759ffe | `git rev-parse --short HEAD` |

@@ -102,4 +102,4 @@ The run column of each table above is a key into this one.
 | lef | lef/lc_mdfxtp_tspc_2b.lef | `make layouts` (python -m lean_clock.abstract) |
 | gds | build/gds/lc_mdfxtp_tspc_2b.gds | `make layouts` (python -m lean_clock.layout) |
 | etspc | build/etspc/lc_mdfxtp_tspc_2b.txt | `make layouts` (python -m lean_clock.etspc) |
-| git | commit 692db9c with uncommitted changes | `git rev-parse --short HEAD` |
+| git | commit 3759ffe | `git rev-parse --short HEAD` |
