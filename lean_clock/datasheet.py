@@ -503,8 +503,8 @@ def corner_rows(logs, label, figure, unit, check=finite, digits=4):
                unit, RUN_SIGNOFF, digits=digits)
 
 
-def collect(name, entry, sources, commit=None):
-    """Every figure of one cell's page, read and checked; commit names the tree, else git is asked."""
+def collect(name, entry, sources, commit):
+    """Every figure of one cell's page, read and checked; commit names the tree."""
     pairs = describe(name, entry)
     kit = sources.kit_root()
     liberties = {corner: Liberty(sources.liberty(corner), corner) for corner in CORNERS}
@@ -598,7 +598,7 @@ def collect(name, entry, sources, commit=None):
     ]
     if sheet.etspc is not None:
         sheet.runs.append((RUN_ETSPC, shown(report), "`make layouts` (python -m lean_clock.etspc)"))
-    sheet.runs.append((RUN_GIT, f"commit {commit or git_commit()}", "`git rev-parse --short HEAD`"))
+    sheet.runs.append((RUN_GIT, f"commit {commit}", "`git rev-parse --short HEAD`"))
     return sheet
 
 
