@@ -24,9 +24,9 @@ The benches below run in the project's virtual environment with one ngspice thre
      - captures a value, moves ``D`` to the other value, and stops the clock 1 ms high and then 1 ms low
      - ``retention.CELL_droop_pct`` at most 10% of VDD
    * - min_clock
-     - dynamic
-     - stretches one clock phase at a time by bisection until the cell loses its state
-     - ``min_clock.CELL_mhz`` at most 100 (stretch, printed only)
+     - all
+     - stretches one clock phase at a time by bisection until a dynamic cell loses its state, and captures with ``D`` at the published limits at every point of the constraint grid, both clock phases at their minimum widths and then one stretched
+     - ``min_clock.CELL_mhz`` at most 100 (stretch, printed only, dynamic cells); ``min_clock.CELL_lost_cases`` 0 (limits_together)
    * - hold_level
      - all
      - stores a value and moves ``D`` away from it at the Liberty hold limit of every point of the hold tables
@@ -96,7 +96,7 @@ A dynamic cell holds its state as charge, so a clock that stands still too long 
 
 The capture itself is done three ways: with ``D`` arriving at its published setup limit, with ``D`` leaving at its published hold limit (each with the other side 0.5 ns clear of the edge, as the characteriser measured the limits), and with ``D`` 0.5 ns clear of the edge on both sides. The limits are those of the table's fastest slews (18.6 ps). The bench runs at the signoff corner and again with the ff models at 1.32 V and 125 C, where leakage is highest. There the published limits of tt and ss do not hold (every dynamic cell loses a capture at them), so that run keeps ``D`` clear of the edge.
 
-The rate of a case is that of a clock with even phases of the longest length that holds, 1 / (2 L). The bench prints ``CELL_CORNER_mhz`` for the published limits, ``CELL_CORNER_clear_mhz`` with ``D`` clear, ``CELL_ff_1p32v_125c_mhz``, the count of cases that lose their state even through 0.5 ns (``CELL_CORNER_lost_cases``, whose rate then reads 1000 MHz), and ``CELL_mhz``, the highest rate of all.
+The rate of a case is that of a clock with even phases of the longest length that holds, 1 / (2 L). The bench prints ``CELL_CORNER_mhz`` for the published limits, ``CELL_CORNER_clear_mhz`` with ``D`` clear, ``CELL_ff_1p32v_125c_mhz``, and ``CELL_mhz``, the highest rate of all; a case lost even through 0.5 ns reads 1000 MHz.
 
 Long holds use a maximum step of 1 us and at least 100 steps a hold, because a flip is placed only to within one step, with breakpoints at every edge. tests/test_min_clock.py bisects one hold of lc_dfxtp_tspc_1 at tt (a stored 1 through a high phase) at the bench's step and at a ten times finer one: 19.9 us against 20.0 us.
 
@@ -129,6 +129,56 @@ Long holds use a maximum step of 1 us and at least 100 steps a hold, because a f
      - 4.05
 
 "lost" means that a stored 1 is lost even through a 0.5 ns phase. With ``D`` at its setup limit and ``CLK`` high for only its minimum pulse width, lc_dfxtp_tspc_1 at tt leaves ``Q`` at 1.03 V (86% of VDD) for the whole low phase, and at ss the stored 1 is lost too. With ``D`` at its hold limit the single-bit cells lost a stored 1 at ss until the hold search judged from the stored value as well (design review B30); lc_mdfxtp_tspc_2b still loses a stored 0 at ss after a 3.6 ns high phase. The published setup, hold and pulse widths are each searched with the others relaxed, and the bench shows that they do not hold together. The figure is printed and gates nothing, and signoff/pending keeps each cell's case until the characteriser's limits hold together. With ``D`` clear of the edge the single-bit dynamic cells need 7.3 to 7.6 MHz at the hot fast corner, and the 2-bit cell 4.1 MHz.
+
+Captures at the published limits
+--------------------------------
+
+The same bench checks that the published setup, hold and pulse widths hold together, for every cell of the library. It takes every point of the constraint grid in the corner's Liberty (three data slews by three clock slews) and a stored 1 and 0. A preset clock pulse first stores the other value, and ``D`` stands at it until the low phase before the capture edge. The bench then captures the value with ``D`` moved in one of three ways, with every ``D`` edge at the point's data slew and every clock edge at its clock slew. The setup limit is that of the ``D`` edge that brings the value, and the hold limit is that of the edge that takes it away.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Way
+     - ``D`` arrives before the edge
+     - ``D`` leaves after the edge
+   * - setup
+     - setup limit
+     - 0.5 ns after the hold limit, or after the edge if the limit is negative
+   * - hold
+     - 0.5 ns before the setup limit, or before the edge if the limit is negative
+     - hold limit
+   * - pulse
+     - setup limit
+     - hold limit
+
+The low phase before the capture edge lasts its minimum pulse width. Each case runs twice: once with the high phase after the edge stretched and the low one after it at its minimum width, and once with the high phase at its minimum width and the low one stretched. The stretched phase lasts half the time for which the cell keeps the same value through the same phase with ``D`` 0.5 ns clear of the edge (the clear way), found by the same bisection at the point's clock slew, because a slow clock edge at the end of a long phase can upset a node that a fast one leaves alone. For lc_dfxtp_ms_1 it lasts 0.5 ms, half of the retention bench's hold. A capture is lost when an output does not settle within 10% of VDD of the value between the capture edge and the start of the next rising clock ramp. Every bit of the 2-bit cell is judged. Where a slow ``D`` would not reach its rail on the side not tried, that side moves out until ``D`` stands at its rail for 0.5 ns. A pulse whose 50% points are closer than one data ramp turns back before it reaches the rail, and it is run as it is, as the characteriser does.
+
+The runs take the step rule of long holds, and the clock source has a corner every 5 ps, or every fiftieth of a slower clock ramp, from the stored value through a cycle at the minimum widths and 2 ns beyond, and through the edge that ends a long high phase, so that ngspice takes fine steps where the capture happens. Without these corners, 10 of 328 cases at tt ended more than 5 points of VDD away from a run at a uniform 1 or 5 ps step. ngspice 45 cuts a command of about 1020 characters without a word, so lean_clock.ngspice builds a longer source in a vector, element by element, and writes every time to 13 digits (design review B36).
+
+You get one line a case, 108 for each cell and corner, and ``CELL_lost_cases`` is counted from those lines as printed. A missing, repeated or unreadable line fails the bench. The limits_together rows require 0 at tt and at ss.
+
+.. list-table:: Lost captures in the signoff run of the working tree of this change, which CI repeats
+   :header-rows: 1
+
+   * - Cell
+     - tt
+     - ss
+   * - lc_dfxtp_tspc_1
+     - 0
+     - 2
+   * - lc_dfxtp_etspc_1
+     - 0
+     - 0
+   * - lc_mdfxtp_tspc_2b
+     - 0
+     - 1
+   * - lc_dfxtp_ms_1
+     - 2
+     - 0
+
+With the Liberty of commit b12077b, before the limits were searched together, a first form of the bench, which counted a pulse shorter than its ramp as lost without a run and had no paced corners, lost 43 to 60 of the 108 captures of every cell at each corner. The cases still lost stand in signoff/pending with their figures.
+
+tests/test_min_clock.py runs the B21 case on the extracted lc_dfxtp_tspc_1 at tt, with the Liberty of commit b12077b kept in tests/cases/min_clock/b21_tt.lib, and compares it with a hand-written deck (tests/cases/min_clock/b21_check.sp).
 
 Hold level
 ----------

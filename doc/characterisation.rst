@@ -29,12 +29,18 @@ A job is one cell, one corner and one group of tables, run in a process of its o
    * - delay
      - clock-to-Q delay, output slew and internal energy on 7 clock slews by 7 loads
      - every slew_limit job of the cell
-   * - setup, hold
-     - 3 data slews by 3 clock slews, for a rising and a falling ``D``
-     - the delay job of the cell and corner
    * - pulse
      - narrowest high and low clock pulse at 3 clock slews
      - the delay job of the cell and corner
+   * - holding
+     - the longest high and low phase through which a dynamic cell keeps a 0 and a 1 with ``D`` clear
+     - the delay and pulse jobs
+   * - setup, hold
+     - 3 data slews by 3 clock slews, for a rising and a falling ``D``
+     - the delay, pulse and holding jobs
+   * - window
+     - the published hold tables, each entry moved later where a ``D`` pulse from the setup limit to the hold limit is lost
+     - the setup and hold jobs
    * - power
      - pin capacitance, internal energy of ``CLK`` and ``D`` with no output change, leakage of every state
      - every slew_limit job of the cell
@@ -51,16 +57,25 @@ The index points are read from the delay template of the kit's typical Liberty: 
 Clock-to-Q
    A preset clock pulse stores 0. ``D`` rises in the low phase, a clock edge at the table's slew stores 1, ``D`` falls and the next edge stores 0. Each high phase lasts until the output has settled within 2% of its rail, and twice as long again where it has not. Every bit of a multi-bit cell switches in the same transient.
 
-Setup and hold
-   Each trial is one capture of about 4 ns from a preset state, at the lightest load. A trial passes when every output takes its new value, its clock-to-Q delay is at most 10% above the delay at the same clock slew in the delay table, and the output stays within 10% of VDD of its rail through the rest of the high phase and into the low phase. The last part catches a dynamic cell that leaves its output at mid-level after a late change of ``D``, which a push-out criterion never sees. Liberty names a constraint by the edge of ``D``: the setup of a rising ``D`` brings a 1 in, the hold of a rising ``D`` is the latest moment at which a 0 can leave.
+Capture cycle
+   Every setup, hold, pulse width and holding trial is one capture cycle from a preset state, at the lightest load. A fast clock edge with ``D`` at the old value stores it, and the high phase that follows lasts until the outputs have settled. Then come the low phase before the capture edge, the high phase after it and the low phase after that, each at a given length between 50% points, and the run stops where the next rising ramp would start. Every clock edge of the cycle has the table's clock slew. A capture passes when every output takes its new value, its clock-to-Q delay is at most 10% above the delay at the same clock slew in the delay table, and it stays within 10% of VDD of its rail to the end of the run. A dynamic cell with no regenerative stage leaves ``Q`` at mid-level after a late ``D`` or a short phase, which a push-out criterion never sees, and a slow falling clock edge can still pass a late ``D`` to ``Q`` after the high phase, so the run goes on through the low phase after the capture.
 
-   A hold trial that passes is run a second time from the stored value. A preset pulse stores the value with ``D`` at it, the capture edge comes with ``D`` still at the value, and ``D`` leaves at the same time after the edge. ``CLK`` then stays high for one phase and low for one phase, each as long as the clock ramp plus 1 ns, and every output must stay within 10% of VDD of the stored rail from the edge to the next rising ramp. The edge of a hold is a cliff, where the level read at a 4 ps step was 0.9 points of VDD below the one at 1 ps, so a trial whose level ends within 3 points of the limit is run again at 2 ps (design review B31). A TSPC cell that already holds the value can lose it to a ``D`` that leaves earlier than one it has to capture from the other value: before this second trial, lc_dfxtp_tspc_1 published a hold of -59.3 ps for a falling ``D`` at ss, where the stored 1 fell to 0 as ``CLK`` fell. The hold_level bench drives the same trial at every published hold limit (doc/benches.rst).
+Pulse width
+   The narrowest high pulse that stores a new value and the narrowest low pulse before a capture, each the wider of storing a 1 and a 0. ``D`` has settled at the new value before the phase that precedes the pulse. At each clock slew the low pulse is searched first with a long high phase after it, then the high pulse with the low phase before it at that width, then the low pulse again with the high phase after it at the high pulse's width, so that a clock with both phases at their minimum widths still captures. Searched one at a time with the other phase long, lc_dfxtp_tspc_1 at tt gave 72.6 ps high and 90.5 ps low, and a 1 captured through both widths together with ``D`` clear ended at 87 to 90% of VDD. A pulse is never narrower than its two ramps. The pulse widths are searched before setup and hold, whose trials use them.
+
+Setup and hold
+   The phases on both sides of the capture edge are at the published minimum widths of the table's clock slew, and the low phase after the high one lasts the clock ramp and 0.4 ns or twice the clock-to-Q delay more. For setup, ``D`` moves from the old value to the new one at the trial's offset before the edge. For hold, ``D`` takes the new value before the low phase that precedes the edge and leaves it at the trial's offset after the edge. Liberty names a constraint by the edge of ``D``: the setup of a rising ``D`` brings a 1 in, the hold of a rising ``D`` is the latest moment at which a 0 can leave.
+
+   A hold trial that passes is run a second time from the stored value: the preset stores the new value, and ``D`` leaves it at the same offset. Every output must then stay within 10% of VDD of the stored rail from the edge to the end of the run. The edge of a hold is a cliff, where the level read at a 4 ps step was 0.9 points of VDD below the one at 1 ps, so a trial whose level ends within 3 points of the limit is run again at 2 ps (design review B31). A TSPC cell that already holds the value can lose it to a ``D`` that leaves earlier than one it has to capture from the other value: before this second trial, lc_dfxtp_tspc_1 published a hold of -59.3 ps for a falling ``D`` at ss, where the stored 1 fell to 0 as ``CLK`` fell.
+
+Long phases
+   A dynamic cell loses a value faster when ``D`` sits at the other value near the edge. The passing end of each setup and hold search of a dynamic cell is therefore run again with the high phase after the edge stretched to half the holding time of the new value, and once more with the low phase stretched, and for hold both from the other value and from the stored one. Where an output leaves its band, the limit steps one final bracket of its search later and both the short and the long trials are run again, up to 32 times. The long runs take the step rule of the min_clock bench: gear, a maximum step of 1 us or a hundredth of the long phase, a breakpoint at every edge, and a corner of the clock source every 5 ps, or every fiftieth of a slower clock ramp, from the stored value through a cycle at the minimum widths and 1 ns beyond and through the edge that ends a long high phase, so that the capture itself gets fine steps (design review B37). The holding job finds each holding time first, at each of the three constraint clock slews, because a slow edge at the end of a long phase can upset a node that a fast one leaves alone: with ``D`` taking the value before the phase that precedes the edge and leaving it 0.5 ns after the clock ramp has ended, the longest high and low phase through which the value stays in its band, halved twelve times in log space between the phase's minimum width (0.5 ns at least) and 1 ms. The static cell has no holding time and is not run through long phases.
+
+Data window
+   Setup and hold are each searched with ``D`` clear of the edge on the other side, so their sum can be a window that no ``D`` can pass through. At each of the nine grid points, the window job drives ``D`` as a pulse that reaches the new value at the setup limit of its edge and leaves it at the hold limit of the other edge, for a 1 and for a 0, with the same criteria and long phases. Where the capture fails, the hold of the leaving edge moves later by its search's final bracket until it passes, up to 64 times. Ramps closer together than their length make a pulse that turns back before it reaches the rail, and it is simulated as such. The window job's hold tables are the ones that Liberty publishes.
 
 Search
    A search tries the neighbouring grid point's result less and plus a width, widens that bracket until it holds the threshold, and then halves it four times; each widening earns one more halving, so every result lies within an eighth of the first width of the threshold, on the passing side. False position was tried first and crept along the flat passing side of the score (see design review B15).
-
-Pulse width
-   The narrowest high pulse that stores a new value, and the narrowest low pulse between a capture and the next one, each the wider of storing a 1 and a 0, with the same criterion. A pulse is never narrower than its two ramps.
 
 Slew limit
    A train of six clock edges at one slew holds ``D`` over some edges and changes it before others. The cell works at that slew when each changed value arrives and stays within 10% of VDD of its rail and each held value never leaves it by more. The search runs at tt, at ss, and with the sf and fs models at the supply and temperature of each, from the first index point to the last, halving in log space six times.

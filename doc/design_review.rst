@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed once before any design work and again when the pin rule changed. This table keeps each finding of those reviews (DR1 to DR17), the cases that a second reading of the plan raised (R2.1 to R2.4), and the faults found while the cells were built (B1 onward), with the test or run that covers each. A finding that nothing covers yet says so and why; its work stands in signoff/pending.
+The plan was reviewed once before any design work and again when the pin rule changed. This table keeps each finding of those reviews (DR1 to DR17), the cases that a second reading of the plan raised (R2.1 to R2.4), the probe of the drawn cells (P1 to P5), the review of the limits fix (L1 to L5), and the faults found while the cells were built (B1 onward), with the test or run that covers each. A finding that nothing covers yet says so and why; its work stands in signoff/pending.
 
 Severity follows the review: high findings would have let a wrong cell or a wrong figure pass sign-off, medium ones would have cost time or hidden a regression.
 
@@ -166,7 +166,7 @@ These are the probe's findings on the extracted central cells (P1 to P5 of the p
    * - P1
      - high
      - lc_dfxtp_tspc_1 at ff 1.32 V 125 C, 300 ps clock slew, 5 fF: ``D`` rising 10 ps after the edge leaves ``Q`` near 48% of VDD for the whole low phase, which a push-out criterion does not see.
-     - The characteriser's setup, hold and pulse searches require every output to stay within 10% of VDD of its rail through the rest of the high phase and 0.4 ns beyond its falling ramp. Each hold trial that passes is also run from the stored value: ``Q`` already holds the value, ``D`` leaves at the same time, and ``Q`` must stay within 10% of VDD of that rail through a high and a low phase (B30). The hold_level bench drives that trial at every published hold limit.
+     - The characteriser's setup, hold and pulse searches require every output to stay within 10% of VDD of its rail through the high phase after the capture edge and the low phase after that, with the phases at their minimum widths (L5). Each hold trial that passes is also run from the stored value: ``Q`` already holds the value, ``D`` leaves at the same time, and ``Q`` must stay within 10% of VDD of that rail through a high and a low phase (B30). The hold_level bench drives that trial at every published hold limit.
      - tests/test_characterise.py: the probe's stimulus on the extracted lc_dfxtp_tspc_1 moves ``Q`` 41% of VDD from its stored 0 with ``D`` 10 ps late and 0.9% with ``D`` 60 ps late, and the hold search's own capture from a 1 fails at 10 ps and passes at 0.5 ns; made-up waves of a captured 0 resting at 9.9% and 10.1% of VDD pass and fail, and at 91%, 89% and 48% for a 1. The hold_level rows of the four cells at tt and ss, met with at most 3.43% (lc_mdfxtp_tspc_2b at tt) in the signoff run of commit 3759ffe in its CI pass; tests/test_hold_level.py (the bench against a hand-written deck, 32.58% against 32.77%).
    * - P2
      - high
@@ -188,6 +188,46 @@ These are the probe's findings on the extracted central cells (P1 to P5 of the p
      - At ff 1.32 V 125 C with a 1 ns clock slew, ``Q`` moves 30.5% of VDD on lc_dfxtp_etspc_1 and 36.8% on ``Q0`` of lc_mdfxtp_tspc_2b; the glitch rows check lc_dfxtp_tspc_1 only.
      - The glitch benches run on every dynamic cell, and each cell's sweep ends at its ``CLK`` ``max_transition`` (2507.4 ps), read from the Liberty. Both now run one clock train a cell and corner whose slew steps up through the sweep (B33).
      - The q_glitch rows of the three cells at tt and ss (at most 3.19% of VDD in the signoff run of commit 3759ffe in its CI pass) and their q_glitch_corners rows, which fail at the 1.32 V and 125 C corners and stand in signoff/pending (B20); tests/test_q_glitch.py.
+
+Fourth round: review of the limits fix
+--------------------------------------
+
+A review of the plan's fix for B21 found four more ways in which the published limits contradict each other or cost too much (L1 to L5). L3 and L4 belong to the cheaper characterisation that comes next, and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - high
+     - At tt, lc_dfxtp_tspc_1 published a setup of 41.5 ps for a rising ``D`` and a hold of -33.9 ps for a falling ``D`` at the fastest slews, so STA accepted a 1 valid for 7.7 ps between 50% points, which an 18.6 ps ramp never completes. At a 329.4 ps clock the sum was -58.6 ps, and lc_dfxtp_ms_1 at ss with a 2.5 ns clock gave -126 ps. Each search was one-sided.
+     - The window job drives ``D`` at each of the nine grid points as a pulse from the setup limit of one edge to the hold limit of the other, both ways, and moves the hold later by the hold search's final bracket until the capture passes. Ramps closer together than their length give a pulse that turns back short of the rail, and it is simulated as such, in the characteriser and in the bench.
+     - The limits_together rows (the min_clock bench's pulse cases at every grid point); tests/test_characterise.py (the clipped pulse of 7.7 ps, a pulse turned back before it starts, the step to a later limit); tests/test_min_clock.py. In the characterisation and signoff run of the working tree of this change, which CI repeats, the window job moved 112 of the 144 published hold entries later (10 to 18 a cell and corner), and the bench lost 2 pulse captures of lc_dfxtp_tspc_1 and 1 of lc_mdfxtp_tspc_2b at ss, which stand in signoff/pending.
+   * - L2
+     - high
+     - lc_mdfxtp_tspc_2b at ss lost a stored 0 after a 3.6 ns high phase with ``D`` at its hold limit, against 3.3 us with ``D`` clear. A hold search judged through a phase at its minimum width does not see it, and a gate that counted only captures lost within 0.5 ns read 0.
+     - The holding job finds the longest high and low phase through which a dynamic cell keeps each value with ``D`` clear. The passing end of each setup and hold search of a dynamic cell is run again through a phase of half that time, the high and then the low one, and steps one final bracket later while ``Q`` leaves its band. The long runs take the min_clock bench's step rule, with source corners every 5 ps through the short phases around the capture edge and the end of a long high phase.
+     - The limits_together rows (each case with the high and then the low phase after the edge stretched to half the holding time); tests/test_characterise.py (the long phases of each state). In the same run the long phases moved 60 hold and 4 setup entries of the dynamic cells later, and the bench lost no capture of the dynamic cells at tt.
+   * - L3
+     - high
+     - On two cores the pass of 70b5e03 took 37.3 minutes for four cells, and ten cells would take about 66. With this fix the characterisation grew further (reports/budget.md).
+     - Open: the next issue budgets the benches per cell with the characterisation.
+     - signoff/pending (study:characterisation_budget).
+   * - L4
+     - medium
+     - A search publishes the passing end of a final bracket of one eighth of its first width: 8.5 ps at the fastest slews and 138 ps at the slowest.
+     - Open: every search is to end with a bracket of at most 2 ps or 2% of the value.
+     - signoff/pending (characterise:final_bracket).
+   * - L5
+     - medium
+     - Every search kept the phase before the capture edge long. At tt, lc_dfxtp_tspc_1's minimum widths (72.6 ps high, 90.5 ps low) allowed a 163.1 ps period, and STA accepted ``D`` arriving 41.5 ps before the edge inside the 90.5 ps low phase. No gate case could fail on it.
+     - Setup and hold are searched with the phases on both sides of the capture edge at their minimum widths, with ``D`` settled before the phase that precedes them, and the bench's cases have the phase before the edge at its minimum width. The pulse widths themselves are stepped together until a capture passes with both at their minimum widths (B34).
+     - The limits_together rows; tests/test_characterise.py (the B21 stimulus judged a violation on the extracted cell and on made-up waves). With the widths stepped together, lc_dfxtp_tspc_1 at tt publishes 75.8 ps high and 107.5 ps low at the fastest clock slew, and no setup or hold case with the phase before the edge at its minimum width was lost at tt by the dynamic cells (same run).
 
 Found while building
 --------------------
@@ -304,8 +344,8 @@ Found while building
    * - B21
      - high
      - The published setup, hold and pulse-width limits of the dynamic cells do not hold together. At tt, lc_dfxtp_tspc_1 with ``D`` arriving at its setup limit (41.5 ps) and ``CLK`` high for its minimum pulse (72.6 ps) leaves ``Q`` at 1.03 V, 86% of VDD, through the following low phase; lc_dfxtp_etspc_1 and lc_mdfxtp_tspc_2b do the same. At ss, ``D`` leaving at the hold limit does it too, and lc_mdfxtp_tspc_2b loses a stored 0 after a 3.6 ns high phase with ``D`` at its hold limit. Each limit was searched with the others relaxed, and the short judging window of the searches hides a node left partly charged.
-     - None yet. The limits must be searched so that they hold together, and over a whole clock phase, with the hold repair.
-     - The min_clock bench (``CELL_CORNER_lost_cases``, ``CELL_CORNER_mhz``, a stretch row) and the datasheets, which tell the reader not to rely on the limits together. Since the hold search also judges from the stored value (B30), ``D`` at the ss hold limit no longer loses a stored 1 of lc_dfxtp_tspc_1 or lc_dfxtp_etspc_1 through 0.5 ns; the setup cases and lc_mdfxtp_tspc_2b's 3.6 ns case remain. Open: the characterise:min_clock rows and the four limits_together rows of signoff/pending.
+     - The limits are searched so that they hold together: the pulse widths first and stepped until both phases at their minimum widths capture (B34), setup and hold with those phases around the capture edge and ``Q`` judged through the high and the low phase after it (L5), a dynamic cell's limits through half its holding time (L2), and each hold moved later until ``D`` passes as a pulse from the setup limit to the hold limit (L1).
+     - The limits_together rows (``min_clock.CELL_lost_cases``, every grid point, both phases at their minimum widths and one stretched); tests/test_characterise.py (the B21 stimulus judged a setup violation on the extracted cell, ``Q`` at 56.6% of VDD in the low phase after, and on made-up waves at 90.1% and 89.9%). In the signoff run of the working tree of this change, lc_dfxtp_etspc_1 loses no capture at tt or ss and its row is met; lc_dfxtp_tspc_1 (2 at ss), lc_mdfxtp_tspc_2b (1 at ss) and lc_dfxtp_ms_1 (2 at tt) stand in signoff/pending with their cases. The min_clock stretch rows of lc_dfxtp_tspc_1 and lc_dfxtp_etspc_1 are met (7.30 and 7.51 MHz, set by the hot corner with ``D`` clear); lc_mdfxtp_tspc_2b's reads 1000 MHz at ss (B38).
    * - B22
      - high
      - At ff 1.32 V 125 C every dynamic cell loses a capture with ``D`` at the tt or the ss hold limit: lc_dfxtp_tspc_1 a stored 1, lc_dfxtp_etspc_1 both values, lc_mdfxtp_tspc_2b a stored 0, in either phase (a scratch run of each case with a 0.5 ns phase, not kept); at the setup limits all capture. The library has no Liberty at a fast corner, so no hold limit holds there.
@@ -366,3 +406,29 @@ Found while building
      - The corner glitch bench ran twelve edges at one slew for each slew of the sweep. With three cells and the sweep to 2507.4 ps it took about 90 CPU-minutes for its 20 corners, and signoff stopped it at its 30-minute limit. A train whose slew changed on the rising ramp read up to 14 points of VDD low, because the glitch of a slow rise depends on the fall before it (lc_dfxtp_etspc_1 at ff 1.32 V 125 C: 16.2% on a 1 ns rise after a 700 ps fall, 30.3% after a 1 ns fall).
      - One train a cell and corner: each value of ``D`` is loaded at 20 ps and held over three edges at 20 ps and one edge at each slew, with the slew changing on the falling ramp and one window a slew from the start of its fall. Held edges stay high for 500 ps. The two glitch benches took 16.6 CPU-minutes together, timed alone with ``signoff sim`` on 8 cores at 3759ffe (reports/budget.md).
      - A one-off comparison with the old deck on the three cells at tt and ff 1.32 V 125 C (171 of 176 figures within the larger of 0.1 points and 3%, doc/benches.rst); tests/test_q_glitch.py (a stub that reads the slope of each window's own slew, a hand-written deck within 0.01 points).
+
+   * - B34
+     - high
+     - The minimum pulse widths were each searched with the other phase long. At tt, lc_dfxtp_tspc_1 published 72.6 ps high and 90.5 ps low, and a 1 captured through both widths together with ``D`` settled ended at 86.8% of VDD at a 1 ps step. Neither width is monotonic in the other: a capture of lc_mdfxtp_tspc_2b through an 80 ps high pulse passed after a 150 ps low phase and failed after a 90 ps and a 400 ps one, so searching one width with the other at its minimum did not converge.
+     - Each width is searched with the other phase long, and then both step later together, each by its own final bracket, until a capture passes with both phases at their widths and with either one long.
+     - The setup and hold searches, which fail where no capture passes with both phases at their minimum widths; the limits_together rows. In the characterisation and signoff run of the working tree of this change, which CI repeats: lc_dfxtp_tspc_1 75.8 and 107.5 ps at tt, lc_dfxtp_etspc_1 69.5 and 133.0 ps, lc_dfxtp_ms_1 99.0 and 230.8 ps, lc_mdfxtp_tspc_2b unchanged at 90.5 and 99.0 ps.
+   * - B35
+     - medium
+     - With both phases at their minimum widths, the setup of lc_dfxtp_tspc_1 at tt is decided by ``Q``'s level in the low phase after the capture. The accuracy test's fine search put it at 71.58 ps at the search's 4 ps step and 73.14 ps at 1 ps, 1.56 ps on the failing side.
+     - A capture whose output ends within 3 points of VDD of the 10% limit, or comes no closer to its rail than 2 to 8 points where it must come within 5, is run again at 2 ps and that run stands, as the trial from the stored value already was (B31). The accuracy test's search then gave 72.81 ps, 0.33 ps from the 1 ps value.
+     - tests/test_char_accuracy.py (each table kind at the job's step against 1 ps, within 0.5 ps); tests/test_characterise.py (levels just inside and just outside the 3-point band run again or not).
+   * - B36
+     - high
+     - ngspice 45 cuts a command of more than about 1020 characters and runs the rest without a word (1019 characters passed, 1053 lost their end), and lean_clock.ngspice wrote PWL times with seven digits, 0.1 ns at 0.5 ms, so a 31 ps ramp after a long phase was misplaced or lost. The retention and min_clock benches place edges after holds of up to 1 ms.
+     - Times are written to 13 digits. A PWL list too long for one command is built element by element in a vector, which the source then takes, and any longer command fails the run.
+     - tests/test_ngspice.py (201 points through a vector, a 31 ps ramp 0.5 ms into a run within 0.5 ps of its place, a 1001-character command refused).
+   * - B37
+     - high
+     - Long holds run with a maximum step of a hundredth of the long phase took coarse steps through the capture itself. Against a uniform 1 or 5 ps step, 10 of 328 lost-case runs at tt ended more than 5 points of VDD apart, in both directions (lc_dfxtp_tspc_1, ``D`` 18.6 ps, ``CLK`` 2507.4 ps, a pulse storing 1, low phase stretched: 98% against 71%). With the corners in place, ``Q`` of lc_dfxtp_tspc_1 at tt after a 250 us high phase with a stored 0 moved 25% of VDD at the 2.5 ns falling edge that ends it, where the coarse run read 5%, while it keeps that 0 for 0.5 ms when an 18.6 ps edge ends the phase.
+     - The long runs of the characteriser and of the min_clock bench give the clock source a corner every 5 ps, or every fiftieth of a slower clock ramp, through the short phases around the capture edge and through the edge that ends a long high phase. The holding time with ``D`` clear is found at each of the three constraint clock slews, and a long phase at a clock slew lasts half of that slew's holding time.
+     - tests/test_min_clock.py (the paced corners lie on the wave, the B21 case against a hand-written deck); tests/test_characterise.py (each clock slew takes its own holding time).
+   * - B38
+     - high
+     - The setup and hold searches judge their captures with the low phase before the edge at its minimum width. In the min_clock stretch search, which keeps that phase 1 ns long, lc_mdfxtp_tspc_2b at ss loses a stored 1 even through a 0.5 ns low phase with ``D`` leaving at its published hold limit at the fastest slews, where the bench's lost-case run with that phase at its minimum width holds it (signoff run of the working tree of this change). STA accepts any phase longer than its minimum.
+     - None yet. The searches are to judge each capture with the phase before the edge long as well as at its minimum width, as the pulse width search already does.
+     - The min_clock stretch row of lc_mdfxtp_tspc_2b, open in signoff/pending (characterise:min_clock_lc_mdfxtp_tspc_2b).

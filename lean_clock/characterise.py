@@ -34,7 +34,7 @@ TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("lean_clock", "templa
 MAX_STEP = 5e-12
 # A search decides on a race, where 5 ps steps still moved the setup of lc_dfxtp_tspc_1 by 0.56 ps
 CONSTRAINT_STEP = 4e-12
-CONSTRAINT_GROUPS = ("setup", "hold", "pulse")
+CONSTRAINT_GROUPS = ("setup", "hold", "pulse", "window")
 # Gear at 5 ps steps put that setup 2.4 ps off its 1 ps value, trap 0.56 ps
 OPTIONS = "method=trap"
 FAST_INDEX = 0
@@ -64,6 +64,23 @@ HOLD_PHASE = 1e-9
 HOLD_FINE_STEP = 2e-12
 HOLD_GUARD = 0.03
 PHASE_TRIES = 3
+# long holds: gear, a 1 us step and at least LONG_POINTS steps over the long phase, with a breakpoint at every edge
+LONG_STEP = 1e-6
+LONG_POINTS = 100
+# ... and a source corner every PACE, or a PACE_POINTS-th of a slower clock ramp, through the short phases
+# around the capture edge and the end of a long phase
+PACE = 5e-12
+PACE_POINTS = 50
+# holding time with D clear: the longest phase from 0.5 ns to 1 ms, found by halving in log space, D leaving
+# CLEAR after the edge
+SHORTEST = 0.5e-9
+LONGEST = 1e-3
+HOLDING_STEPS = 12
+CLEAR = 0.5e-9
+# how many final brackets a limit may move later after its search
+LATER_STEPS = 32
+WINDOW_STEPS = 64
+PULSE_STEPS = 16
 LEAK_WAIT = 30e-9
 LEAK_STEP = 50e-12
 GMIN_LOW = 1e-15
@@ -72,7 +89,7 @@ LEAK_AVERAGE = 0.1e-9
 SLOPE_SPAN = 10e-12
 
 # relative cost of a group, for the longest-first order
-COST = {"slew_limit": 3, "delay": 4, "setup": 5, "hold": 5, "pulse": 2, "power": 2}
+COST = {"slew_limit": 3, "delay": 4, "setup": 5, "hold": 5, "pulse": 2, "power": 2, "holding": 1, "window": 1}
 
 
 @dataclass(frozen=True)
@@ -179,6 +196,11 @@ class Stimulus:
     stop: float = 0.0
     max_step: float = None
     method: str = None
+    # pins whose edges keep the order given and may turn back a ramp that has not ended
+    clip: tuple = ()
+    # {pin: [(start, stop)]}: windows in which the pin's source gets a corner every pace
+    paced: dict = field(default_factory=dict)
+    pace: float = None
 
     def move(self, pins, at, level, slew):
         """Turn pins to level with their 50% point at time at."""
@@ -188,15 +210,59 @@ class Stimulus:
     def pwl(self, pin, vdd):
         level = self.start[pin]
         points = [(0.0, level * vdd)]
-        for at, _, new, slew in sorted(event for event in self.events if event[1] == pin):
+        # a clipped pin keeps its edges in the order given, so that a pulse may end before it starts
+        events = [event for event in self.events if event[1] == pin]
+        for at, _, new, slew in (events if pin in self.clip else sorted(events)):
             if new == level:
                 raise FlowError(f"stimulus: {pin} is already {level} at {at:.4g} s")
             begin = at - ramp(slew) / 2
             if begin <= points[-1][0]:
-                raise FlowError(f"stimulus: {pin} edges overlap at {at:.4g} s")
-            points += [(begin, level * vdd), (begin + ramp(slew), new * vdd)]
+                if pin not in self.clip or len(points) < 3:
+                    raise FlowError(f"stimulus: {pin} edges overlap at {at:.4g} s")
+                points = clipped(points, begin, ramp(slew), new * vdd)
+            else:
+                points += [(begin, level * vdd), (begin + ramp(slew), new * vdd)]
             level = new
+        return paced(points, self.paced.get(pin, []), self.pace)
+
+
+def pace_of(clock_slew):
+    """Spacing of the source corners that pace a long run through the edges of this clock slew."""
+    return max(PACE, ramp(clock_slew) / PACE_POINTS)
+
+
+def paced(points, windows, pace=None):
+    """Points with a corner every pace in each window, on the wave, so that ngspice takes a time point at each.
+
+    A run whose maximum step is set by a long phase then still takes fine
+    steps through the short phases around an edge.
+    """
+    pace = pace or PACE
+    windows = [(start, stop) for start, stop in windows if stop > start]
+    if not windows:
         return points
+    times, volts = np.array([at for at, _ in points]), np.array([level for _, level in points])
+    added = np.concatenate([np.arange(start, stop, pace) for start, stop in windows])
+    # corners within a femtosecond of one of the wave's own would make ngspice's time points collide
+    added = added[np.min(np.abs(added[:, None] - times[None, :]), axis=1) > 1e-15]
+    merged = np.union1d(times, added)
+    merged = merged[np.concatenate(([True], np.diff(merged) > 1e-15))]
+    return list(zip(merged.tolist(), np.interp(merged, times, volts).tolist()))
+
+
+def clipped(points, begin, length, target):
+    """Points of a wave whose last ramp is turned back by a ramp that starts before it ends.
+
+    The two ramps meet where their lines cross. A turn that comes before the
+    last ramp has started leaves no pulse at all.
+    """
+    (first, low), (last, high) = points[-2], points[-1]
+    rising = (high - low) / (last - first)
+    turning = (target - high) / length
+    meet = (high - low + first * rising - begin * turning) / (rising - turning)
+    if meet <= first:
+        return points[:-1]
+    return points[:-1] + [(meet, low + (meet - first) * rising), (begin + length, target)]
 
 
 @dataclass
@@ -351,29 +417,49 @@ def capture_pairs(spec):
     return [tuple(pair) for pair in spec["pairs"]]
 
 
-def settled_after(waves, pin, level, vdd, start, stop):
-    """Whether the pin reaches level's rail after start and stays within LEVEL of it until stop."""
+def settled_departure(waves, pin, level, vdd, start, stop):
+    """Largest distance from level's rail, in parts of VDD, after the pin reaches it; inf where it never does."""
     rising = level == 1
     try:
         reach = crossing(waves.time, waves.volts[pin], (1 - LEVEL / 2 if rising else LEVEL / 2) * vdd, rising, start, stop)
     except MeasureError:
-        return False
-    return waves.departure(pin, level, vdd, reach, stop) <= LEVEL
+        return math.inf
+    return waves.departure(pin, level, vdd, reach, stop)
+
+
+def settled_after(waves, pin, level, vdd, start, stop):
+    """Whether the pin reaches level's rail after start and stays within LEVEL of it until stop."""
+    return settled_departure(waves, pin, level, vdd, start, stop) <= LEVEL
 
 
 def capture_score(rig, stimulus, edge, targets, reference):
-    """Worst push-out less PUSH_OUT over the outputs, or inf where one fails to take its value and hold it to the end."""
-    waves = rig.run(stimulus)
-    stop = stimulus.stop
-    worst = -math.inf
-    for pin, level in targets.items():
-        try:
-            middle = crossing(waves.time, waves.volts[pin], 0.5 * rig.vdd, level == 1, edge - ramp(rig.spec["fast"]))
-        except MeasureError:
-            return math.inf
-        if not settled_after(waves, pin, level, rig.vdd, middle, stop):
-            return math.inf
-        worst = max(worst, (middle - edge) / reference[pin] - 1 - PUSH_OUT)
+    """Worst push-out less PUSH_OUT over the outputs, or inf where one fails to take its value and hold it to the end.
+
+    A level that ends within HOLD_GUARD of LEVEL is taken again at
+    HOLD_FINE_STEP, as in the trial from the stored value: with both clock
+    phases at their minimum widths the setup of lc_dfxtp_tspc_1 at tt is
+    decided by Q's level, and a 4 ps step put it 1.56 ps earlier than 1 ps
+    did, 2 ps 0.33 ps earlier.
+    """
+    for step in (stimulus.max_step or rig.max_step, HOLD_FINE_STEP):
+        stimulus.max_step = step
+        waves = rig.run(stimulus)
+        worst, levels = -math.inf, []
+        for pin, level in targets.items():
+            try:
+                middle = crossing(waves.time, waves.volts[pin], 0.5 * rig.vdd, level == 1,
+                                  edge - ramp(rig.spec["fast"]))
+            except MeasureError:
+                worst = math.inf
+                break
+            away = settled_departure(waves, pin, level, rig.vdd, middle, stimulus.stop)
+            # the output must first come within LEVEL / 2 of its rail, and then stay within LEVEL of it
+            after = waves.time >= middle
+            closest = float(np.min(np.abs(waves.volts[pin][after] - level * rig.vdd))) / rig.vdd
+            levels += [away, closest + LEVEL / 2]
+            worst = max(worst, (middle - edge) / reference[pin] - 1 - PUSH_OUT if away <= LEVEL else math.inf)
+        if step <= HOLD_FINE_STEP or all(abs(away - LEVEL) > HOLD_GUARD for away in levels):
+            break
     return worst
 
 
@@ -494,54 +580,409 @@ def run_delay(rig):
     return {"points": table}
 
 
-# setup and hold
-
-def capture_stimulus(rig, before):
-    """A stimulus that presets every output to before with a fast clock pulse.
-
-    Returns the stimulus and the first time at which D may move again.
-    """
-    spec = rig.spec
-    data = [pin for pin, _ in capture_pairs(spec)]
-    fast = ramp(spec["fast"])
-    stimulus = Stimulus(dict.fromkeys(rig.inputs, 0) | dict.fromkeys(data, before),
-                        loads=dict.fromkeys(rig.outputs, spec["loads"][0]))
-    preset = START + fast / 2
-    stimulus.move(["CLK"], preset, 1, spec["fast"])
-    stimulus.move(["CLK"], preset + fast + spec["settle"], 0, spec["fast"])
-    return stimulus, preset + 1.5 * fast + spec["settle"] + spec["margin"]
-
-
 def high_phase(clock_slew, delay):
     """A high phase that ends once an output at the light load has settled after the edge."""
     return max(ramp(clock_slew) + MARGIN, ramp(clock_slew) / 2 + 2 * delay + SETTLE_LIGHT)
 
 
-def constraint_stimulus(rig, kind, new, offset, clock_slew, data_slew, delay):
-    """A capture of new, D moving offset before (setup) or after (hold) the clock edge.
+# capture cycles at the published widths
 
-    For setup, D moves from the preset value to new. For hold, D takes new
-    well before the edge and leaves it offset after. delay is the clock-to-Q
-    delay with no push-out. Returns (stimulus, time of the measured clock edge).
+def settled_before(spec, clock_slew, low):
+    """Time from the capture edge of a fast D edge that has settled before the phase that precedes that edge."""
+    return -(low + ramp(clock_slew) / 2 + spec["setup_margin"] + ramp(spec["fast"]) / 2)
+
+
+def cycle_stimulus(spec, before, moves, clock_slew, phases):
+    """A preset that stores before, then one capture edge between phases of the given lengths.
+
+    phases holds the low phase before the capture edge, the high phase after
+    it and the low phase after that, each between 50% points; the run stops
+    where the next rising ramp would start. moves holds (time from the
+    capture edge, level, slew) of each D edge, which every data pin takes.
+    The preset is a fast rising edge with D at before, and its high phase
+    lasts until the outputs have settled and every D ramp starts clear of
+    it. Returns (stimulus, capture edge, time at which the stored value is
+    read).
     """
-    spec = rig.spec
     data = [pin for pin, _ in capture_pairs(spec)]
-    clock_ramp, data_ramp, fast = ramp(clock_slew), ramp(data_slew), ramp(spec["fast"])
-    stimulus, free = capture_stimulus(rig, 1 - new)
-    if kind == "hold":
-        stimulus.move(data, free + fast / 2, new, spec["fast"])
-        free += fast + spec["setup_margin"]
-        edge = max(free + clock_ramp / 2, free + data_ramp / 2 - offset + spec["margin"])
-        stimulus.move(data, edge + offset, 1 - new, data_slew)
-    else:
-        edge = max(free + clock_ramp / 2, free + data_ramp / 2 + offset + spec["margin"])
-        stimulus.move(data, edge - offset, new, data_slew)
-    high = high_phase(clock_slew, delay)
+    low, high, after = phases
+    fast, clock_ramp = ramp(spec["fast"]), ramp(clock_slew)
+    stimulus = Stimulus(dict.fromkeys(spec["inputs"], 0) | dict.fromkeys(data, before),
+                        loads=dict.fromkeys(spec["outputs"], spec["loads"][0]), clip=tuple(data))
+    preset = START + fast / 2
+    free = preset + fast / 2 + spec["margin"]
+    fall = max([preset + fast / 2 + spec["settle"] + clock_ramp / 2]
+               + [free + ramp(slew) / 2 - at - low for at, _, slew in moves])
+    edge = fall + low
+
+    # preset, the phase before the capture edge, the capture, the two phases after it
+    stimulus.move(["CLK"], preset, 1, spec["fast"])
+    stimulus.move(["CLK"], fall, 0, clock_slew)
     stimulus.move(["CLK"], edge, 1, clock_slew)
     stimulus.move(["CLK"], edge + high, 0, clock_slew)
-    stimulus.stop = edge + high + clock_ramp / 2 + SETTLE_LIGHT
-    return stimulus, edge
+    for at, level, slew in moves:
+        stimulus.move(data, edge + at, level, slew)
+    stimulus.stop = edge + high + after - clock_ramp / 2
+    return stimulus, edge, fall - clock_ramp / 2
 
+
+def held_movement(rig, stimulus, edge, stored, value):
+    """{output: largest distance from value's rail, in parts of VDD} from the capture edge to the end.
+
+    An output that is off its rail before the capture fails the run,
+    because the figure would then not be a hold's. Where an output ends
+    within HOLD_GUARD of LEVEL, the run is made again at HOLD_FINE_STEP and
+    that one stands.
+    """
+    for step in (stimulus.max_step or rig.max_step, HOLD_FINE_STEP):
+        stimulus.max_step = step
+        waves = rig.run(stimulus)
+        for output in rig.outputs:
+            if abs(waves.at(output, stored) - value * rig.vdd) > LEVEL * rig.vdd:
+                raise rig.failed(f"{output} is not at {value} before the capture edge, so the preset did not "
+                                 f"store it")
+        found = {output: waves.departure(output, value, rig.vdd, edge, stimulus.stop) for output in rig.outputs}
+        if all(abs(level - LEVEL) > HOLD_GUARD for level in found.values()):
+            break
+    return found
+
+
+def trial_score(rig, trial, new, clock_slew, phases, reference):
+    """Score of one trial, (value before the capture, D edges): the push-out of a capture, inf where Q leaves its band.
+
+    A trial that starts from new judges only that every output stays
+    within LEVEL of its rail.
+    """
+    before, moves = trial
+    stimulus, edge, stored = cycle_stimulus(rig.spec, before, moves, clock_slew, phases)
+    if before != new:
+        return capture_score(rig, stimulus, edge, dict.fromkeys(rig.outputs, new), reference)
+    held = held_movement(rig, stimulus, edge, stored, new)
+    return -1.0 if max(held.values()) <= LEVEL else math.inf
+
+
+def long_phase_lengths(spec, value, phases, at):
+    """The phases of each long-phase trial: the high or the low phase after the edge lasts half the holding time.
+
+    The holding time is that of the at-th constraint clock slew, because a
+    slow edge at the end of a long phase can upset a node that a fast one
+    leaves alone: lc_dfxtp_tspc_1 at tt keeps a stored 0 through 0.5 ms of
+    high phase ended by an 18.6 ps edge, and ``Q`` moved 25% of VDD at the
+    2.5 ns edge that ended 0.25 ms.
+    """
+    low, high, _ = phases
+    holding = spec["holding"][str(value)]
+    return [(low, holding["high"][at] / 2, low), (low, high, holding["low"][at] / 2)]
+
+
+def long_cycle(spec, before, moves, clock_slew, lengths, short):
+    """A capture cycle with a long phase, run with the step rule of long holds.
+
+    short holds the phases at their short lengths, of which the long cycle
+    stretches one. The source corners pace the run from the stored value
+    through a cycle at the short lengths and SETTLE beyond, and through the
+    edge that ends a long high phase.
+    """
+    stimulus, edge, stored = cycle_stimulus(spec, before, moves, clock_slew, lengths)
+    low, high, after = lengths
+    clock_ramp = ramp(clock_slew)
+    stimulus.max_step = min(LONG_STEP, max(high, after) / LONG_POINTS)
+    stimulus.method = "gear"
+    settled = edge + short[1] + short[0] + clock_ramp / 2 + max(SETTLE, 2 * clock_ramp)
+    windows = [(stored, min(settled, stimulus.stop))]
+    if high > short[1]:
+        windows.append((edge + high - clock_ramp / 2, min(edge + high + clock_ramp / 2 + SETTLE, stimulus.stop)))
+    stimulus.paced, stimulus.pace = {"CLK": windows}, pace_of(clock_slew)
+    return stimulus, edge, stored
+
+
+def long_phases_hold(rig, trials, new, at, phases):
+    """Whether Q keeps its band through half the holding time of its state, the high and then the low phase long.
+
+    The runs take the step rule of long holds: gear, a maximum step of
+    LONG_STEP or a LONG_POINTS-th of the long phase, and a breakpoint at
+    every edge.
+    """
+    clock_slew = rig.spec["constraint_clock_slews"][at]
+    for before, moves in trials:
+        for lengths in long_phase_lengths(rig.spec, new, phases, at):
+            stimulus, edge, stored = long_cycle(rig.spec, before, moves, clock_slew, lengths, phases)
+            waves = rig.run(stimulus)
+            for output in rig.outputs:
+                if before == new:
+                    kept = waves.departure(output, new, rig.vdd, edge, stimulus.stop) <= LEVEL
+                else:
+                    kept = settled_after(waves, output, new, rig.vdd, edge, stimulus.stop)
+                if not kept:
+                    return False
+    return True
+
+
+def final_bracket(end, tried):
+    """Width of a search's last bracket: its passing end less the latest failure below it."""
+    below = [x for x, score in tried if score > 0 and x < end]
+    if not below:
+        raise FlowError(f"search: no failure below the passing end {end:.4g}")
+    return end - max(below)
+
+
+def step_later(value, bracket, passes, steps=LATER_STEPS):
+    """(first of value, value + bracket, ... that passes, brackets stepped); passes(value, stepped)."""
+    for stepped in range(steps + 1):
+        if passes(value, stepped):
+            return value, stepped
+        value += bracket
+    raise FlowError(f"still failing {steps} brackets of {bracket * 1e12:.4g} ps later")
+
+
+def widths_at(spec, at, delay):
+    """(low before the edge, high after it, low after that) at a constraint clock slew: minimum widths, then a judged phase."""
+    clock_slew = spec["constraint_clock_slews"][at]
+    return spec["widths"]["low"][at], spec["widths"]["high"][at], high_phase(clock_slew, delay)
+
+
+def constraint_trials(spec, kind, new, offset, clock_slew, data_slew, low):
+    """The trials of one setup or hold offset, each (value before the capture, D edges).
+
+    For setup, D moves from the stored value to new offset before the edge.
+    For hold, D takes new before the phase that precedes the edge and leaves
+    it offset after the edge, once with the other value stored and once with
+    new stored already, because a TSPC cell that holds the value can lose it
+    to a D that leaves earlier than one that has to be captured.
+    """
+    if kind == "setup":
+        return [(1 - new, [(-offset, new, data_slew)])]
+    leave = (offset, 1 - new, data_slew)
+    arrive = min(settled_before(spec, clock_slew, low),
+                 offset - ramp(data_slew) / 2 - spec["setup_margin"] - ramp(spec["fast"]) / 2)
+    return [(1 - new, [(arrive, new, spec["fast"]), leave]), (new, [leave])]
+
+
+def constraint_judge(rig, kind, new, at, data_slew):
+    """Score of a setup or hold offset that captures new at the at-th constraint clock slew; at most 0 passes."""
+    spec = rig.spec
+    sense = "rise" if new else "fall"
+    clock_slew = spec["constraint_clock_slews"][at]
+    reference = {pin: spec["reference"][f"{pin}_{sense}"][at] for pin in rig.outputs}
+    phases = widths_at(spec, at, max(reference.values()))
+
+    def judge(offset):
+        for trial in constraint_trials(spec, kind, new, offset, clock_slew, data_slew, phases[0]):
+            score = trial_score(rig, trial, new, clock_slew, phases, reference)
+            if score > 0:
+                return score
+        return score
+
+    return judge
+
+
+def run_constraint(rig, kind):
+    spec = rig.spec
+    outputs = rig.outputs
+    dynamic = "holding" in spec
+    table, brackets, moved = {"rise": [], "fall": []}, {"rise": [], "fall": []}, []
+    trials = 0
+    for sense, new in (("rise", 1), ("fall", 0)):
+        # Liberty names a constraint by the edge of D: setup by the edge that brings new, hold by the one that takes it away
+        edge_name = sense if kind == "setup" else {"rise": "fall", "fall": "rise"}[sense]
+        seed = spec["seed"][kind]
+        for data_slew in spec["data_slews"]:
+            row, spans = [], []
+            for at, clock_slew in enumerate(spec["constraint_clock_slews"]):
+                judge = constraint_judge(rig, kind, new, at, data_slew)
+                phases = widths_at(spec, at, max(spec["reference"][f"{pin}_{sense}"][at] for pin in outputs))
+
+                def passes(offset, stepped):
+                    if stepped and judge(offset) > 0:
+                        return False
+                    return not dynamic or long_phases_hold(
+                        rig, constraint_trials(spec, kind, new, offset, clock_slew, data_slew, phases[0]), new, at,
+                        phases)
+
+                width = spec["width"] + (ramp(clock_slew) + ramp(data_slew)) / 8
+                where = (f"{kind} of D {edge_name} at data slew {data_slew * 1e12:.4g} ps, clock slew "
+                         f"{clock_slew * 1e12:.4g} ps")
+                try:
+                    value, tried = search(judge, seed, width)
+                    span = final_bracket(value, tried)
+                    later, stepped = step_later(value, span, passes)
+                except FlowError as error:
+                    raise rig.failed(f"{where}: {error}") from None
+                trials += len(tried)
+                if stepped:
+                    moved.append(f"{where}: {value * 1e12:.4g} ps moved {stepped} brackets later to "
+                                 f"{later * 1e12:.4g} ps, because Q left its band through a long phase")
+                row.append(later)
+                spans.append(span)
+                seed = value
+            table[edge_name].append(row)
+            brackets[edge_name].append(spans)
+            seed = row[0]
+    return {"table": table, "brackets": brackets, "trials": trials, "moved": moved}
+
+
+# data window
+
+def run_window(rig):
+    """Hold tables that let D through as a pulse from the setup limit of one edge to the hold limit of the other.
+
+    At each grid point D brings a value at its setup limit and takes it
+    away at its hold limit. Where that capture fails, the hold moves later
+    by the hold search's final bracket until it passes. Ramps that overlap
+    make a pulse that falls short of the rail, which is simulated as it is.
+    """
+    spec = rig.spec
+    dynamic = "holding" in spec
+    setup, hold, spans = spec["limits"]["setup"], spec["limits"]["hold"], spec["limits"]["brackets"]
+    table = {edge: [list(row) for row in rows] for edge, rows in hold.items()}
+    moved = []
+    for sense, new in (("rise", 1), ("fall", 0)):
+        leaves = {"rise": "fall", "fall": "rise"}[sense]
+        for row, data_slew in enumerate(spec["data_slews"]):
+            for at, clock_slew in enumerate(spec["constraint_clock_slews"]):
+                reference = {pin: spec["reference"][f"{pin}_{sense}"][at] for pin in rig.outputs}
+                phases = widths_at(spec, at, max(reference.values()))
+                arrive = setup[sense][row][at]
+
+                def passes(leave, stepped):
+                    trial = (1 - new, [(-arrive, new, data_slew), (leave, 1 - new, data_slew)])
+                    if trial_score(rig, trial, new, clock_slew, phases, reference) > 0:
+                        return False
+                    return not dynamic or long_phases_hold(rig, [trial], new, at, phases)
+
+                where = (f"D pulse of {new} at data slew {data_slew * 1e12:.4g} ps, clock slew "
+                         f"{clock_slew * 1e12:.4g} ps")
+                try:
+                    value, stepped = step_later(hold[leaves][row][at], spans[leaves][row][at], passes,
+                                                WINDOW_STEPS)
+                except FlowError as error:
+                    raise rig.failed(f"{where}: {error}") from None
+                if stepped:
+                    moved.append(f"{where}: hold of D {leaves} moved {stepped} brackets later from "
+                                 f"{hold[leaves][row][at] * 1e12:.4g} to {value * 1e12:.4g} ps")
+                table[leaves][row][at] = value
+    return {"table": table, "moved": moved}
+
+
+# holding time with D clear
+
+def holding_phases(spec, phase, length, at):
+    low, high = spec["widths"]["low"][at], spec["widths"]["high"][at]
+    return (low, length, low) if phase == "high" else (low, high, length)
+
+
+def run_holding(rig):
+    """Longest high and low phase through which a dynamic cell keeps each value with D clear of the edges.
+
+    At each constraint clock slew, D takes the value at the fastest slew
+    before the phase that precedes the capture edge and the other value
+    CLEAR after the clock ramp, and the phase that is not stretched lasts
+    its minimum width. The search halves in log space between SHORTEST and
+    LONGEST with the step rule of long holds.
+    """
+    spec = rig.spec
+    fast = spec["fast"]
+    found, bounds = {}, {}
+    for value in (1, 0):
+        for phase in ("high", "low"):
+            lengths, ends = [], []
+            for at, slew in enumerate(spec["constraint_clock_slews"]):
+                short = holding_phases(spec, phase, spec["widths"][phase][at], at)
+                # D leaves once the clock ramp has ended, which a slow clock's half ramp of 2.1 ns makes later than CLEAR
+                leave = ramp(slew) / 2 + CLEAR
+                trial = (1 - value, [(settled_before(spec, slew, short[0]), value, fast), (leave, 1 - value, fast)])
+
+                def holds(length):
+                    phases = holding_phases(spec, phase, length, at)
+                    stimulus, edge, _ = long_cycle(spec, trial[0], trial[1], slew, phases, short)
+                    waves = rig.run(stimulus)
+                    return all(settled_after(waves, output, value, rig.vdd, edge, stimulus.stop)
+                               for output in rig.outputs)
+
+                try:
+                    length, _ = log_search(holds, max(SHORTEST, short[1] if phase == "high" else short[2]), LONGEST,
+                                           HOLDING_STEPS)
+                except FlowError as error:
+                    raise rig.failed(f"holding {value} through a {phase} phase with D clear, clock slew "
+                                     f"{slew * 1e12:.4g} ps: {error}") from None
+                lengths.append(length)
+                ends.append("longer" if length == LONGEST else "")
+            found.setdefault(str(value), {})[phase] = lengths
+            bounds.setdefault(str(value), {})[phase] = ends
+    return {"holding": found, "bounds": bounds}
+
+
+# minimum pulse width
+
+def pulse_score(rig, new, clock_slew, phases, reference):
+    """Score of a capture of new between phases of the given lengths, with D settled before the first of them."""
+    spec = rig.spec
+    stimulus, edge, _ = cycle_stimulus(spec, 1 - new, [(settled_before(spec, clock_slew, phases[0]), new,
+                                                         spec["fast"])], clock_slew, phases)
+    return capture_score(rig, stimulus, edge, dict.fromkeys(rig.outputs, new), reference)
+
+
+def run_pulse(rig):
+    """Narrowest high and low clock pulses, each the wider of those that store a 1 and a 0.
+
+    At each clock slew each pulse is searched with the other phase long.
+    Both widths then step later together, each by its own final bracket,
+    until a capture passes with both phases at their widths and with either
+    one long, so that a clock with both phases at their minimum widths still
+    captures. Neither width is monotonic in the other: a capture of
+    lc_mdfxtp_tspc_2b through an 80 ps high pulse passed after a 150 ps low
+    phase and failed after a 90 ps and a 400 ps one.
+    """
+    spec = rig.spec
+    outputs = rig.outputs
+    table = {"high": [], "low": []}
+    seeds = {(level, new): spec["seed"]["pulse"] for level in (0, 1) for new in (0, 1)}
+    for at, slew in enumerate(spec["constraint_clock_slews"]):
+        references = {new: {pin: spec["reference"][f"{pin}_{'rise' if new else 'fall'}"][at] for pin in outputs}
+                      for new in (1, 0)}
+        judged = high_phase(slew, max(max(reference.values()) for reference in references.values()))
+        # the narrowest pulse is two whole ramps
+        floor = ramp(slew) + 1e-12
+        width = spec["width"] + floor / 4
+
+        def score(new, phases):
+            return pulse_score(rig, new, slew, phases, references[new])
+
+        def narrowest(level):
+            found = []
+            for new in (1, 0):
+
+                def judge(pulse):
+                    return score(new, (judged, pulse, judged) if level else (pulse, judged, judged))
+
+                try:
+                    value, tried = search(judge, max(seeds[level, new], floor + spec["width"]), width, floor=floor)
+                except FlowError as error:
+                    raise rig.failed(f"{'high' if level else 'low'} pulse width storing {new} at clock slew "
+                                     f"{slew * 1e12:.4g} ps: {error}") from None
+                seeds[level, new] = value
+                below = [x for x, result in tried if result > 0 and x < value]
+                found.append((value, value - max(below) if below else width))
+            return max(found)
+
+        def together(low, high, stepped):
+            return all(score(new, phases) <= 0 for phases in ((low, high, judged), (judged, high, judged),
+                                                             (low, judged, judged)) for new in (1, 0))
+
+        (low, low_bracket), (high, high_bracket) = narrowest(0), narrowest(1)
+        try:
+            _, stepped = step_later(0.0, 1.0, lambda steps, stepped: together(low + steps * low_bracket,
+                                                                              high + steps * high_bracket, stepped),
+                                    PULSE_STEPS)
+        except FlowError as error:
+            raise rig.failed(f"pulse widths {low * 1e12:.4g} ps low and {high * 1e12:.4g} ps high at clock slew "
+                             f"{slew * 1e12:.4g} ps, stepped together: {error}") from None
+        table["high"].append(high + stepped * high_bracket)
+        table["low"].append(low + stepped * low_bracket)
+    return {"table": table}
+
+
+# hold from a stored value through long phases, for the hold_level bench
 
 def stored_hold_stimulus(inputs, outputs, value, clock_slew, moves, preset_slew, load):
     """Store value, then capture it again while each D leaves it at its own offset from the clock edge.
@@ -578,126 +1019,11 @@ def stored_hold_movement(rig, value, clock_slew, moves, preset_slew, load):
     """{output: largest distance from the stored value's rail, in parts of VDD} after the capture edge.
 
     The window runs from the capture edge's 50% point to the start of the
-    next rising clock ramp. An output that is off its rail before the
-    capture fails the run, because the figure would then not be a hold's.
-    Where an output ends within HOLD_GUARD of LEVEL, the run is made again
-    at HOLD_FINE_STEP and that one stands.
+    next rising clock ramp.
     """
     stimulus, edge, stored = stored_hold_stimulus(rig.inputs, rig.outputs, value, clock_slew, moves, preset_slew,
                                                   load)
-    for step in (stimulus.max_step, HOLD_FINE_STEP):
-        stimulus.max_step = step
-        waves = rig.run(stimulus)
-        for output in rig.outputs:
-            if abs(waves.at(output, stored) - value * rig.vdd) > LEVEL * rig.vdd:
-                raise rig.failed(f"{output} is not at {value} before the capture edge, so the preset pulse did not "
-                                 f"store it (clock slew {clock_slew * 1e12:.4g} ps)")
-        found = {output: waves.departure(output, value, rig.vdd, edge, stimulus.stop) for output in rig.outputs}
-        if all(abs(level - LEVEL) > HOLD_GUARD for level in found.values()):
-            break
-    return found
-
-
-def run_constraint(rig, kind):
-    spec = rig.spec
-    data = [pin for pin, _ in capture_pairs(spec)]
-    outputs = [output for _, output in capture_pairs(spec)]
-    table = {"rise": [], "fall": []}
-    trials = 0
-    for sense, new in (("rise", 1), ("fall", 0)):
-        # Liberty names a constraint by the edge of D: setup by the edge that brings new, hold by the one that takes it away
-        edge_name = sense if kind == "setup" else {"rise": "fall", "fall": "rise"}[sense]
-        seed = spec["seed"][kind]
-        for data_slew in spec["data_slews"]:
-            row = []
-            for at, clock_slew in enumerate(spec["constraint_clock_slews"]):
-                reference = {pin: spec["reference"][f"{pin}_{sense}"][at] for pin in outputs}
-
-                def judge(offset):
-                    stimulus, edge = constraint_stimulus(rig, kind, new, offset, clock_slew, data_slew,
-                                                         max(reference.values()))
-                    score = capture_score(rig, stimulus, edge, dict.fromkeys(outputs, new), reference)
-                    if kind != "hold" or score > 0:
-                        return score
-
-                    # A TSPC cell that already holds the value can lose it to a D that leaves earlier than
-                    # one that has to be captured from the other value, so a hold passes only from both.
-                    moves = [(pin, data_slew, offset) for pin in data]
-                    held = stored_hold_movement(rig, new, clock_slew, moves, spec["fast"], spec["loads"][0])
-                    return score if max(held.values()) <= LEVEL else math.inf
-
-                width = spec["width"] + (ramp(clock_slew) + ramp(data_slew)) / 8
-                try:
-                    value, tried = search(judge, seed, width)
-                except FlowError as error:
-                    raise rig.failed(f"{kind} of D {edge_name} at data slew {data_slew * 1e12:.4g} ps, clock slew "
-                                     f"{clock_slew * 1e12:.4g} ps: {error}") from None
-                trials += len(tried)
-                row.append(value)
-                seed = value
-            table[edge_name].append(row)
-            seed = row[0]
-    return {"table": table, "trials": trials}
-
-
-# minimum pulse width
-
-def pulse_stimulus(rig, level, new, width, slew, delay):
-    """A capture of new through a clock pulse of this width, high (level 1) or low. Returns (stimulus, edge)."""
-    spec = rig.spec
-    data = [pin for pin, _ in capture_pairs(spec)]
-    clock_ramp, fast = ramp(slew), ramp(spec["fast"])
-    stimulus, free = capture_stimulus(rig, 1 - new)
-    high = high_phase(slew, delay)
-    edge = free + fast + spec["setup_margin"] + clock_ramp / 2
-    if level == 1:
-        stimulus.move(data, free + fast / 2, new, spec["fast"])
-        stimulus.move(["CLK"], edge, 1, slew)
-        stimulus.move(["CLK"], edge + width, 0, slew)
-        stimulus.stop = edge + max(width + clock_ramp / 2, high) + SETTLE_LIGHT
-    else:
-        # a full high phase first, D moves in it once the edge's hold is past, then the low pulse
-        stimulus.move(["CLK"], edge, 1, slew)
-        moved = edge + clock_ramp / 2 + 2 * delay + spec["margin"] + fast / 2
-        stimulus.move(data, moved, new, spec["fast"])
-        first = max(high, moved - edge + fast / 2 + spec["setup_margin"] + clock_ramp / 2)
-        stimulus.move(["CLK"], edge + first, 0, slew)
-        edge += first + width
-        stimulus.move(["CLK"], edge, 1, slew)
-        stimulus.move(["CLK"], edge + high, 0, slew)
-        stimulus.stop = edge + high + clock_ramp / 2 + SETTLE_LIGHT
-    return stimulus, edge
-
-
-def run_pulse(rig):
-    """Narrowest high and low clock pulses, each the wider of those that store a 1 and a 0."""
-    spec = rig.spec
-    outputs = [output for _, output in capture_pairs(spec)]
-    table = {"high": [], "low": []}
-    for sense, level in (("high", 1), ("low", 0)):
-        seeds = dict.fromkeys((0, 1), spec["seed"]["pulse"])
-        for at, slew in enumerate(spec["constraint_clock_slews"]):
-            # the narrowest pulse is two whole ramps
-            floor = ramp(slew) + 1e-12
-            widths = []
-            for new in (1, 0):
-                edge_name = "rise" if new else "fall"
-                reference = {pin: spec["reference"][f"{pin}_{edge_name}"][at] for pin in outputs}
-
-                def judge(width):
-                    stimulus, edge = pulse_stimulus(rig, level, new, width, slew, max(reference.values()))
-                    return capture_score(rig, stimulus, edge, dict.fromkeys(outputs, new), reference)
-
-                try:
-                    value, _ = search(judge, max(seeds[new], floor + spec["width"]), spec["width"] + floor / 4,
-                                      floor=floor)
-                except FlowError as error:
-                    raise rig.failed(f"{sense} pulse width storing {new} at clock slew {slew * 1e12:.4g} ps: "
-                                     f"{error}") from None
-                seeds[new] = value
-                widths.append(value)
-            table[sense].append(max(widths))
-    return {"table": table}
+    return held_movement(rig, stimulus, edge, stored, value)
 
 
 # pin capacitance, internal energy of the inputs, leakage
@@ -898,7 +1224,8 @@ def bit_list(value, bits):
 
 
 RUNNERS = {"slew_limit": run_slew_limit, "delay": run_delay, "setup": lambda rig: run_constraint(rig, "setup"),
-           "hold": lambda rig: run_constraint(rig, "hold"), "pulse": run_pulse, "power": run_power}
+           "hold": lambda rig: run_constraint(rig, "hold"), "pulse": run_pulse, "power": run_power,
+           "holding": run_holding, "window": run_window}
 
 
 def run_job(folder):
@@ -951,8 +1278,16 @@ def plan(cells, corners, char=CHAR):
         for corner in corners:
             delay = Job(name, corner, "delay", central, [job.name for job in limits], char)
             power = Job(name, corner, "power", central, [job.name for job in limits], char)
-            jobs += [delay, power]
-            jobs += [Job(name, corner, group, central, [delay.name], char) for group in ("setup", "hold", "pulse")]
+            # pulse widths first, so that setup and hold see the published phases around their edge
+            pulse = Job(name, corner, "pulse", central, [delay.name], char)
+            jobs += [delay, power, pulse]
+            needs = [delay.name, pulse.name]
+            if cell["storage"] == "dynamic":
+                holding = Job(name, corner, "holding", central, [delay.name, pulse.name], char)
+                jobs.append(holding)
+                needs.append(holding.name)
+            limits = [Job(name, corner, group, central, needs, char) for group in ("setup", "hold")]
+            jobs += limits + [Job(name, corner, "window", central, needs + [job.name for job in limits], char)]
     return jobs
 
 
@@ -1023,10 +1358,20 @@ def job_spec(job, cells, corners, kit, netlists, char=CHAR):
     if job.group == "slew_limit":
         return spec
     clock_slews, max_transition, _ = clock_axis(job.cell, cells, corners, spec["slews"], char)
+    folder = Path(char) / job.cell / job.corner.name
     delay = None
-    if job.group in ("setup", "hold", "pulse"):
-        delay = read_result(Path(char) / job.cell / job.corner.name / "delay")["values"]["points"]
-    return table_spec(spec, clock_slews, max_transition, delay)
+    if job.group in CONSTRAINT_GROUPS + ("holding",):
+        delay = read_result(folder / "delay")["values"]["points"]
+    spec = table_spec(spec, clock_slews, max_transition, delay)
+    if job.group in ("setup", "hold", "window", "holding"):
+        spec["widths"] = read_result(folder / "pulse")["values"]["table"]
+    if job.group in ("setup", "hold", "window") and cells[job.cell]["storage"] == "dynamic":
+        spec["holding"] = read_result(folder / "holding")["values"]["holding"]
+    if job.group == "window":
+        found = {kind: read_result(folder / kind)["values"] for kind in ("setup", "hold")}
+        spec["limits"] = {"setup": found["setup"]["table"], "hold": found["hold"]["table"],
+                          "brackets": found["hold"]["brackets"]}
+    return spec
 
 
 

@@ -469,6 +469,7 @@ class Sheet:
     clock_slew: float = 0.0
     power: list = field(default_factory=list)
     clock_rate: tuple = ()
+    together: dict = field(default_factory=dict)
     retention: list = field(default_factory=list)
     etspc: list | None = None
     runs: list = field(default_factory=list)
@@ -550,25 +551,25 @@ def collect(name, entry, sources, commit):
                            {corner: log.greatest(f"{name}_error_pct", parts) for corner, log in logs.items()},
                            "%", RUN_SIGNOFF))
 
-    # clock rate or retention
+    # captures with the limits together, then clock rate or retention
+    for corner, log in bench_logs(sources, "min_clock", CORNERS).items():
+        lost = log[f"{name}_lost_cases"]
+        if lost < 0 or lost != int(lost):
+            raise FlowError(f"{log.path}: figure {name}_lost_cases is {lost:g}, not a count")
+        sheet.together[corner] = int(lost)
     if sheet.dynamic:
         log = BenchLog(sources.bench_log("min_clock", SLOW), "min_clock")
         parts = [f"{name}_{SLOW}_mhz", f"{name}_{SLOW}_clear_mhz", f"{name}_{corner_name(*HOT)}_mhz"]
         for part in parts:
             positive(log[part], f"{log.path}: {part}")
-        counts = {}
-        for where in (SLOW, corner_name(*HOT)):
-            lost = log[f"{name}_{where}_lost_cases"]
-            if lost < 0 or lost != int(lost):
-                raise FlowError(f"{log.path}: figure {name}_{where}_lost_cases is {lost:g}, not a count")
-            counts[where] = int(lost)
         # a rate from a case lost through the shortest phase is no rate; with D clear one must be found
-        if counts[corner_name(*HOT)]:
+        if log[parts[2]] >= rate_mhz(SHORTEST):
             raise FlowError(f"{log.path}: {name} loses its state with D clear of the edge through the shortest phase "
                             f"at {corner_name(*HOT)}, so no clock rate can be advised")
-        if not counts[SLOW] and log[parts[0]] >= rate_mhz(SHORTEST):
-            raise FlowError(f"{log.path}: figure {parts[0]} is the rate of the shortest phase, but no case is lost")
-        sheet.clock_rate = (*(log[part] for part in parts), log.greatest(f"{name}_mhz", parts), counts[SLOW])
+        if log[parts[0]] >= rate_mhz(SHORTEST) and not sheet.together[SLOW]:
+            raise FlowError(f"{log.path}: figure {parts[0]} is the rate of the shortest phase, but no capture is "
+                            f"lost with the limits together")
+        sheet.clock_rate = (*(log[part] for part in parts), log.greatest(f"{name}_mhz", parts))
     else:
         logs = bench_logs(sources, "retention", CORNERS)
         output = "Q" if len(pairs) == 1 else "every Q"
@@ -706,22 +707,34 @@ def markdown(sheet):
               f"capacitance is the charge of each clock edge over VDD, the mean of the two D values.", "",
               *corner_table(sheet.power), ""]
 
+    # limits together
+    lost = sum(sheet.together.values())
+    counts = " and ".join(f"{count} at {corner}" for corner, count in sheet.together.items())
+    lines += ["## Limits together", "",
+              "The min_clock bench tries every point of the constraint grid with D arriving at the published setup "
+              "limit, with D leaving at the published hold limit, and with D as a pulse from the one to the other, "
+              "for a 0 and a 1, with the clock phases before and after the capture edge at their minimum widths "
+              "and then one of the phases after it stretched. A capture is lost when Q leaves its band within "
+              f"half the time for which the cell holds the same state with D clear. Captures lost (run {RUN_SIGNOFF}): "
+              f"{counts}.", ""]
+    if lost:
+        lines += ["Do not rely on the setup, hold and pulse width limits together: a block that meets each of "
+                  "them can still store a wrong value in this cell.", ""]
+
     # clock rate or retention
     if sheet.dynamic:
-        own, clear, hot, lowest, lost = sheet.clock_rate
+        own, clear, hot, lowest = sheet.clock_rate
         process, vdd, temperature = HOT
         gap = plain(CLEAR * 1e9)
         if lost:
-            advice = (f"With D and CLK at their published limits together the cell loses a stored value even "
-                      f"through a {plain(SHORTEST * 1e9)} ns phase ({lost} of the bench's cases at {slow.corner}), "
-                      f"so do not rely on the setup, hold and pulse width limits together. With D {gap} ns clear "
-                      f"of the clock edge, run the clock at {show(max(clear, hot), 3)} MHz or faster.")
-            limited = f"none: a stored value is lost through a {plain(SHORTEST * 1e9)} ns phase"
+            advice = (f"The published limits do not hold together (see above), so with D {gap} ns clear of the clock "
+                      f"edge, run the clock at {show(max(clear, hot), 3)} MHz or faster.")
         else:
             advice = (f"The stored charge leaks away while the clock stands still, so run the clock at "
                       f"{show(lowest, 3)} MHz or faster, and let no phase last longer than "
                       f"{show(1e3 / (2 * lowest))} ns.")
-            limited = show(own, 3)
+        limited = f"none: a stored value is lost through a {plain(SHORTEST * 1e9)} ns phase" \
+            if own >= rate_mhz(SHORTEST) else show(own, 3)
         lines += ["## Minimum clock rate", "", advice, "",
                   "The min_clock bench stretches one clock phase at a time, with the other at its minimum pulse "
                   "width, and finds the longest phase through which the cell keeps a 0 and a 1. The rate is that "

@@ -1,6 +1,5 @@
 """Level of Q when D leaves at the published hold limit."""
 
-import math
 import sys
 import time
 from dataclasses import dataclass
@@ -8,15 +7,12 @@ from dataclasses import dataclass
 from lean_clock.bench import BenchError, cell_pins, command, figure, open_rig, pool_map, run, say, worst
 from lean_clock.cells import pin_pairs
 from lean_clock.characterise import CONSTRAINT_STEP, HOLD_FINE_STEP, kit_axes, stored_hold_movement
+from lean_clock.lib_tables import POINTS, TABLES, hold_table, max_transition, one_attribute
 from lean_clock.template import kit_root
 from lean_clock.verilog import read_library
 
 BENCH = "hold_level"
 NS = 1e-9
-AXES = ("constrained_pin_transition", "related_pin_transition")
-POINTS = 3
-# Liberty names a hold by the edge of D: a rising D takes a stored 0 away, a falling D a stored 1
-TABLES = {0: "rise_constraint", 1: "fall_constraint"}
 
 
 @dataclass(frozen=True)
@@ -25,85 +21,6 @@ class Point:
     value: int
     clock_slew: float
     moves: tuple
-
-
-# published hold tables
-
-def number(text, where):
-    try:
-        value = float(str(text).strip('"'))
-    except ValueError:
-        raise BenchError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{where}: '{text}' is not a number")
-    return value
-
-
-def one_attribute(group, name, where):
-    found = group.get_attributes(name)
-    if len(found) > 1:
-        raise BenchError(f"{where}: {len(found)} {name} attributes, expected one")
-    return found[0] if found else None
-
-
-def array(group, name, where):
-    try:
-        return group.get_array(name)
-    except (ValueError, TypeError, AttributeError) as error:
-        raise BenchError(f"{where}: {name} cannot be read: {error}") from None
-
-
-def axis(table, template, name, where):
-    """An index of a hold table, its own or else its template's, in ns."""
-    owner = table if table.get_attributes(name) else template
-    if not owner.get_attributes(name):
-        raise BenchError(f"{where}: no {name}")
-    values = array(owner, name, where).reshape(-1)
-    if values.size != POINTS or not all(math.isfinite(value) for value in values):
-        raise BenchError(f"{where}: {name} holds {values.size} readable points, expected {POINTS}")
-    if list(values) != sorted(values) or len(set(values)) != POINTS:
-        raise BenchError(f"{where}: {name} does not rise")
-    return [float(value) for value in values]
-
-
-def hold_table(library, arc, value, where):
-    """(data slews, clock slews, limits by data slew and clock slew) of the hold of one stored value, in ns."""
-    name = TABLES[value]
-    where = f"{where} hold_rising {name}"
-    tables = arc.get_groups(name)
-    if len(tables) != 1:
-        raise BenchError(f"{where}: {len(tables)} tables, expected one")
-    table = tables[0]
-    template_name = str(table.args[0]) if table.args else ""
-    templates = [group for group in library.get_groups("lu_table_template") if str(group.args[0]) == template_name]
-    if len(templates) != 1:
-        raise BenchError(f"{where}: {len(templates)} lu_table_template {template_name or '(unnamed)'}, expected one")
-    template = templates[0]
-    variables = tuple(str(template.get(f"variable_{at}")).strip('"') for at in (1, 2))
-    if variables != AXES:
-        raise BenchError(f"{where}: template {template_name} has variables {', '.join(variables)}, expected "
-                         f"{', '.join(AXES)}")
-    data_slews = axis(table, template, "index_1", where)
-    clock_slews = axis(table, template, "index_2", where)
-    if not table.get_attributes("values"):
-        raise BenchError(f"{where}: no values")
-    limits = array(table, "values", where)
-    if limits.shape != (POINTS, POINTS):
-        raise BenchError(f"{where}: values are {' x '.join(map(str, limits.shape))}, expected {POINTS} x {POINTS}")
-    if not all(math.isfinite(limit) for limit in limits.reshape(-1)):
-        raise BenchError(f"{where}: values hold an entry that is not a number")
-    return data_slews, clock_slews, limits.tolist()
-
-
-def max_transition(library, clock, where):
-    """CLK's own max_transition, else the library's default, in ns."""
-    own = one_attribute(clock, "max_transition", f"{where} CLK")
-    if own is not None:
-        return number(own, f"{where} CLK max_transition")
-    default = one_attribute(library, "default_max_transition", where)
-    if default is None:
-        raise BenchError(f"{where} CLK: no max_transition and no default_max_transition")
-    return number(default, f"{where} default_max_transition")
 
 
 def hold_points(lib, cell, pins):

@@ -77,7 +77,7 @@ class CellResults:
         folder = Path(char) / cell / corner
         self.delay = values(folder / "delay", "points")
         self.setup = values(folder / "setup", "table")
-        self.hold = values(folder / "hold", "table")
+        self.hold = values(folder / "window", "table")
         self.pulse = values(folder / "pulse", "table")
         self.power = values(folder / "power")
         self.axis = read_axis(Path(char) / cell)

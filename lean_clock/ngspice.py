@@ -11,6 +11,8 @@ import numpy as np
 from lean_clock import FlowError
 
 MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
+# ngspice 45 cuts a command of about 1020 characters and runs the rest without a word
+COMMAND_LIMIT = 1000
 OSDI = "libs.tech/ngspice/osdi"
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 ERROR = re.compile(r"\berror\b|aborted|timestep too small|singular matrix|could not find|"
@@ -90,6 +92,9 @@ class Session:
             log.write("\n".join(self.lines[since:]) + "\n")
 
     def command(self, text):
+        if len(text) > COMMAND_LIMIT:
+            raise SimulationError(f"{self.where}: a command of {len(text)} characters, where ngspice cuts one of "
+                                  f"about 1020 without a word: '{text[:60]}'")
         since = len(self.lines)
         self.lines.append(f"> {text}")
         code = self.lib.ngSpice_Command(text.encode())
@@ -131,8 +136,20 @@ class Session:
         return names
 
     def alter_pwl(self, source, points):
-        values = " ".join(f"{time:.6e} {volts:.6g}" for time, volts in points)
-        self.command(f"alter @{source}[pwl] = [ {values} ]")
+        """Give a PWL source new points, with times to a femtosecond after a long hold.
+
+        A list too long for one command is built one element at a time in a
+        vector, which the source then takes.
+        """
+        numbers = [number for time, volts in points for number in (f"{time:.12e}", f"{volts:.6g}")]
+        text = f"alter @{source}[pwl] = [ {' '.join(numbers)} ]"
+        if len(text) <= COMMAND_LIMIT:
+            self.command(text)
+            return
+        self.command(f"let pwl_points = vector({len(numbers)})")
+        for at, number in enumerate(numbers):
+            self.command(f"let pwl_points[{at}] = {number}")
+        self.command(f"alter @{source}[pwl] = pwl_points")
 
     def tran(self, stop, max_step, vectors, method=None):
         """Run a transient a little beyond stop and return {name: array}, with 'time' among them.

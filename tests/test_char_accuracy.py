@@ -42,14 +42,14 @@ else:
     table = json.loads((folder / group / "result.json").read_text())["values"]["table"]
     clock, reference = spec["constraint_clock_slews"][0], {"Q": spec["reference"]["Q_rise"][0]}
     if group == "pulse":
+        # the high pulse after a long low phase, as the search has it
         published = table["high"][0]
-        judge = lambda width: c.capture_score(rig, *c.pulse_stimulus(rig, 1, 1, width, clock, reference["Q"]),
-                                              {"Q": 1}, reference)
+        judged = c.high_phase(clock, reference["Q"])
+        judge = lambda width: c.pulse_score(rig, 1, clock, (judged, width, judged), reference)
     else:
         # the setup of a rising D stores a 1; the hold of a falling D is the latest a stored 1 may leave
         published = table["rise"][0][0] if group == "setup" else table["fall"][0][0]
-        judge = lambda offset: c.capture_score(rig, *c.constraint_stimulus(rig, group, 1, offset, clock,
-                                               spec["data_slews"][0], reference["Q"]), {"Q": 1}, reference)
+        judge = c.constraint_judge(rig, group, 1, 0, spec["data_slews"][0])
     found = {group: c.search(judge, published, 10e-12, steps=12)[0]}
 print(json.dumps(found))
 '''

@@ -11,10 +11,12 @@ import pytest
 
 from lean_clock import FlowError
 from lean_clock.bench import pool_map
-from lean_clock.characterise import (CONSTRAINT_STEP, EXTRACTED, HOLD_FINE_STEP, HOLD_GUARD, LEVEL, Corner, Rig,
-                                     Stimulus, Waves, base_spec, capture_score, clock_axis, constraint_stimulus,
-                                     crossing, cut_axis, energy, kit_axes, plan, ramp, read_corners, slew_corners,
-                                     stored_hold_movement, stored_hold_stimulus, table_spec)
+from lean_clock.characterise import (CONSTRAINT_STEP, EXTRACTED, HOLD_FINE_STEP, HOLD_GUARD, LATER_STEPS, LEVEL,
+                                     Corner, Rig, Stimulus, Waves, base_spec, capture_score, clock_axis,
+                                     constraint_trials, crossing, cut_axis, cycle_stimulus, energy, final_bracket,
+                                     high_phase, kit_axes, long_phase_lengths, plan, ramp, read_corners,
+                                     slew_corners, step_later, stored_hold_movement, stored_hold_stimulus,
+                                     table_spec, trial_score)
 from lean_clock.template import kit_root
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -118,11 +120,15 @@ def test_plan_orders_jobs():
     jobs = plan({"dyn": DYNAMIC, "sta": STATIC | {"order": "second"}}, read_corners())
     names = [job.name for job in jobs]
     print(f"  {len(jobs)} jobs")
-    assert len([name for name in names if name.startswith("dyn/")]) == 6 + 2 * 5
-    assert len([name for name in names if name.startswith("sta/")]) == 2 * 5
-    delay = next(job for job in jobs if job.name == "dyn/tt/delay")
-    setup = next(job for job in jobs if job.name == "dyn/tt/setup")
-    assert len(delay.needs) == 6 and setup.needs == ["dyn/tt/delay"]
+    assert len([name for name in names if name.startswith("dyn/")]) == 6 + 2 * 7
+    assert len([name for name in names if name.startswith("sta/")]) == 2 * 6
+    found = {job.name: job.needs for job in jobs}
+    assert len(found["dyn/tt/delay"]) == 6 and found["dyn/tt/pulse"] == ["dyn/tt/delay"]
+
+    # pulse widths before setup and hold, and the data window after both
+    assert found["dyn/tt/setup"] == found["dyn/tt/hold"] == ["dyn/tt/delay", "dyn/tt/pulse", "dyn/tt/holding"]
+    assert found["sta/ss/setup"] == ["sta/ss/delay", "sta/ss/pulse"] and "sta/ss/holding" not in found
+    assert found["dyn/ss/window"] == ["dyn/ss/delay", "dyn/ss/pulse", "dyn/ss/holding", "dyn/ss/setup", "dyn/ss/hold"]
     assert not next(job for job in jobs if job.cell == "sta").central
     print("checking that a cell with no order fails")
     with pytest.raises(FlowError, match="needs order"):
@@ -160,9 +166,10 @@ class FakeRig:
     """Returns one made-up output wave in place of a simulation."""
 
     def __init__(self, volts):
-        self.vdd, self.spec, self.volts = 1.2, {"fast": 18.6e-12}, volts
+        self.vdd, self.spec, self.volts, self.max_step, self.steps = 1.2, {"fast": 18.6e-12}, volts, CONSTRAINT_STEP, []
 
     def run(self, stimulus):
+        self.steps.append(stimulus.max_step)
         time = np.linspace(0, stimulus.stop, 2001)
         return Waves(time, {"Q": self.volts(time)}, {})
 
@@ -197,6 +204,25 @@ def test_capture_of_a_0_needs_q_within_10_percent_of_its_rail(rest, passes):
     score = capture_score(FakeRig(lambda time: 1.2 - fall(time)), stimulus, 1e-9, {"Q": 0}, {"Q": 100e-12})
     print(f"  Q falling and then resting at {rest / 1.2:.1%} of VDD: score {score}")
     assert math.isfinite(score) == passes
+
+
+@pytest.mark.parametrize("rest, again", [(1 - LEVEL + HOLD_GUARD + 5e-4, False), (1 - LEVEL + HOLD_GUARD - 5e-4, True),
+                                         (1 - LEVEL - HOLD_GUARD + 5e-4, True), (1 - LEVEL - HOLD_GUARD - 5e-4, False)])
+def test_capture_level_near_the_limit_is_taken_again_at_the_fine_step(rest, again):
+    rig = FakeRig(edge_wave(1.1e-9, 1.2 * rest))
+    capture_score(rig, Stimulus({}, stop=3e-9), 1e-9, {"Q": 1}, {"Q": 100e-12})
+    print(f"  Q resting at {rest:.2%} of VDD: runs at {[step * 1e12 for step in rig.steps]} ps")
+    assert rig.steps == ([CONSTRAINT_STEP, HOLD_FINE_STEP] if again else [CONSTRAINT_STEP])
+
+
+@pytest.mark.parametrize("peak, again", [(1 - LEVEL / 2 - HOLD_GUARD + 5e-4, True), (1 - LEVEL / 2 - HOLD_GUARD - 5e-4, False),
+                                         (1 - LEVEL / 2 + HOLD_GUARD - 5e-4, True), (1 - LEVEL / 2 + HOLD_GUARD + 5e-4, False)])
+def test_capture_that_barely_reaches_its_rail_is_taken_again_at_the_fine_step(peak, again):
+    rig = FakeRig(lambda time: np.interp(time, [0, 1.09e-9, 1.11e-9], [0, 0, 1.2 * peak]))
+    score = capture_score(rig, Stimulus({}, stop=3e-9), 1e-9, {"Q": 1}, {"Q": 100e-12})
+    print(f"  Q rising to {peak:.2%} of VDD: runs at {[step * 1e12 for step in rig.steps]} ps, score {score}")
+    assert rig.steps == ([CONSTRAINT_STEP, HOLD_FINE_STEP] if again else [CONSTRAINT_STEP])
+    assert math.isfinite(score) == (peak >= 1 - LEVEL / 2)
 
 
 def test_capture_score_without_an_edge_fails():
@@ -327,11 +353,13 @@ P1_CELL = "lc_dfxtp_tspc_1"
 P1_CORNER = Corner("ff_1p32v_125c", "ff", 1.32, 125.0)
 P1_CLOCK_SLEW = 300e-12
 P1_LOAD = 5e-15
+P1_PHASE = 1e-9
 
 
 def p1_hold_score(rig, offset, reference):
-    """The hold search's own capture of a 0, with D rising offset after the clock edge."""
-    stimulus, edge = constraint_stimulus(rig, "hold", 0, offset, P1_CLOCK_SLEW, rig.spec["fast"], reference)
+    """The hold search's own capture of a 0, with D rising offset after the clock edge and 1 ns phases."""
+    before, moves = constraint_trials(rig.spec, "hold", 0, offset, P1_CLOCK_SLEW, rig.spec["fast"], P1_PHASE)[0]
+    stimulus, edge, _ = cycle_stimulus(rig.spec, before, moves, P1_CLOCK_SLEW, (P1_PHASE,) * 3)
     stimulus.loads = {"Q": P1_LOAD}
     return capture_score(rig, stimulus, edge, {"Q": 0}, {"Q": reference})
 
@@ -342,7 +370,8 @@ def p1_case(folder):
     rig = Rig(spec | {"max_step": CONSTRAINT_STEP}, folder)
 
     # clock-to-Q with D clear of the edge, as the delay table gives the hold search its reference
-    stimulus, edge = constraint_stimulus(rig, "hold", 0, 0.5e-9, P1_CLOCK_SLEW, spec["fast"], 150e-12)
+    before, moves = constraint_trials(spec, "hold", 0, 0.5e-9, P1_CLOCK_SLEW, spec["fast"], P1_PHASE)[0]
+    stimulus, edge, _ = cycle_stimulus(spec, before, moves, P1_CLOCK_SLEW, (P1_PHASE,) * 3)
     stimulus.loads = {"Q": P1_LOAD}
     waves = rig.run(stimulus)
     reference = crossing(waves.time, waves.volts["Q"], 0.5 * rig.vdd, False, edge) - edge
@@ -388,3 +417,142 @@ def test_b31_hold_on_its_cliff_fails_at_the_fine_step(tmp_path):
           f"in {runs} runs")
     assert runs == 2
     assert found > LEVEL
+
+
+# the B21 stimulus: D rising at its setup limit and CLK high only for its minimum pulse width
+
+B21_SETUP = 41.5e-12
+B21_HIGH = 72.6e-12
+B21_LOW_BEFORE = 1e-9
+B21_FAST = 18.6e-12
+
+
+def b21_spec():
+    spec = base_spec(P1_CELL, ONE_BIT, TT, "setup", KIT, EXTRACTED / f"{P1_CELL}.spice")
+    return spec | {"loads": [1e-15] + spec["loads"][1:]}
+
+
+def b21_trial(spec):
+    """(stimulus, edge) of the setup trial of a rising D at the B21 point, and its phases."""
+    before, moves = constraint_trials(spec, "setup", 1, B21_SETUP, B21_FAST, B21_FAST, B21_LOW_BEFORE)[0]
+    phases = (B21_LOW_BEFORE, B21_HIGH, high_phase(B21_FAST, 150e-12))
+    return before, moves, phases
+
+
+class B21Rig:
+    """Q rises 100 ps after the capture edge and rests at rest * VDD from the falling edge on."""
+
+    def __init__(self, rest):
+        self.spec, self.outputs, self.vdd, self.rest, self.max_step = b21_spec(), ["Q"], 1.2, rest, CONSTRAINT_STEP
+
+    def run(self, stimulus):
+        clock = stimulus.pwl("CLK", self.vdd)
+        edge, fall = clock[5][0] + ramp(B21_FAST) / 2, clock[7][0] + ramp(B21_FAST) / 2
+        time = np.linspace(0, stimulus.stop, 20001)
+        volts = np.interp(time, [0, edge + 90e-12, edge + 110e-12, fall, fall + 50e-12],
+                          [0, 0, self.vdd, self.vdd, self.rest * self.vdd])
+        return Waves(time, {"Q": volts}, {})
+
+
+@pytest.mark.parametrize("rest, passes", [(0.901, True), (0.899, False)])
+def test_b21_setup_criterion_on_made_up_waves(rest, passes):
+    rig = B21Rig(rest)
+    before, moves, phases = b21_trial(rig.spec)
+    score = trial_score(rig, (before, moves), 1, B21_FAST, phases, {"Q": 100e-12})
+    print(f"  Q resting at {rest:.1%} of VDD after a {B21_HIGH * 1e12:.1f} ps high phase: score {score}")
+    assert (score <= 0) == passes
+
+
+def b21_case(folder):
+    """Score and Q's lowest level after the falling edge of the B21 setup trial on the extracted cell."""
+    spec = b21_spec()
+    rig = Rig(spec | {"max_step": CONSTRAINT_STEP}, folder)
+    before, moves, phases = b21_trial(spec)
+    stimulus, edge, _ = cycle_stimulus(spec, before, moves, B21_FAST, phases)
+    waves = rig.run(stimulus)
+    after = waves.time >= edge + B21_HIGH + ramp(B21_FAST)
+    lowest = float(waves.volts["Q"][after].min()) / rig.vdd
+    return trial_score(rig, (before, moves), 1, B21_FAST, phases, {"Q": 100e-12}), lowest
+
+
+def test_b21_stimulus_is_a_setup_violation(tmp_path):
+    assert (EXTRACTED / f"{P1_CELL}.spice").is_file(), "build/extracted not built; run make first"
+    score, lowest = pool_map(b21_case, [(tmp_path,)])[0]
+    print(f"{P1_CELL} at tt, D rising {B21_SETUP * 1e12:.1f} ps before the edge, CLK high {B21_HIGH * 1e12:.1f} ps, "
+          f"1 fF: Q at {lowest:.1%} of VDD in the low phase after, score {score}")
+    assert lowest < 1 - LEVEL
+    assert score > 0
+
+
+# clipped D pulses, final brackets and the step to a later limit
+
+def test_pulse_shorter_than_its_ramps_is_clipped():
+    stimulus = Stimulus({"D": 0}, clip=("D",))
+    stimulus.move(["D"], 1e-9, 1, 18.6e-12)
+    stimulus.move(["D"], 1e-9 + 7.7e-12, 0, 18.6e-12)
+    points = stimulus.pwl("D", 1.2)
+    print(f"  7.7 ps between 50% points: {points}")
+
+    # the lines cross halfway, 7.7 ps over a 31 ps ramp above the middle
+    assert points[2][0] == pytest.approx(1e-9 + 7.7e-12 / 2)
+    assert points[2][1] == pytest.approx(1.2 * (0.5 + 7.7e-12 / 2 / ramp(18.6e-12)))
+    assert points[-1] == pytest.approx((1e-9 + 7.7e-12 + ramp(18.6e-12) / 2, 0))
+    assert all(later[0] > earlier[0] for earlier, later in zip(points, points[1:]))
+
+
+@pytest.mark.parametrize("apart, pulse", [(-ramp(18.6e-12) + 1e-13, True), (-ramp(18.6e-12) - 1e-13, False)])
+def test_pulse_turned_back_before_it_starts_leaves_nothing(apart, pulse):
+    stimulus = Stimulus({"D": 0}, clip=("D",))
+    stimulus.move(["D"], 1e-9, 1, 18.6e-12)
+    stimulus.move(["D"], 1e-9 + apart, 0, 18.6e-12)
+    points = stimulus.pwl("D", 1.2)
+    print(f"  {apart * 1e12:.2f} ps apart: {len(points)} points, highest {max(volts for _, volts in points):.4f} V")
+    assert (max(volts for _, volts in points) > 0) == pulse
+
+
+def test_final_bracket():
+    tried = [(50e-12, -0.1), (110e-12, -0.1), (20e-12, 1.0), (35e-12, 0.2), (42.5e-12, -0.05)]
+    assert final_bracket(42.5e-12, tried) == pytest.approx(7.5e-12)
+    # the order of the trials does not matter
+    assert final_bracket(42.5e-12, tried[::-1]) == pytest.approx(7.5e-12)
+    with pytest.raises(FlowError, match="no failure below"):
+        final_bracket(20e-12, [(20e-12, -1.0), (30e-12, -1.0)])
+
+
+@pytest.mark.parametrize("needed", [0, 3, LATER_STEPS])
+def test_step_later_stops_at_the_first_pass(needed):
+    tried = []
+
+    def passes(value, stepped):
+        tried.append(stepped)
+        return stepped >= needed
+
+    value, stepped = step_later(10e-12, 5e-12, passes)
+    assert stepped == needed and value == pytest.approx(10e-12 + needed * 5e-12) and tried == list(range(needed + 1))
+
+
+def test_step_later_gives_up_after_its_count():
+    with pytest.raises(FlowError, match=f"still failing {LATER_STEPS} brackets"):
+        step_later(10e-12, 5e-12, lambda value, stepped: stepped > LATER_STEPS)
+
+
+def test_long_phases_last_half_the_holding_time():
+    spec = {"holding": {"1": {"high": [20e-6, 18e-6, 4e-6], "low": [26e-6, 25e-6, 24e-6]},
+                        "0": {"high": [0.5e-3, 0.4e-3, 0.1e-3], "low": [1e-3, 1e-3, 1e-3]}}}
+    phases = (90e-12, 80e-12, 700e-12)
+    assert long_phase_lengths(spec, 1, phases, 0) == [(90e-12, 10e-6, 90e-12), (90e-12, 80e-12, 13e-6)]
+    assert long_phase_lengths(spec, 0, phases, 0) == [(90e-12, 0.25e-3, 90e-12), (90e-12, 80e-12, 0.5e-3)]
+    # each clock slew takes its own holding time
+    assert long_phase_lengths(spec, 0, phases, 2) == [(90e-12, 0.05e-3, 90e-12), (90e-12, 80e-12, 0.5e-3)]
+    with pytest.raises(KeyError):
+        long_phase_lengths({"holding": {"1": spec["holding"]["1"]}}, 0, phases, 0)
+    with pytest.raises(IndexError):
+        long_phase_lengths(spec, 1, phases, 3)
+
+
+def test_a_clock_ramp_is_never_clipped():
+    stimulus = Stimulus({"CLK": 0, "D": 0}, clip=("D",))
+    stimulus.move(["CLK"], 1e-9, 1, 600e-12)
+    stimulus.move(["CLK"], 1.5e-9, 0, 600e-12)
+    with pytest.raises(FlowError, match="overlap"):
+        stimulus.pwl("CLK", 1.2)

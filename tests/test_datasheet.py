@@ -168,8 +168,10 @@ def test_benches_that_do_not_apply_are_not_read(case):
     page(case, DYNAMIC)
     shutil.copytree(CASES / "signoff" / "spec" / "retention", spec / "retention")
     named_as_signoff(spec / "retention")
+
+    # min_clock counts the static cell's captures with the limits together too
     shutil.rmtree(spec / "min_clock")
-    page(case, STATIC)
+    expect_error(case, STATIC, "min_clock log not found", spec / "min_clock" / "tt" / "command.log")
 
 
 def test_rule_report_is_optional(case):
@@ -253,7 +255,7 @@ def test_missing_log_fails(case):
 def test_failed_bench_is_missing(case):
     path = log_of(case, "min_clock", "ss")
     shutil.copy(CASES / "min_clock_failed.txt", path)
-    error = expect_error(case, DYNAMIC, "no figure lc_dfxtp_tspc_1_ss_mhz", path)
+    error = expect_error(case, DYNAMIC, "no figure lc_dfxtp_tspc_1_lost_cases", path)
     assert "FAILED lc_dfxtp_tspc_1 at ss" in str(error)
 
 
@@ -326,12 +328,16 @@ def test_liberty_function_must_match(case):
 # Minimum clock rate
 
 def test_lost_state_page(case):
-    # min_clock ss: lc_dfxtp_tspc_1 loses a 1 in 2 cases at the limits; clear 0.237507 MHz, ff 1.32 V 125 C 7.29876 MHz
-    text = section(page(case, DYNAMIC), "Minimum clock rate")
+    # min_clock: lc_dfxtp_tspc_1 loses 1 capture at tt and 2 at ss with the limits together, and a 1 through 0.5 ns at
+    # ss with D at its limits; clear 0.237507 MHz, ff 1.32 V 125 C 7.29876 MHz
+    text = page(case, DYNAMIC)
+    together = section(text, "Limits together")
+    assert "Captures lost (run signoff): 1 at tt and 2 at ss." in together
+    assert "Do not rely on the setup, hold and pulse width limits together" in together
+    text = section(text, "Minimum clock rate")
     assert rate_column(text) == ["none: a stored value is lost through a 0.5 ns phase", "0.238", "7.30", "7.30"]
     assert "lowest safe rate with D clear of the clock edge" in text and "1000" not in text
-    assert "(2 of the bench's cases at ss)" in text
-    assert "With D 0.5 ns clear of the clock edge, run the clock at 7.30 MHz or faster." in text
+    assert "with D 0.5 ns clear of the clock edge, run the clock at 7.30 MHz or faster." in text
     assert "longer than" not in text
 
     # the advice follows the higher of the clear rates
@@ -340,30 +346,62 @@ def test_lost_state_page(case):
     assert "run the clock at 12.5 MHz or faster" in text
 
 
+def limits_together(case, tt, ss):
+    set_figure(case, "min_clock", "tt", f"{DYNAMIC}_lost_cases", tt)
+    return set_figure(case, "min_clock", "ss", f"{DYNAMIC}_lost_cases", ss)
+
+
 def test_clock_rate_page(case):
     set_figure(case, "min_clock", "ss", f"{DYNAMIC}_ss_mhz", 140)
-    set_figure(case, "min_clock", "ss", f"{DYNAMIC}_ss_lost_cases", 0)
+    limits_together(case, 0, 0)
     set_figure(case, "min_clock", "ss", f"{DYNAMIC}_mhz", 140)
-    text = section(page(case, DYNAMIC), "Minimum clock rate")
+    text = page(case, DYNAMIC)
+    assert "Captures lost (run signoff): 0 at tt and 0 at ss." in section(text, "Limits together")
+    assert "Do not rely" not in text
+    text = section(text, "Minimum clock rate")
     assert rate_column(text) == ["140", "0.238", "7.30", "140"]
     assert "run the clock at 140 MHz or faster, and let no phase last longer than 3.571 ns." in text
     assert "none" not in text
 
 
+@pytest.mark.parametrize("tt, ss", [(0, 1), (1, 0)])
+def test_a_lost_capture_at_either_corner_keeps_the_warning(case, tt, ss):
+    set_figure(case, "min_clock", "ss", f"{DYNAMIC}_ss_mhz", 140)
+    limits_together(case, tt, ss)
+    set_figure(case, "min_clock", "ss", f"{DYNAMIC}_mhz", 140)
+    text = page(case, DYNAMIC)
+    assert f"Captures lost (run signoff): {tt} at tt and {ss} at ss." in text
+    assert "Do not rely on the setup, hold and pulse width limits together" in text
+    assert "longer than" not in section(text, "Minimum clock rate")
+
+
+def test_static_page_gives_the_limits_together(case):
+    text = section(page(case, STATIC), "Limits together")
+    assert "Captures lost (run signoff): 0 at tt and 0 at ss." in text and "Do not rely" not in text
+    set_figure(case, "min_clock", "tt", "lc_dfxtp_ms_1_lost_cases", 3)
+    assert "Do not rely" in section(page(case, STATIC), "Limits together")
+
+
 def test_state_lost_with_d_clear_fails(case):
-    path = set_figure(case, "min_clock", "ss", f"{DYNAMIC}_ff_1p32v_125c_lost_cases", 1)
+    path = set_figure(case, "min_clock", "ss", f"{DYNAMIC}_ff_1p32v_125c_mhz", 1000)
     expect_error(case, DYNAMIC, "no clock rate can be advised", path)
 
 
 def test_shortest_phase_rate_without_a_lost_case_fails(case):
-    path = set_figure(case, "min_clock", "ss", f"{DYNAMIC}_ss_lost_cases", 0)
-    expect_error(case, DYNAMIC, "rate of the shortest phase, but no case is lost", path)
+    path = limits_together(case, 1, 0)
+    expect_error(case, DYNAMIC, "rate of the shortest phase, but no capture is lost", path)
 
 
 @pytest.mark.parametrize("lost", ["1.5", "-1"])
-def test_lost_cases_must_be_a_count(case, lost):
-    path = set_figure(case, "min_clock", "ss", f"{DYNAMIC}_ss_lost_cases", lost)
-    expect_error(case, DYNAMIC, f"{DYNAMIC}_ss_lost_cases is {lost}, not a count", path)
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_lost_cases_must_be_a_count(case, lost, corner):
+    path = set_figure(case, "min_clock", corner, f"{DYNAMIC}_lost_cases", lost)
+    expect_error(case, DYNAMIC, f"{DYNAMIC}_lost_cases is {lost}, not a count", path)
+
+
+def test_missing_lost_cases_fails(case):
+    path = edit_log(case, "min_clock", "tt", f"{DYNAMIC}_lost_cases = 1\n", "")
+    expect_error(case, DYNAMIC, f"{DYNAMIC}_lost_cases", path)
 
 
 # Greatest of a bench's parts, in each order
@@ -372,7 +410,7 @@ def test_lost_cases_must_be_a_count(case, lost):
 def test_lowest_clock_rate_is_the_highest_part(case, own, clear, hot):
     for part, rate in (("ss", own), ("ss_clear", clear), ("ff_1p32v_125c", hot)):
         set_figure(case, "min_clock", "ss", f"{DYNAMIC}_{part}_mhz", rate)
-    set_figure(case, "min_clock", "ss", f"{DYNAMIC}_ss_lost_cases", 0)
+    limits_together(case, 0, 0)
     log = set_figure(case, "min_clock", "ss", f"{DYNAMIC}_mhz", 0.5)
     text = section(page(case, DYNAMIC), "Minimum clock rate")
     found = rate_column(text)

@@ -183,7 +183,7 @@ def write_results(char, cell, corner):
              "rise_capture": [5e-15, 0]}
     values = {"delay": {"points": delay},
               "setup": {"table": {"rise": grid, "fall": [[-value for value in line] for line in grid]}},
-              "hold": {"table": {"rise": [[2 * value for value in line] for line in grid], "fall": grid}},
+              "window": {"table": {"rise": [[2 * value for value in line] for line in grid], "fall": grid}},
               "pulse": {"table": {"high": [100e-12, 200e-12, 300e-12], "low": [110e-12, 210e-12, 310e-12]}},
               "power": {"clock": [clock] * 7, "data": [], "leakage": {}}}
     for group, found in values.items():

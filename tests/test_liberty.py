@@ -180,7 +180,7 @@ def test_headers(libraries, corner):
 
 def test_missing_result_fails(tmp_path):
     char = copy_results(tmp_path)
-    path = char / CELL / "tt" / "hold" / "result.json"
+    path = char / CELL / "tt" / "window" / "result.json"
     path.unlink()
     print(f"checking that the missing {path} fails")
     with pytest.raises(FlowError, match=re.escape(str(path))):

@@ -85,3 +85,53 @@ def test_another_error_is_not_tried_again():
     with pytest.raises(SimulationError, match="singular"):
         session.tran(STOP, 2e-12, [])
     assert len(session.tries) == 1
+
+
+# PWL sources: long lists and times after a long hold
+
+DECK = """* pwl source
+v1 a 0 pwl(0 0 1n 1)
+r1 a 0 1k
+.end
+"""
+
+
+def pwl_run(points, stop, step, folder):
+    """Volts at node a of a run of the source given these points, in a process of its own."""
+    from lean_clock.template import kit_root
+
+    session = Session(kit_root(), folder / "ngspice.log", "pwl test")
+    session.load(DECK)
+    session.alter_pwl("v1", points)
+    session.command("save time v(a)")
+    return session.tran(stop, step, ["v(a)"])
+
+
+def test_a_long_pwl_list_is_built_in_a_vector(tmp_path):
+    from lean_clock.bench import pool_map
+
+    times = np.linspace(0, STOP, 201)
+    points = list(zip(times, np.sin(times / 1e-9)))
+    found = pool_map(pwl_run, [(points, STOP, 10e-12, tmp_path)])[0]
+    error = np.max(np.abs(found["v(a)"] - np.interp(found["time"], *np.array(points).T)))
+    print(f"201 points: largest error {error:.3g} V")
+    assert error < 1e-6
+
+
+def test_a_ramp_after_a_long_hold_keeps_its_place(tmp_path):
+    from lean_clock.bench import pool_map
+
+    # a 31 ps ramp 0.5 ms into a run, which seven digits would place only to within 0.1 ns
+    start = 0.5e-3 + 12.345e-12
+    points = [(0.0, 0.0), (start, 0.0), (start + 31e-12, 1.0)]
+    found = pool_map(pwl_run, [(points, start + 100e-12, 1e-6, tmp_path)])[0]
+    middle = np.interp(0.5, found["v(a)"], found["time"])
+    print(f"50% point at {(middle - 0.5e-3) * 1e12:.3f} ps after 0.5 ms, expected {(start + 15.5e-12 - 0.5e-3) * 1e12:.3f}")
+    assert abs(middle - (start + 15.5e-12)) < 0.5e-12
+
+
+def test_a_command_over_the_limit_fails():
+    session = Session.__new__(Session)
+    session.where = "limit test"
+    with pytest.raises(SimulationError, match="1001 characters"):
+        session.command("x" * 1001)

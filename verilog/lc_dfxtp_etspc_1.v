@@ -16,10 +16,10 @@ module lc_dfxtp_etspc_1 (Q, CLK, D);
 
   specify
     (posedge CLK => (Q +: D)) = (0.1991, 0.1680);
-    $setuphold (posedge CLK, posedge D, 0.1220, -0.0720, notifier);
-    $setuphold (posedge CLK, negedge D, 0.1220, -0.0932, notifier);
-    $width (posedge CLK, 0.0664, 0, notifier);
-    $width (negedge CLK, 0.1160, 0, notifier);
+    $setuphold (posedge CLK, posedge D, 0.1474, -0.0550, notifier);
+    $setuphold (posedge CLK, negedge D, 0.1220, 0.0085, notifier);
+    $width (posedge CLK, 0.0695, 0, notifier);
+    $width (negedge CLK, 0.1330, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -16,10 +16,10 @@ module lc_dfxtp_ms_1 (Q, CLK, D);
 
   specify
     (posedge CLK => (Q +: D)) = (0.2582, 0.2550);
-    $setuphold (posedge CLK, posedge D, 0.0923, -0.0254, notifier);
-    $setuphold (posedge CLK, negedge D, 0.1262, -0.0085, notifier);
-    $width (posedge CLK, 0.0905, 0, notifier);
-    $width (negedge CLK, 0.2265, 0, notifier);
+    $setuphold (posedge CLK, posedge D, 0.0923, 0.0593, notifier);
+    $setuphold (posedge CLK, negedge D, 0.1601, 0.0423, notifier);
+    $width (posedge CLK, 0.0990, 0, notifier);
+    $width (negedge CLK, 0.2308, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

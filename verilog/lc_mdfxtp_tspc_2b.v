@@ -20,10 +20,10 @@ module lc_mdfxtp_tspc_2b (Q0, Q1, CLK, D0, D1);
   specify
     (posedge CLK => (Q0 +: D0)) = (0.2733, 0.2113);
     (posedge CLK => (Q1 +: D1)) = (0.2749, 0.2142);
-    $setuphold (posedge CLK, posedge D0, 0.0161, 0.0085, notifier);
-    $setuphold (posedge CLK, negedge D0, 0.0161, 0.0889, notifier);
-    $setuphold (posedge CLK, posedge D1, 0.0161, 0.0085, notifier);
-    $setuphold (posedge CLK, negedge D1, 0.0161, 0.0889, notifier);
+    $setuphold (posedge CLK, posedge D0, 0.0331, 0.0423, notifier);
+    $setuphold (posedge CLK, negedge D0, 0.0246, 0.1016, notifier);
+    $setuphold (posedge CLK, posedge D1, 0.0331, 0.0423, notifier);
+    $setuphold (posedge CLK, negedge D1, 0.0246, 0.1016, notifier);
     $width (posedge CLK, 0.0905, 0, notifier);
     $width (negedge CLK, 0.0990, 0, notifier);
   endspecify

@@ -66,7 +66,7 @@ The project adds benches of its own, which signoff runs on its extraction of the
 
 The access bench, benches/access.py, reads build/access/access.csv and prints `CELL_min_m2_points`, the fewest Metal2 tracks with a legal access point on any signal pin of the cell, and every crossing that is not a legal point. A legal point is a Metal1 and Metal2 track crossing where a Via1 of the kit's technology LEF fits with its Metal1 inside the pin and its Metal2 clear of every Metal2 of the cell. The router's count, also in the table, lets the Via1's Metal1 leave the pin as long as it keeps the Metal1 space, as OpenROAD does, and is the only one of the two that may be compared with OpenROAD. The fault tests/faults/access_blocked.patch draws Metal2 over all but one legal point of the pin with the fewest and must fail the cell's pin_access row.
 
-Three more benches run as commands in the project's virtual environment. clock_charge integrates the clock source current over each edge apart with `D` held, compares the charge with the Liberty `rise_capacitance` and `fall_capacitance` of `CLK`, checks itself on a 5 fF capacitor in every run, and prints the energy per clock cycle with `D` held at 0 and at 1. retention stores each value in lc_dfxtp_ms_1, moves `D` to the other value and stops the clock 1 ms high and 1 ms low. min_clock stretches one clock phase of each dynamic cell by bisection, with the other phase at its minimum pulse width: at the signoff corner with `D` at its published setup or hold limit and with `D` clear of the edge, and with the ff models at 1.32 V and 125 C with `D` clear of the edge. Its rows are stretch rows that are printed and gate nothing. The fault tests/faults/ms_feedback_cut.patch takes the master's feedback devices out of lc_dfxtp_ms_1 and must fail the retention row.
+Three more benches run as commands in the project's virtual environment. clock_charge integrates the clock source current over each edge apart with `D` held, compares the charge with the Liberty `rise_capacitance` and `fall_capacitance` of `CLK`, checks itself on a 5 fF capacitor in every run, and prints the energy per clock cycle with `D` held at 0 and at 1. retention stores each value in lc_dfxtp_ms_1, moves `D` to the other value and stops the clock 1 ms high and 1 ms low. min_clock stretches one clock phase of each dynamic cell by bisection, with the other phase at its minimum pulse width: at the signoff corner with `D` at its published setup or hold limit and with `D` clear of the edge, and with the ff models at 1.32 V and 125 C with `D` clear of the edge. Those rows are stretch rows that are printed and gate nothing. The same bench captures in every cell, at every point of the constraint grid, with `D` at the published setup limit, at the hold limit and as a pulse from one to the other, the clock phases around the edge at their minimum widths and then one stretched to half the time for which the cell holds that state with `D` clear; its limits_together rows allow no lost capture. The fault tests/faults/ms_feedback_cut.patch takes the master's feedback devices out of lc_dfxtp_ms_1 and must fail the retention row.
 
 ## Datasheets
 
@@ -74,9 +74,9 @@ Three more benches run as commands in the project's virtual environment. clock_c
 
 ## Characterisation
 
-`python -m lean_clock.characterise` runs one job for each cell, corner and group of tables (clock slew limit, clock-to-Q, setup, hold, pulse width, and capacitance, energy and leakage) on a pool of one worker a core; each job is a process with one ngspice session on one thread. Give cell names and `--corner tt` to run a part, and `--reuse` to keep the results whose inputs have not changed. A job that cannot finish, an output that does not capture or settle and a measurement that is missing fail the run with the cell, the corner and the deck named.
+`python -m lean_clock.characterise` runs one job for each cell, corner and group of tables (clock slew limit, clock-to-Q, pulse width, holding time, setup, hold, data window, and capacitance, energy and leakage) on a pool of one worker a core; each job is a process with one ngspice session on one thread. Give cell names and `--corner tt` to run a part, and `--reuse` to keep the results whose inputs have not changed. A job that cannot finish, an output that does not capture or settle and a measurement that is missing fail the run with the cell, the corner and the deck named.
 
-The tables follow the kit's Liberty: 7 clock slews by 7 loads for clock-to-Q, 3 data slews by 3 clock slews for setup and hold, delays at 50% and slews from 20 to 80% of VDD. Setup, hold and pulse width are the limits at which the clock-to-Q delay grows by 10% or the output leaves its rail by more than 10% of VDD before the next clock edge. A hold must also pass with the output already at the value: `D` leaves it at the same time, and the output must stay within 10% of VDD of its rail through the following high and low phase. Every dynamic cell works up to the kit's last slew index point (2.5074 ns) at tt, ss, sf and fs, so `max_transition` of `CLK` is 2.5074 ns and no axis is cut. lc_mdfxtp_tspc_2b has one `ff` group a bit. tests/test_char_accuracy.py compares one point of each table kind with a 1 ps step and the clock-to-Q of lc_dfxtp_tspc_1 at both corners with a hand-written deck.
+The tables follow the kit's Liberty: 7 clock slews by 7 loads for clock-to-Q, 3 data slews by 3 clock slews for setup and hold, delays at 50% and slews from 20 to 80% of VDD. Setup, hold and pulse width are the limits at which the clock-to-Q delay grows by 10% or the output leaves its rail by more than 10% of VDD before the next clock edge, and they hold together: the pulse widths are searched first and stepped until a clock with both phases at their minimum widths captures, setup and hold are searched with the phases on both sides of the capture edge at those widths, a dynamic cell's setup and hold are judged once more through a phase of half the time for which it keeps the value with `D` clear, and each hold moves later until `D` can pass as a pulse from the setup limit of one edge to the hold limit of the other. A hold must also pass with the output already at the value: `D` leaves it at the same time, and the output must stay within 10% of VDD of its rail to the next rising clock edge. doc/characterisation.rst gives the method. Every dynamic cell works up to the kit's last slew index point (2.5074 ns) at tt, ss, sf and fs, so `max_transition` of `CLK` is 2.5074 ns and no axis is cut. lc_mdfxtp_tspc_2b has one `ff` group a bit. tests/test_char_accuracy.py compares one point of each table kind with a 1 ps step and the clock-to-Q of lc_dfxtp_tspc_1 at both corners with a hand-written deck.
 
 The fault tests/faults/tspc_d_clk_swap.patch exchanges `D` and `CLK` in the CDL of lc_dfxtp_tspc_1; its build draws that cell again, and signoff's logic check must fail it against the committed Liberty and Verilog.
 

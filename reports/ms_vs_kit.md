@@ -23,9 +23,9 @@ Clock-to-Q is read at one point only, a clock slew of 96.6 ps and a load of 23.4
 
 | target | lc_dfxtp_ms_1 | limit | kit cell | point | met |
 |---|---|---|---|---|---|
-| clock_to_q | 258.225 ps | 232.099 ps | sg13g2_dfrbpq_1 | clock_to_q_rise, clock 96.6 ps, load 23.4 fF | no |
-| hold | -229.75 ps | -353.094 ps | sg13g2_dfrbpq_1 | hold_fall, data 2507.4 ps, clock 329.4 ps | no |
-| setup_plus_clock_to_q | 284.319 ps | 265.365 ps | sg13g2_dfrbpq_1 | setup_rise + clock_to_q_rise, data 18.6 ps, clock 2507.4 ps | no |
+| clock_to_q | 258.226 ps | 232.098 ps | sg13g2_dfrbpq_1 | clock_to_q_rise, clock 96.6 ps, load 23.4 fF | no |
+| hold | 1999.84 ps | 0 ps | none | hold_rise, data 2507.4 ps, clock 18.6 ps | no |
+| setup_plus_clock_to_q | 2327.7 ps | 1751.07 ps | sg13g2_dfrbpq_1 | setup_fall + clock_to_q_fall, data 2507.4 ps, clock 18.6 ps | no |
 | clk_capacitance | 3.04765 fF | 3.31951 fF | sg13g2_dfrbp_1 | clk_rise_capacitance, clock 18.6 ps | yes |
 | energy | 27.2086 fJ | 26.1838 fJ | sg13g2_dfrbp_1 | energy_d0, clock 96.6 ps | no |
 | width | 27 sites | 27 sites | sg13g2_dfrbpq_1 | 12.96 um against 12.96 um, CoreSite 0.48 um | yes |
@@ -34,12 +34,12 @@ The project's figures of the kit cells at tt beside the kit's Liberty, setup and
 
 | figure | sg13g2_dfrbpq_1 | its Liberty | sg13g2_dfrbp_1 | its Liberty | unit |
 |---|---|---|---|---|---|
-| clock_to_q_rise, clock 96.6 ps, load 23.4 fF | 232.099 | 259.633 | 258.589 | 286.641 | ps |
-| clock_to_q_fall, clock 96.6 ps, load 23.4 fF | 232.77 | 246.79 | 247.176 | 261.551 | ps |
-| setup_rise, data 18.6 ps, clock 18.6 ps | 172.797 | 112.479 | 168.563 | 112.479 | ps |
-| setup_fall, data 18.6 ps, clock 18.6 ps | 151.625 | 112.479 | 151.625 | 114.924 | ps |
-| hold_rise, data 18.6 ps, clock 18.6 ps | -16.9375 | -58.6846 | -8.46875 | -56.2394 | ps |
-| hold_fall, data 18.6 ps, clock 18.6 ps | -33.875 | -34.2327 | -25.4062 | -31.7875 | ps |
+| clock_to_q_rise, clock 96.6 ps, load 23.4 fF | 232.098 | 259.633 | 258.589 | 286.641 | ps |
+| clock_to_q_fall, clock 96.6 ps, load 23.4 fF | 232.77 | 246.79 | 247.177 | 261.551 | ps |
+| setup_rise, data 18.6 ps, clock 18.6 ps | 202.438 | 112.479 | 189.734 | 112.479 | ps |
+| setup_fall, data 18.6 ps, clock 18.6 ps | 160.094 | 112.479 | 168.563 | 114.924 | ps |
+| hold_rise, data 18.6 ps, clock 18.6 ps | 67.75 | -58.6846 | 84.6875 | -56.2394 | ps |
+| hold_fall, data 18.6 ps, clock 18.6 ps | 16.9375 | -34.2327 | 25.4062 | -31.7875 | ps |
 | clk_rise_capacitance, clock 18.6 ps | 3.31952 | 2.96935 | 3.31951 | 2.96996 | fF |
 | clk_fall_capacitance, clock 18.6 ps | 3.32037 | 2.53691 | 3.32036 | 2.53584 | fF |
 
@@ -48,8 +48,8 @@ The project's figures of the kit cells at tt beside the kit's Liberty, setup and
 | target | lc_dfxtp_ms_1 | limit | kit cell | point | met |
 |---|---|---|---|---|---|
 | clock_to_q | 393.831 ps | 348.882 ps | sg13g2_dfrbpq_1 | clock_to_q_rise, clock 96.6 ps, load 23.4 fF | no |
-| hold | -43.4062 ps | -313.312 ps | sg13g2_dfrbpq_1 | hold_fall, data 2507.4 ps, clock 2507.4 ps | no |
-| setup_plus_clock_to_q | 602.649 ps | 606.176 ps | sg13g2_dfrbpq_1 | setup_fall + clock_to_q_fall, data 18.6 ps, clock 18.6 ps | yes |
+| hold | 2106.81 ps | 0 ps | none | hold_rise, data 2507.4 ps, clock 18.6 ps | no |
+| setup_plus_clock_to_q | 2562.36 ps | 2364.66 ps | sg13g2_dfrbpq_1 | setup_fall + clock_to_q_fall, data 2507.4 ps, clock 18.6 ps | no |
 | clk_capacitance | 2.94428 fF | 3.201 fF | sg13g2_dfrbp_1 | clk_rise_capacitance, clock 18.6 ps | yes |
 | energy | 22.0016 fJ | 21.0373 fJ | sg13g2_dfrbp_1 | energy_d0, clock 96.6 ps | no |
 | width | 27 sites | 27 sites | sg13g2_dfrbpq_1 | 12.96 um against 12.96 um, CoreSite 0.48 um | yes |
@@ -58,12 +58,12 @@ The project's figures of the kit cells at ss beside the kit's Liberty, setup and
 
 | figure | sg13g2_dfrbpq_1 | its Liberty | sg13g2_dfrbp_1 | its Liberty | unit |
 |---|---|---|---|---|---|
-| clock_to_q_rise, clock 96.6 ps, load 23.4 fF | 348.882 | 387.9 | 389.795 | 429.105 | ps |
+| clock_to_q_rise, clock 96.6 ps, load 23.4 fF | 348.882 | 387.9 | 389.794 | 429.105 | ps |
 | clock_to_q_fall, clock 96.6 ps, load 23.4 fF | 357.16 | 374.872 | 380.738 | 398.282 | ps |
-| setup_rise, data 18.6 ps, clock 18.6 ps | 291.359 | 190.725 | 287.125 | 188.28 | ps |
-| setup_fall, data 18.6 ps, clock 18.6 ps | 249.016 | 178.499 | 249.016 | 183.389 | ps |
-| hold_rise, data 18.6 ps, clock 18.6 ps | -25.4062 | -97.8076 | -8.46875 | -92.9172 | ps |
-| hold_fall, data 18.6 ps, clock 18.6 ps | -42.3438 | -48.9038 | -33.875 | -46.4586 | ps |
+| setup_rise, data 18.6 ps, clock 18.6 ps | 321 | 190.725 | 333.703 | 188.28 | ps |
+| setup_fall, data 18.6 ps, clock 18.6 ps | 282.891 | 178.499 | 282.891 | 183.389 | ps |
+| hold_rise, data 18.6 ps, clock 18.6 ps | 127.031 | -97.8076 | 148.203 | -92.9172 | ps |
+| hold_fall, data 18.6 ps, clock 18.6 ps | 33.875 | -48.9038 | 76.2188 | -46.4586 | ps |
 | clk_rise_capacitance, clock 18.6 ps | 3.20101 | 2.78519 | 3.201 | 2.78645 | fF |
 | clk_fall_capacitance, clock 18.6 ps | 3.20171 | 2.35524 | 3.2017 | 2.35507 | fF |
 
@@ -75,4 +75,4 @@ The project's figures of the kit cells at ss beside the kit's Liberty, setup and
 | width | lef/lc_dfxtp_ms_1.lef | `make layouts` (python -m lean_clock.abstract) |
 | kit width | the kit's libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef | the IHP SG13G2 kit |
 | page | this page | `python -m lean_clock.ms_vs_kit` |
-| commit | c426133 with uncommitted changes | `git rev-parse --short HEAD` |
+| commit | b12077b with uncommitted changes | `git rev-parse --short HEAD` |

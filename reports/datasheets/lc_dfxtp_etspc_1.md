@@ -39,12 +39,12 @@ Delays are measured at 50% of VDD and slews from 20 to 80% of VDD. Each figure i
 |---|---|---|---|---|---|
 | clock to Q, Q rising | 199.1 | 299.1 | ps | CLK slew 96.6 ps, load 23.4 fF | lib |
 | clock to Q, Q falling | 168.0 | 255.4 | ps | CLK slew 96.6 ps, load 23.4 fF | lib |
-| setup, D rising | 122.0 | 198.2 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
-| setup, D falling | 122.0 | 194.0 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
-| hold, D rising | -71.98 | -114.3 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
-| hold, D falling | -93.16 | -148.2 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
-| minimum pulse width, CLK high | 66.38 | 99.00 | ps | CLK slew 18.6 ps | lib |
-| minimum pulse width, CLK low | 116.0 | 175.5 | ps | CLK slew 18.6 ps | lib |
+| setup, D rising | 147.4 | 236.3 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
+| setup, D falling | 122.0 | 189.7 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
+| hold, D rising | -55.05 | -84.69 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
+| hold, D falling | 8.469 | -59.28 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
+| minimum pulse width, CLK high | 69.50 | 107.5 | ps | CLK slew 18.6 ps | lib |
+| minimum pulse width, CLK low | 133.0 | 184.0 | ps | CLK slew 18.6 ps | lib |
 | maximum CLK slew (max_transition) | 2507.4 | 2507.4 | ps | 20 to 80% of VDD | lib |
 
 For this dynamic cell the CLK max_transition is a hard limit, because a slower clock edge can lose the stored state. Keep every clock edge within it.
@@ -61,18 +61,22 @@ The clock_charge bench clocks the cell at a 2 ns period with a CLK slew of 96.6 
 | CLK capacitance, falling edge | 5.753 | 5.576 | fF | signoff |
 | difference from the Liberty CLK capacitance, larger edge | 0.9019 | 0.8691 | % | signoff |
 
+## Limits together
+
+The min_clock bench tries every point of the constraint grid with D arriving at the published setup limit, with D leaving at the published hold limit, and with D as a pulse from the one to the other, for a 0 and a 1, with the clock phases before and after the capture edge at their minimum widths and then one of the phases after it stretched. A capture is lost when Q leaves its band within half the time for which the cell holds the same state with D clear. Captures lost (run signoff): 0 at tt and 0 at ss.
+
 ## Minimum clock rate
 
-With D and CLK at their published limits together the cell loses a stored value even through a 0.5 ns phase (1 of the bench's cases at ss), so do not rely on the setup, hold and pulse width limits together. With D 0.5 ns clear of the clock edge, run the clock at 7.56 MHz or faster.
+The stored charge leaks away while the clock stands still, so run the clock at 7.51 MHz or faster, and let no phase last longer than 66.59 ns.
 
 The min_clock bench stretches one clock phase at a time, with the other at its minimum pulse width, and finds the longest phase through which the cell keeps a 0 and a 1. The rate is that of a clock with even phases of that length. The retention bench does not apply to a dynamic cell.
 
 | condition | lowest clock rate | unit | run |
 |---|---|---|---|
-| ss, 1.08 V, 125 C, D at the setup and hold limits of lib/lean_clock_ss.lib | none: a stored value is lost through a 0.5 ns phase | MHz | signoff |
-| ss, 1.08 V, 125 C, D 0.5 ns clear of the clock edge | 0.203 | MHz | signoff |
-| ff models, 1.32 V, 125 C, D 0.5 ns clear of the clock edge | 7.56 | MHz | signoff |
-| lowest safe rate with D clear of the clock edge, the higher of the two | 7.56 | MHz | signoff |
+| ss, 1.08 V, 125 C, D at the setup and hold limits of lib/lean_clock_ss.lib | 0.193 | MHz | signoff |
+| ss, 1.08 V, 125 C, D 0.5 ns clear of the clock edge | 0.191 | MHz | signoff |
+| ff models, 1.32 V, 125 C, D 0.5 ns clear of the clock edge | 7.51 | MHz | signoff |
+| lowest safe rate, the highest of the three | 7.51 | MHz | signoff |
 
 ## E-TSPC rules
 
@@ -90,8 +94,8 @@ The run column of each table above is a key into this one.
 | run | source | made by |
 |---|---|---|
 | lib | lib/lean_clock_tt.lib, lib/lean_clock_ss.lib | characterisation by `make library` |
-| signoff | build/signoff/lean_clock/spec | `signoff run signoff/lean_clock.toml`, verdict `SIGNOFF OPEN` |
+| signoff | build/signoff/lean_clock/spec | `signoff run signoff/lean_clock.toml`, verdict `SIGNOFF FAIL` |
 | lef | lef/lc_dfxtp_etspc_1.lef | `make layouts` (python -m lean_clock.abstract) |
 | gds | build/gds/lc_dfxtp_etspc_1.gds | `make layouts` (python -m lean_clock.layout) |
 | etspc | build/etspc/lc_dfxtp_etspc_1.txt | `make layouts` (python -m lean_clock.etspc) |
-| git | commit 3759ffe | `git rev-parse --short HEAD` |
+| git | commit b12077b with uncommitted changes | `git rev-parse --short HEAD` |

@@ -39,12 +39,12 @@ Delays are measured at 50% of VDD and slews from 20 to 80% of VDD. Each figure i
 |---|---|---|---|---|---|
 | clock to Q, Q rising | 258.2 | 393.8 | ps | CLK slew 96.6 ps, load 23.4 fF | lib |
 | clock to Q, Q falling | 255.0 | 391.7 | ps | CLK slew 96.6 ps, load 23.4 fF | lib |
-| setup, D rising | 92.34 | 143.2 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
-| setup, D falling | 126.2 | 210.9 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
-| hold, D rising | -25.41 | -50.81 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
-| hold, D falling | -8.469 | -8.469 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
-| minimum pulse width, CLK high | 90.50 | 141.5 | ps | CLK slew 18.6 ps | lib |
-| minimum pulse width, CLK low | 226.5 | 366.8 | ps | CLK slew 18.6 ps | lib |
+| setup, D rising | 92.34 | 160.1 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
+| setup, D falling | 160.1 | 282.9 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
+| hold, D rising | 59.28 | 76.22 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
+| hold, D falling | 42.34 | 67.75 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
+| minimum pulse width, CLK high | 99.00 | 158.5 | ps | CLK slew 18.6 ps | lib |
+| minimum pulse width, CLK low | 230.8 | 375.2 | ps | CLK slew 18.6 ps | lib |
 | maximum CLK slew (max_transition) | 2507.4 | 2507.4 | ps | 20 to 80% of VDD | lib |
 
 For this static cell the CLK max_transition is the end of the characterised tables.
@@ -61,17 +61,23 @@ The clock_charge bench clocks the cell at a 2 ns period with a CLK slew of 96.6 
 | CLK capacitance, falling edge | 3.048 | 2.945 | fF | signoff |
 | difference from the Liberty CLK capacitance, larger edge | 0.01441 | 0.02016 | % | signoff |
 
+## Limits together
+
+The min_clock bench tries every point of the constraint grid with D arriving at the published setup limit, with D leaving at the published hold limit, and with D as a pulse from the one to the other, for a 0 and a 1, with the clock phases before and after the capture edge at their minimum widths and then one of the phases after it stretched. A capture is lost when Q leaves its band within half the time for which the cell holds the same state with D clear. Captures lost (run signoff): 2 at tt and 0 at ss.
+
+Do not rely on the setup, hold and pulse width limits together: a block that meets each of them can still store a wrong value in this cell.
+
 ## Retention
 
 The retention bench captures a value, moves D to the other value and holds the clock 1 ms high and then 1 ms low. The table gives the largest movement of Q from its rail in each hold. A static cell has no minimum clock rate, so the min_clock bench does not apply.
 
 | figure | tt | ss | unit | run |
 |---|---|---|---|---|
-| Q at 0, clock held high | 0.00517 | 0.0347 | % of VDD | signoff |
-| Q at 0, clock held low | 0.00000377 | 0.0000486 | % of VDD | signoff |
-| Q at 1, clock held high | 0.00712 | 0.173 | % of VDD | signoff |
-| Q at 1, clock held low | 0.00000410 | 0.0000368 | % of VDD | signoff |
-| largest of the four | 0.00712 | 0.173 | % of VDD | signoff |
+| Q at 0, clock held high | 0.00564 | 0.0347 | % of VDD | signoff |
+| Q at 0, clock held low | 0.0318 | 0.0390 | % of VDD | signoff |
+| Q at 1, clock held high | 0.00882 | 0.173 | % of VDD | signoff |
+| Q at 1, clock held low | 0.0555 | 0.0667 | % of VDD | signoff |
+| largest of the four | 0.0555 | 0.173 | % of VDD | signoff |
 
 ## Runs
 
@@ -80,7 +86,7 @@ The run column of each table above is a key into this one.
 | run | source | made by |
 |---|---|---|
 | lib | lib/lean_clock_tt.lib, lib/lean_clock_ss.lib | characterisation by `make library` |
-| signoff | build/signoff/lean_clock/spec | `signoff run signoff/lean_clock.toml`, verdict `SIGNOFF OPEN` |
+| signoff | build/signoff/lean_clock/spec | `signoff run signoff/lean_clock.toml`, verdict `SIGNOFF FAIL` |
 | lef | lef/lc_dfxtp_ms_1.lef | `make layouts` (python -m lean_clock.abstract) |
 | gds | build/gds/lc_dfxtp_ms_1.gds | `make layouts` (python -m lean_clock.layout) |
-| git | commit 3759ffe | `git rev-parse --short HEAD` |
+| git | commit b12077b with uncommitted changes | `git rev-parse --short HEAD` |

@@ -39,12 +39,12 @@ Delays are measured at 50% of VDD and slews from 20 to 80% of VDD. Each figure i
 |---|---|---|---|---|---|
 | clock to Q, Q rising | 200.4 | 303.5 | ps | CLK slew 96.6 ps, load 23.4 fF | lib |
 | clock to Q, Q falling | 167.6 | 256.3 | ps | CLK slew 96.6 ps, load 23.4 fF | lib |
-| setup, D rising | 41.53 | 66.94 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
-| setup, D falling | 66.94 | 100.8 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
-| hold, D rising | 25.41 | 42.34 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
-| hold, D falling | -33.88 | -50.81 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
-| minimum pulse width, CLK high | 72.62 | 107.5 | ps | CLK slew 18.6 ps | lib |
-| minimum pulse width, CLK low | 90.50 | 133.0 | ps | CLK slew 18.6 ps | lib |
+| setup, D rising | 75.41 | 168.6 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
+| setup, D falling | 66.94 | 92.34 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
+| hold, D rising | 25.41 | 67.75 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
+| hold, D falling | -16.94 | 122.8 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
+| minimum pulse width, CLK high | 75.75 | 116.0 | ps | CLK slew 18.6 ps | lib |
+| minimum pulse width, CLK low | 107.5 | 141.5 | ps | CLK slew 18.6 ps | lib |
 | maximum CLK slew (max_transition) | 2507.4 | 2507.4 | ps | 20 to 80% of VDD | lib |
 
 For this dynamic cell the CLK max_transition is a hard limit, because a slower clock edge can lose the stored state. Keep every clock edge within it.
@@ -61,16 +61,22 @@ The clock_charge bench clocks the cell at a 2 ns period with a CLK slew of 96.6 
 | CLK capacitance, falling edge | 4.239 | 4.094 | fF | signoff |
 | difference from the Liberty CLK capacitance, larger edge | 1.480 | 1.373 | % | signoff |
 
+## Limits together
+
+The min_clock bench tries every point of the constraint grid with D arriving at the published setup limit, with D leaving at the published hold limit, and with D as a pulse from the one to the other, for a 0 and a 1, with the clock phases before and after the capture edge at their minimum widths and then one of the phases after it stretched. A capture is lost when Q leaves its band within half the time for which the cell holds the same state with D clear. Captures lost (run signoff): 0 at tt and 2 at ss.
+
+Do not rely on the setup, hold and pulse width limits together: a block that meets each of them can still store a wrong value in this cell.
+
 ## Minimum clock rate
 
-With D and CLK at their published limits together the cell loses a stored value even through a 0.5 ns phase (1 of the bench's cases at ss), so do not rely on the setup, hold and pulse width limits together. With D 0.5 ns clear of the clock edge, run the clock at 7.30 MHz or faster.
+The published limits do not hold together (see above), so with D 0.5 ns clear of the clock edge, run the clock at 7.30 MHz or faster.
 
 The min_clock bench stretches one clock phase at a time, with the other at its minimum pulse width, and finds the longest phase through which the cell keeps a 0 and a 1. The rate is that of a clock with even phases of that length. The retention bench does not apply to a dynamic cell.
 
 | condition | lowest clock rate | unit | run |
 |---|---|---|---|
-| ss, 1.08 V, 125 C, D at the setup and hold limits of lib/lean_clock_ss.lib | none: a stored value is lost through a 0.5 ns phase | MHz | signoff |
-| ss, 1.08 V, 125 C, D 0.5 ns clear of the clock edge | 0.238 | MHz | signoff |
+| ss, 1.08 V, 125 C, D at the setup and hold limits of lib/lean_clock_ss.lib | 0.185 | MHz | signoff |
+| ss, 1.08 V, 125 C, D 0.5 ns clear of the clock edge | 0.186 | MHz | signoff |
 | ff models, 1.32 V, 125 C, D 0.5 ns clear of the clock edge | 7.30 | MHz | signoff |
 | lowest safe rate with D clear of the clock edge, the higher of the two | 7.30 | MHz | signoff |
 
@@ -90,8 +96,8 @@ The run column of each table above is a key into this one.
 | run | source | made by |
 |---|---|---|
 | lib | lib/lean_clock_tt.lib, lib/lean_clock_ss.lib | characterisation by `make library` |
-| signoff | build/signoff/lean_clock/spec | `signoff run signoff/lean_clock.toml`, verdict `SIGNOFF OPEN` |
+| signoff | build/signoff/lean_clock/spec | `signoff run signoff/lean_clock.toml`, verdict `SIGNOFF FAIL` |
 | lef | lef/lc_dfxtp_tspc_1.lef | `make layouts` (python -m lean_clock.abstract) |
 | gds | build/gds/lc_dfxtp_tspc_1.gds | `make layouts` (python -m lean_clock.layout) |
 | etspc | build/etspc/lc_dfxtp_tspc_1.txt | `make layouts` (python -m lean_clock.etspc) |
-| git | commit 3759ffe | `git rev-parse --short HEAD` |
+| git | commit b12077b with uncommitted changes | `git rev-parse --short HEAD` |
