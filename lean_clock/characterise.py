@@ -64,15 +64,16 @@ HOLD_PHASE = 1e-9
 HOLD_FINE_STEP = 2e-12
 HOLD_GUARD = 0.03
 PHASE_TRIES = 3
-# long holds: gear, a 1 us step and at least LONG_POINTS steps over the long phase, with a breakpoint at every edge
+# long holds, here and in the min_clock bench: gear, a 1 us step and at least LONG_POINTS steps over the long
+# phase, because a flip is placed only to within a step, with a breakpoint at every edge
 LONG_STEP = 1e-6
 LONG_POINTS = 100
 # ... and a source corner every PACE, or a PACE_POINTS-th of a slower clock ramp, through the short phases
 # around the capture edge and the end of a long phase
 PACE = 5e-12
 PACE_POINTS = 50
-# holding time with D clear: the longest phase from 0.5 ns to 1 ms, found by halving in log space, D leaving
-# CLEAR after the edge
+# holding time with D clear, here and in the min_clock bench: the longest phase from 0.5 ns (a rate of 1 GHz)
+# to 1 ms (500 Hz), found by halving in log space, D leaving CLEAR after the clock ramp
 SHORTEST = 0.5e-9
 LONGEST = 1e-3
 HOLDING_STEPS = 12

@@ -7,9 +7,8 @@ from dataclasses import dataclass
 from lean_clock.bench import BenchError, cell_pins, command, figure, open_rig, pool_map, run, say, worst
 from lean_clock.cells import pin_pairs
 from lean_clock.characterise import CONSTRAINT_STEP, HOLD_FINE_STEP, kit_axes, stored_hold_movement
-from lean_clock.lib_tables import POINTS, TABLES, hold_table, max_transition, one_attribute
+from lean_clock.lib_tables import POINTS, TABLES, cell_groups, hold_table, max_transition
 from lean_clock.template import kit_root
-from lean_clock.verilog import read_library
 
 BENCH = "hold_level"
 NS = 1e-9
@@ -29,17 +28,7 @@ def hold_points(lib, cell, pins):
     All data pins of a cell move in the same capture, each at its own limit,
     so their tables must share the clock slews.
     """
-    library = read_library(lib)
-    cells = [group for group in library.get_groups("cell") if str(group.args[0]) == cell]
-    if len(cells) != 1:
-        raise BenchError(f"{lib}: {len(cells)} cells {cell}, expected one")
-    where = f"{lib}: {cell}"
-    unit = str(one_attribute(library, "time_unit", where)).strip('"')
-    if unit != "1ns":
-        raise BenchError(f"{where}: the library's time_unit is {unit}, expected 1ns")
-    groups = {str(group.args[0]): group for group in cells[0].get_groups("pin")}
-    if "CLK" not in groups:
-        raise BenchError(f"{where}: no pin CLK")
+    library, groups, where = cell_groups(lib, cell)
     limit = max_transition(library, groups["CLK"], where)
 
     # read one hold arc a data pin

@@ -109,3 +109,21 @@ def max_transition(library, clock, where):
     if default is None:
         raise BenchError(f"{where} CLK: no max_transition and no default_max_transition")
     return number(default, f"{where} default_max_transition")
+
+
+def cell_groups(lib, cell):
+    """(library, {pin: group}, where) of one cell of a Liberty whose time unit is 1 ns and which has a CLK pin."""
+    from lean_clock.verilog import read_library
+
+    library = read_library(lib)
+    cells = [group for group in library.get_groups("cell") if str(group.args[0]) == cell]
+    if len(cells) != 1:
+        raise BenchError(f"{lib}: {len(cells)} cells {cell}, expected one")
+    where = f"{lib}: {cell}"
+    unit = str(one_attribute(library, "time_unit", where)).strip('"')
+    if unit != "1ns":
+        raise BenchError(f"{where}: the library's time_unit is {unit}, expected 1ns")
+    groups = {str(group.args[0]): group for group in cells[0].get_groups("pin")}
+    if "CLK" not in groups:
+        raise BenchError(f"{where}: no pin CLK")
+    return library, groups, where

@@ -10,29 +10,22 @@ import numpy as np
 from lean_clock.bench import (HOT, BenchError, cell_pins, command, figure, moved, open_rig, pool_map, run,
                               say)
 from lean_clock.cells import pin_pairs, read_cells
-from lean_clock.characterise import (LEVEL, START, Stimulus, kit_axes, log_search, pace_of, ramp,
-                                     settled_after)
-from lean_clock.lib_tables import constraint_table, number, one_attribute, width_table
+from lean_clock.characterise import HOLDING_STEPS as STEPS
+from lean_clock.characterise import LONG_POINTS as HOLD_POINTS
+from lean_clock.characterise import LONG_STEP as HOLD_STEP
+from lean_clock.characterise import (CLEAR, LEVEL, LONGEST, SHORTEST, START, Stimulus, kit_axes, log_search,
+                                     pace_of, ramp, settled_after)
+from lean_clock.lib_tables import cell_groups, constraint_table, number, width_table
 from lean_clock.retention import HOLD as RETENTION_HOLD
 from lean_clock.template import kit_root
 from lean_clock.verilog import cell_figures, read_library
 
 BENCH = "min_clock"
-# the stretched phase, from a rate of 1 GHz down to 500 Hz
-SHORTEST = 0.5e-9
-LONGEST = 1e-3
-STEPS = 12
-# long holds: a 1 us step, with breakpoints at the clock and data edges, and at least
-# HOLD_POINTS steps a hold, because a flip is placed only to within a step
-HOLD_STEP = 1e-6
-HOLD_POINTS = 100
 PRESET = 1e-9
 # a capture can go on settling after the phases at their minimum widths, so its steps stay short this long
 SETTLE = 2e-9
 PHASES = ("high", "low")
 LIMITS = ("setup", "hold")
-# how far D stays clear of the edge on the side whose limit is not tried
-CLEAR = 0.5e-9
 NS = 1e-9
 LOAD = 1e-15
 
@@ -196,17 +189,7 @@ def grid_points(lib, cell, pins):
     Every data pin's setup and hold tables must share their slews, and the
     min_pulse_width tables of CLK must be indexed by the same clock slews.
     """
-    library = read_library(lib)
-    cells = [group for group in library.get_groups("cell") if str(group.args[0]) == cell]
-    if len(cells) != 1:
-        raise BenchError(f"{lib}: {len(cells)} cells {cell}, expected one")
-    where = f"{lib}: {cell}"
-    unit = str(one_attribute(library, "time_unit", where)).strip('"')
-    if unit != "1ns":
-        raise BenchError(f"{where}: the library's time_unit is {unit}, expected 1ns")
-    groups = {str(group.args[0]): group for group in cells[0].get_groups("pin")}
-    if "CLK" not in groups:
-        raise BenchError(f"{where}: no pin CLK")
+    library, groups, where = cell_groups(lib, cell)
 
     # read the setup and hold tables of each data pin
     tables = {}

@@ -1,6 +1,46 @@
 # CI budget
 
-One CI pass builds every cell from source, characterises it, runs `signoff run signoff/lean_clock.toml` whole and then the tests. The figures below come from two real passes of `.ci/run` on commit 3759ffe, each in a fresh clone with an empty HOME, on the 8-core session machine with nothing else running. The first pass used all 8 cores; the second ran under `taskset -c 0,1`. Both ended with exit 0, SIGNOFF OPEN and 821 tests passed. The Makefile prints a `budget:` line for each stage with GNU time, and the table copies those lines. CPU time is user plus system time of the stage and every process it waited for.
+One CI pass builds every cell from source, characterises it, runs `signoff run signoff/lean_clock.toml` whole and then the tests. The Makefile prints a `budget:` line for each stage with GNU time, and the tables copy those lines. CPU time is user plus system time of the stage and every process it waited for.
+
+## Commit 4d2f467: limits that hold together
+
+Two passes of `.ci/run` on commit 4d2f467 ran at the same time, each in a fresh clone with an empty HOME, on the 8-core session machine: one under `taskset -c 2-7` (6 cores) and one under `taskset -c 0,1` (2 cores). No pass on all 8 cores was made for this commit, because the session had time for only one round of passes. The 6-core pass ended with SIGNOFF OPEN and 899 of 900 tests passed; the one failure was the committed datasheets' verdict row, which read `SIGNOFF FAIL` from a run made before the arcs rows were listed in signoff/pending, and which the next commit regenerates from this pass.
+
+| stage | 6 cores: wall | 6 cores: CPU | 2 cores: wall | 2 cores: CPU |
+|---|---|---|---|---|
+| install (venv and PyPI packages) | 46.5 s | 45.8 s | TWO_INSTALL |
+| layouts | 18.1 s | 25.1 s | TWO_LAYOUTS |
+| extraction (`signoff extract`, 4 cells) | 2.3 s | 5.2 s | TWO_EXTRACT |
+| characterisation (72 jobs) | 1394.2 s | 5584.4 s | TWO_CHAR |
+| Liberty and Verilog | 1.9 s | 3.1 s | TWO_VIEWS |
+| `signoff run`, whole, with the four faults | 777.0 s | 3912.0 s | TWO_SIGNOFF |
+| project tests (900) | 250.7 s | 324.9 s | TWO_TESTS |
+| total | 2490.7 s (41.5 minutes) | 9900.5 s (165.0 CPU-minutes) | TWO_TOTAL |
+
+The characterisation grew from 44.1 to 92.1 CPU-minutes in its jobs (3759ffe on 8 cores against 4d2f467 on 6, with the 2-core pass beside it), and the `signoff run` stage from 35.8 to 65.2 CPU-minutes. By group: delay 10.7 CPU-minutes, power 4.3, pulse 6.0, holding 8.5, setup 15.7, hold 33.6, window 12.9 and slew limits 0.4. The new parts are the holding job, the long-phase trials of each setup and hold end, the window job, the stepping of the pulse widths, and, in `signoff run`, the min_clock bench's 108 capture cases a cell and corner with the holding times at three clock slews. Two runs of that bench, at tt and at ss side by side on the 8 cores with the Liberty of an earlier characterisation of this change, took 161.2 to 285.7 CPU-s a cell and corner (`signoff sim ... min_clock`), against 265 CPU-s for the whole bench at both corners at 538e4ba.
+
+The pass does not fit the plan: 165 CPU-minutes against 100, and TWO_WALL on two cores against the 60-minute CI limit. The next issue (a CI pass with room for ten cells) is to cut both; signoff/pending says so under study:characterisation_budget.
+
+| cell | corner | ngspice runs | 6 cores: CPU-minutes | 6 cores: wall |
+|---|---|---|---|---|
+| lc_dfxtp_tspc_1 | slew limits | 6 | 0.09 | 6 s |
+| lc_dfxtp_tspc_1 | tt | 837 | 7.09 | 438 s |
+| lc_dfxtp_tspc_1 | ss | 985 | 8.61 | 518 s |
+| lc_dfxtp_etspc_1 | slew limits | 6 | 0.13 | 8 s |
+| lc_dfxtp_etspc_1 | tt | 912 | 10.93 | 670 s |
+| lc_dfxtp_etspc_1 | ss | 1016 | 12.11 | 728 s |
+| lc_mdfxtp_tspc_2b | slew limits | 6 | 0.18 | 11 s |
+| lc_mdfxtp_tspc_2b | tt | 828 | 15.61 | 949 s |
+| lc_mdfxtp_tspc_2b | ss | 979 | 15.99 | 961 s |
+| lc_dfxtp_ms_1 | tt | 542 | 9.93 | 607 s |
+| lc_dfxtp_ms_1 | ss | 585 | 11.46 | 689 s |
+| all | | 6702 | 92.1 | |
+
+The chain of jobs of one cell and corner (delay, pulse, holding, setup and hold, window) now sets the wall time of the characterisation: lc_mdfxtp_tspc_2b at ss ended 1393 s into the 6-core pass.
+
+## Commit 3759ffe: before the limits held together
+
+The figures below come from two real passes of `.ci/run` on commit 3759ffe, each in a fresh clone with an empty HOME, on the 8-core session machine with nothing else running. The first pass used all 8 cores; the second ran under `taskset -c 0,1`. Both ended with exit 0, SIGNOFF OPEN and 821 tests passed. The Makefile prints a `budget:` line for each stage with GNU time, and the table copies those lines. CPU time is user plus system time of the stage and every process it waited for.
 
 | stage | 8 cores: wall | 8 cores: CPU | 2 cores: wall | 2 cores: CPU |
 |---|---|---|---|---|
@@ -31,7 +71,7 @@ Together they take 20.2 CPU-minutes of the `signoff run` stage. `signoff run --o
 
 `make kit-reference`, which characterises sg13g2_dfrbpq_1 and sg13g2_dfrbp_1 for reports/kit_reference.csv, is not part of CI. Its one run on four workers took 38.6 CPU-minutes and 10.3 minutes of wall time; a rerun with `--reuse --library` after a change of lc_dfxtp_ms_1 takes about 80 s. A full run with the hold search of efd7e62 (the trial from the stored value, at a 2 ps step throughout), on four workers with other work on the machine, took 48.7 CPU-minutes and 12.7 minutes, and gave a table equal to the committed one in every row. The search of 3759ffe, which gave lc_dfxtp_ms_1 and every other library cell the same tables as that of efd7e62, was not run on the kit cells.
 
-## Characterisation by cell and corner
+### Characterisation by cell and corner
 
 Each row sums the jobs of one cell at one corner (delay, setup, hold, pulse and power) from build/char/jobs.csv of the two passes on commit 3759ffe; the slew-limit jobs of each dynamic cell run at six corners (tt, ss, and sf and fs at the supply and temperature of each) and have a row of their own. Wall time is the jobs' own, added up; the pool runs them side by side.
 
@@ -52,7 +92,7 @@ Each row sums the jobs of one cell at one corner (delay, setup, hold, pulse and 
 
 By group, on 8 cores: delay 8.0 CPU-minutes, setup 9.3, hold 17.5, pulse 4.8, power 4.1 and slew limits 0.3. Every slew-limit search ends after one run, because every dynamic cell works at the kit's last slew index point.
 
-## Against the plan
+### Against the plan
 
 The whole pass uses 87.3 CPU-minutes on 8 cores and 96.5 on two against the plan's 100, and 51.6 minutes of wall time on two cores against the 60-minute CI limit. The plan gives extraction and characterisation of all ten cells 40 CPU-minutes and the project's own benches 25; the four central cells already take 44 to 53 for characterisation, and the benches of the spec stage about 27, so the second group of cells needs a cheaper characterisation and cheaper benches before it is started, and signoff/pending says so.
 

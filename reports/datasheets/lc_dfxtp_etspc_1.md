@@ -94,8 +94,8 @@ The run column of each table above is a key into this one.
 | run | source | made by |
 |---|---|---|
 | lib | lib/lean_clock_tt.lib, lib/lean_clock_ss.lib | characterisation by `make library` |
-| signoff | build/signoff/lean_clock/spec | `signoff run signoff/lean_clock.toml`, verdict `SIGNOFF FAIL` |
+| signoff | build/signoff/lean_clock/spec | `signoff run signoff/lean_clock.toml`, verdict `SIGNOFF OPEN` |
 | lef | lef/lc_dfxtp_etspc_1.lef | `make layouts` (python -m lean_clock.abstract) |
 | gds | build/gds/lc_dfxtp_etspc_1.gds | `make layouts` (python -m lean_clock.layout) |
 | etspc | build/etspc/lc_dfxtp_etspc_1.txt | `make layouts` (python -m lean_clock.etspc) |
-| git | commit b12077b with uncommitted changes | `git rev-parse --short HEAD` |
+| git | commit 4d2f467 | `git rev-parse --short HEAD` |
