@@ -4,22 +4,22 @@ One CI pass builds every cell from source, characterises it, runs `signoff run s
 
 ## Commit 4d2f467: limits that hold together
 
-Two passes of `.ci/run` on commit 4d2f467 ran at the same time, each in a fresh clone with an empty HOME, on the 8-core session machine: one under `taskset -c 2-7` (6 cores) and one under `taskset -c 0,1` (2 cores). No pass on all 8 cores was made for this commit, because the session had time for only one round of passes. The 6-core pass ended with SIGNOFF OPEN and 899 of 900 tests passed; the one failure was the committed datasheets' verdict row, which read `SIGNOFF FAIL` from a run made before the arcs rows were listed in signoff/pending, and which the next commit regenerates from this pass.
+Two passes of `.ci/run` on commit 4d2f467 ran at the same time, each in a fresh clone with an empty HOME, on the 8-core session machine: one under `taskset -c 2-7` (6 cores) and one under `taskset -c 0,1` (2 cores). No pass on all 8 cores was made for this commit, because the session had time for only one round of passes. Both passes ended with SIGNOFF OPEN and 899 of 900 tests passed; the one failure was the committed datasheets' verdict row, which read `SIGNOFF FAIL` from a run made before the arcs rows were listed in signoff/pending, and which commit fbb0a15 regenerates from the 6-core pass. A pass of fbb0a15 under `taskset -c 2-7`, beside the end of the 2-core pass, ended with exit 0, SIGNOFF OPEN and 900 tests passed in 2383.1 s (39.7 minutes) and 9442.1 CPU-s (157.4 CPU-minutes): characterisation 1343.0 s and 5429.8 CPU-s, `signoff run` 717.7 s and 3611.7 CPU-s, tests 258.9 s and 328.9 CPU-s.
 
 | stage | 6 cores: wall | 6 cores: CPU | 2 cores: wall | 2 cores: CPU |
 |---|---|---|---|---|
-| install (venv and PyPI packages) | 46.5 s | 45.8 s | TWO_INSTALL |
-| layouts | 18.1 s | 25.1 s | TWO_LAYOUTS |
-| extraction (`signoff extract`, 4 cells) | 2.3 s | 5.2 s | TWO_EXTRACT |
-| characterisation (72 jobs) | 1394.2 s | 5584.4 s | TWO_CHAR |
-| Liberty and Verilog | 1.9 s | 3.1 s | TWO_VIEWS |
-| `signoff run`, whole, with the four faults | 777.0 s | 3912.0 s | TWO_SIGNOFF |
-| project tests (900) | 250.7 s | 324.9 s | TWO_TESTS |
-| total | 2490.7 s (41.5 minutes) | 9900.5 s (165.0 CPU-minutes) | TWO_TOTAL |
+| install (venv and PyPI packages) | 46.5 s | 45.8 s | 43.1 s | 42.4 s |
+| layouts | 18.1 s | 25.1 s | 21.8 s | 24.7 s |
+| extraction (`signoff extract`, 4 cells) | 2.3 s | 5.2 s | 3.8 s | 5.2 s |
+| characterisation (72 jobs) | 1394.2 s | 5584.4 s | 2874.8 s | 5343.0 s |
+| Liberty and Verilog | 1.9 s | 3.1 s | 2.4 s | 2.6 s |
+| `signoff run`, whole, with the four faults | 777.0 s | 3912.0 s | 1806.8 s | 3576.0 s |
+| project tests (900) | 250.7 s | 324.9 s | 262.3 s | 304.3 s |
+| total | 2490.7 s (41.5 minutes) | 9900.5 s (165.0 CPU-minutes) | 5015.0 s (83.6 minutes) | 9298.2 s (155.0 CPU-minutes) |
 
 The characterisation grew from 44.1 to 92.1 CPU-minutes in its jobs (3759ffe on 8 cores against 4d2f467 on 6, with the 2-core pass beside it), and the `signoff run` stage from 35.8 to 65.2 CPU-minutes. By group: delay 10.7 CPU-minutes, power 4.3, pulse 6.0, holding 8.5, setup 15.7, hold 33.6, window 12.9 and slew limits 0.4. The new parts are the holding job, the long-phase trials of each setup and hold end, the window job, the stepping of the pulse widths, and, in `signoff run`, the min_clock bench's 108 capture cases a cell and corner with the holding times at three clock slews. Two runs of that bench, at tt and at ss side by side on the 8 cores with the Liberty of an earlier characterisation of this change, took 161.2 to 285.7 CPU-s a cell and corner (`signoff sim ... min_clock`), against 265 CPU-s for the whole bench at both corners at 538e4ba.
 
-The pass does not fit the plan: 165 CPU-minutes against 100, and TWO_WALL on two cores against the 60-minute CI limit. The next issue (a CI pass with room for ten cells) is to cut both; signoff/pending says so under study:characterisation_budget.
+The pass does not fit the plan: 165 CPU-minutes against 100, and 83.6 minutes on two cores against the 60-minute CI limit. The next issue (a CI pass with room for ten cells) is to cut both; signoff/pending says so under study:characterisation_budget.
 
 | cell | corner | ngspice runs | 6 cores: CPU-minutes | 6 cores: wall |
 |---|---|---|---|---|
