@@ -31,6 +31,10 @@ The benches below run in the project's virtual environment with one ngspice thre
      - all
      - stores a value and moves ``D`` away from it at the Liberty hold limit of every point of the hold tables
      - ``hold_level.CELL_worst_pct`` at most 10% of VDD
+   * - phase_before
+     - all
+     - captures with ``D`` at the published setup or hold limit of every point of the constraint grid after ``CLK`` has stood low for its minimum pulse width, 0.5, 2 and 10 ns
+     - ``phase_before.CELL_failed_cases`` 0
    * - q_glitch
      - dynamic
      - holds ``D`` at 0 and at 1 and sweeps the clock slew up to the ``CLK`` ``max_transition``
@@ -100,7 +104,7 @@ The rate of a case is that of a clock with even phases of the longest length tha
 
 Long holds use a maximum step of 1 us and at least 100 steps a hold, because a flip is placed only to within one step, with breakpoints at every edge. tests/test_min_clock.py bisects one hold of lc_dfxtp_tspc_1 at tt (a stored 1 through a high phase) at the bench's step and at a ten times finer one: 19.9 us against 20.0 us.
 
-.. list-table:: Lowest clock rates of the signoff run on the tree of this change, in MHz
+.. list-table:: Lowest clock rates in the signoff run of the working tree of this change, in MHz
    :header-rows: 1
 
    * - Cell
@@ -108,27 +112,27 @@ Long holds use a maximum step of 1 us and at least 100 steps a hold, because a f
      - tt, clear
      - ss, limits
      - ss, clear
-     - ff 1.32 V 125 C, clear
+     - ff 1.32 V 125 C, clear (with the tt and the ss widths)
    * - lc_dfxtp_tspc_1
-     - lost
-     - 0.024
-     - lost
-     - 0.24
-     - 7.30
-   * - lc_dfxtp_etspc_1
-     - lost
      - 0.025
-     - lost
-     - 0.20
-     - 7.56
+     - 0.024
+     - 0.19
+     - 0.19
+     - 7.30, 7.30
+   * - lc_dfxtp_etspc_1
+     - 0.025
+     - 0.025
+     - 0.19
+     - 0.19
+     - 7.51, 7.51
    * - lc_mdfxtp_tspc_2b
-     - lost
      - 0.013
-     - 140.5
+     - 0.013
+     - 0.13
      - 0.15
-     - 4.05
+     - 3.98, 4.05
 
-"lost" means that a stored 1 is lost even through a 0.5 ns phase. With ``D`` at its setup limit and ``CLK`` high for only its minimum pulse width, lc_dfxtp_tspc_1 at tt leaves ``Q`` at 1.03 V (86% of VDD) for the whole low phase, and at ss the stored 1 is lost too. With ``D`` at its hold limit the single-bit cells lost a stored 1 at ss until the hold search judged from the stored value as well (design review B30); lc_mdfxtp_tspc_2b still loses a stored 0 at ss after a 3.6 ns high phase. The published setup, hold and pulse widths are each searched with the others relaxed, and the bench shows that they do not hold together. The figure is printed and gates nothing, and signoff/pending keeps each cell's case until the characteriser's limits hold together. With ``D`` clear of the edge the single-bit dynamic cells need 7.3 to 7.6 MHz at the hot fast corner, and the 2-bit cell 4.1 MHz.
+Every rate is set by the hot fast corner with ``D`` clear of the edge, so the single-bit dynamic cells need 7.3 to 7.5 MHz and the 2-bit cell 4.1 MHz. The figure is printed and gates nothing.
 
 Captures at the published limits
 --------------------------------
@@ -171,9 +175,9 @@ You get one line a case, 108 for each cell and corner, and ``CELL_lost_cases`` i
      - 0
    * - lc_mdfxtp_tspc_2b
      - 0
-     - 1
+     - 0
    * - lc_dfxtp_ms_1
-     - 2
+     - 1
      - 0
 
 With the Liberty of commit b12077b, before the limits were searched together, a first form of the bench, which counted a pulse shorter than its ramp as lost without a run and had no paced corners, lost 43 to 60 of the 108 captures of every cell at each corner. The cases still lost stand in signoff/pending with their figures.
@@ -219,6 +223,75 @@ A Liberty without the cell, without a ``hold_rising`` arc, with an unreadable va
    * - lc_dfxtp_ms_1
      - 0.12
      - 0.10
+
+Low phase before the capture
+----------------------------
+
+The input latch of a TSPC cell is transparent while ``CLK`` is low, so a slow ``D`` edge that crosses mid-rail while the latch is open can leave the latch at a ratioed level when ``CLK`` rises. A capture at a published limit must therefore hold for any low phase before the edge, not only for the minimum width. The phase_before bench captures at the published limits after low phases of different lengths and judges each capture by its level and its clock-to-Q.
+
+The bench takes every point of the constraint grid in lib/lean_clock_CORNER.lib (three data slews by three clock slews), a stored 1 and 0, and two ways of moving ``D``, with every ``D`` edge at the point's data slew and every clock edge at its clock slew. Both bits of lc_mdfxtp_tspc_2b move together, each at its own pin's limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Way
+     - ``D`` arrives before the edge
+     - ``D`` leaves after the edge
+   * - setup
+     - setup limit
+     - 0.5 ns after the hold limit, or after the edge if the limit is negative
+   * - hold
+     - 0.5 ns before the setup limit, or before the edge if the limit is negative
+     - hold limit
+
+A preset clock pulse first stores the other value with ``D`` at it, and ``D`` stands still for 1 ns after that pulse's rising ramp. ``CLK`` then stays low before the capture edge for its minimum pulse width at the point's clock slew, and again for 0.5, 2 and 10 ns. A length shorter than the minimum width is not run, and the bench prints which (0.5 ns at a 329.4 ps clock slew and 0.5 and 2 ns at 2507.4 ps, where the minimum low widths are 0.55 and 4.18 ns), so you get 108 cases for each cell and corner. After the capture edge the high phase lasts its minimum width, and the low phase after it lasts the clock ramp and 0.4 ns or twice the slowest Liberty clock-to-Q more, as in the characteriser's trials, so that an output still moving when a minimum-width high phase ends can settle. The run ends where the next rising ramp would start. Every output carries 1 fF.
+
+A case is lost when an output does not come within 5% of VDD of the captured rail after the start of the capture ramp, or leaves it by more than 10% before the end. Otherwise each output's clock-to-Q is taken from the 50% point of the capture edge to the output's last 50% crossing before it reaches the rail, and the case is late when that is more than 10% over the Liberty value. The Liberty value is the entry of the output's ``rising_edge`` arc (``cell_rise`` for a captured 1, ``cell_fall`` for a 0) at the point's clock slew and 0.001 pF, read and never interpolated. A table whose index lacks that slew or load, a missing table, an unreadable value and an output that was not at the other value before the capture all fail the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``CELL_failed_cases``
+     - lost and late cases, judged by the spec row ``phase_before_CELL`` (at most 0)
+   * - ``CELL_worst_push_pct``
+     - largest clock-to-Q over the Liberty value of any output measured, in %, printed only
+
+The runs use the gear method and a maximum step of 10 ps. The clock source has a corner every 5 ps, or every fiftieth of a slower clock ramp, from the falling edge that opens the low phase to 0.5 ns past it, and from one minimum low phase before the capture edge to the end. With the phases after the edge at their minimum widths, each of the 108 cases of lc_dfxtp_tspc_1 at tt and ss and of lc_mdfxtp_tspc_2b at tt was run again at a uniform 2 ps step. Every verdict was the same, the end levels agreed within 0.6 points of VDD, and clock-to-Q agreed within 0.5 ps at clock slews up to 329.4 ps and within 1.4% (7.9 ps) at 2507.4 ps. At tt, a 50 ps maximum step put clock-to-Q of lc_dfxtp_tspc_1 up to 4.3 ps off, and a uniform 5 ps step without the corners turned two of its verdicts.
+
+tests/test_phase_before.py runs fixed cases on the extracted cells at tt with their own limits (tests/cases/phase_before/issue.toml), compares a paced run with a uniform 2 ps one, and compares clock-to-Q with the committed tt Liberty. With ``D`` clear of the edge and the fastest slews, lc_dfxtp_tspc_1 reads 87.68 ps against 84.67 ps for a 1 and 82.67 ps against 84.24 ps for a 0 after its minimum low phase. lc_mdfxtp_tspc_2b with ``CLK`` 2 ns low and 1 ns high, as in the characteriser's delay runs, reads 162.15 ps against 162.17 ps (``Q0`` rising) and 115.08 ps against 115.04 ps (``Q0`` falling). After its 99 ps minimum low phase it rises in 145.0 and 149.5 ps, 10.6% under the table, because the table is measured after a long low phase. That case stays in the test as an expected failure.
+
+.. list-table:: Failed cases, worst clock-to-Q over the Liberty value and CPU time in the signoff run of the working tree of this change
+   :header-rows: 1
+
+   * - Cell
+     - tt
+     - ss
+     - worst clock-to-Q tt, ss (%)
+     - CPU tt, ss (s)
+   * - lc_dfxtp_tspc_1
+     - 0
+     - 0
+     - 9.6, 9.8
+     - 69, 69
+   * - lc_dfxtp_etspc_1
+     - 0
+     - 0
+     - 8.4, 9.7
+     - 97, 102
+   * - lc_mdfxtp_tspc_2b
+     - 0
+     - 0
+     - 9.8, 10.0
+     - 153, 162
+   * - lc_dfxtp_ms_1
+     - 0
+     - 0
+     - 10.0, 10.0
+     - 159, 174
+
+The worst clock-to-Q of every cell lies just under the 10% limit, because the characteriser's searches stop on the passing side of that same limit. The fault tests/faults/tspc2b_setup_early.patch publishes the setup of a falling ``D0`` of lc_mdfxtp_tspc_2b at tt, at the slowest data slew and the fastest clock slew, as 1 ps, where the characteriser now publishes 237.4 ps, and the bench then fails 3 cases of the cell at tt.
 
 Q glitch
 --------

@@ -45,7 +45,7 @@ A job is one cell, one corner and one group of tables, run in a process of its o
      - pin capacitance, internal energy of ``CLK`` and ``D`` with no output change, leakage of every state
      - every slew_limit job of the cell
 
-The pool runs one worker a core, from the cores that the process may use. It starts the ready jobs of central cells first and, among those, the groups that cost most. It stops at the first failure of a central cell. A failed job names the cell, the corner, the group and its deck; a deck that does not load, a run that does not converge, an output that does not capture or settle and a missing crossing all fail the job. Every search stops after a fixed count of trials.
+The pool runs one worker a core, from the cores that the process may use. It starts the ready jobs of central cells first and, among those, the jobs earliest in the chain of their cell and corner (slew limits, clock-to-Q, pulse width, holding time, hold, setup, data window, and power last, which needs only the slew limits), the lower supply first, so that the longest chain, the hold job of lc_mdfxtp_tspc_2b at ss, starts as early as it can. It stops at the first failure of a central cell. A failed job names the cell, the corner, the group and its deck; a deck that does not load, a run that does not converge, an output that does not capture or settle and a missing crossing all fail the job. Every search stops after a fixed count of trials.
 
 Stimulus and measurements
 -------------------------
@@ -64,12 +64,12 @@ Pulse width
    The narrowest high pulse that stores a new value and the narrowest low pulse before a capture, each the wider of storing a 1 and a 0. ``D`` has settled at the new value before the phase that precedes the pulse. At each clock slew the low pulse is searched first with a long high phase after it, then the high pulse with the low phase before it at that width, then the low pulse again with the high phase after it at the high pulse's width, so that a clock with both phases at their minimum widths still captures. Searched one at a time with the other phase long, lc_dfxtp_tspc_1 at tt gave 72.6 ps high and 90.5 ps low, and a 1 captured through both widths together with ``D`` clear ended at 87 to 90% of VDD. A pulse is never narrower than its two ramps. The pulse widths are searched before setup and hold, whose trials use them.
 
 Setup and hold
-   The phases on both sides of the capture edge are at the published minimum widths of the table's clock slew, and the low phase after the high one lasts the clock ramp and 0.4 ns or twice the clock-to-Q delay more. For setup, ``D`` moves from the old value to the new one at the trial's offset before the edge. For hold, ``D`` takes the new value before the low phase that precedes the edge and leaves it at the trial's offset after the edge. Liberty names a constraint by the edge of ``D``: the setup of a rising ``D`` brings a 1 in, the hold of a rising ``D`` is the latest moment at which a 0 can leave.
+   The high phase after the capture edge is at the published minimum width of the table's clock slew, and the low phase after it lasts the clock ramp and 0.4 ns or twice the clock-to-Q delay more. Each offset is judged twice, and the later limit of the two is the one found: with the low phase before the edge at its minimum width, and with that phase 10 ns long, which opens the input latch well before any ``D`` edge of the grid starts to move. An input latch that is open while a slow ``D`` crosses mid-rail is left at a ratioed level when ``CLK`` rises. lc_mdfxtp_tspc_2b at tt captures a 0 that ``D`` brings 1 ps before the edge in a 2.5 ns ramp through its 99 ps minimum low phase, and loses it when that phase lasts 0.5, 2 or 10 ns. For setup, ``D`` moves from the old value to the new one at the trial's offset before the edge. For hold, ``D`` takes the new value before the low phase that precedes the edge and leaves it at the trial's offset after the edge. Liberty names a constraint by the edge of ``D``: the setup of a rising ``D`` brings a 1 in, the hold of a rising ``D`` is the latest moment at which a 0 can leave.
 
    A hold trial that passes is run a second time from the stored value: the preset stores the new value, and ``D`` leaves it at the same offset. Every output must then stay within 10% of VDD of the stored rail from the edge to the end of the run. The edge of a hold is a cliff, where the level read at a 4 ps step was 0.9 points of VDD below the one at 1 ps, so a trial whose level ends within 3 points of the limit is run again at 2 ps (design review B31). A TSPC cell that already holds the value can lose it to a ``D`` that leaves earlier than one it has to capture from the other value: before this second trial, lc_dfxtp_tspc_1 published a hold of -59.3 ps for a falling ``D`` at ss, where the stored 1 fell to 0 as ``CLK`` fell.
 
 Long phases
-   A dynamic cell loses a value faster when ``D`` sits at the other value near the edge. The passing end of each setup and hold search of a dynamic cell is therefore run again with the high phase after the edge stretched to half the holding time of the new value, and once more with the low phase stretched, and for hold both from the other value and from the stored one. Where an output leaves its band, the limit steps one final bracket of its search later and both the short and the long trials are run again, up to 32 times. The long runs take the step rule of the min_clock bench: gear, a maximum step of 1 us or a hundredth of the long phase, a breakpoint at every edge, and a corner of the clock source every 5 ps, or every fiftieth of a slower clock ramp, from the stored value through a cycle at the minimum widths and 1 ns beyond and through the edge that ends a long high phase, so that the capture itself gets fine steps (design review B37). The holding job finds each holding time first, at each of the three constraint clock slews, because a slow edge at the end of a long phase can upset a node that a fast one leaves alone: with ``D`` taking the value before the phase that precedes the edge and leaving it 0.5 ns after the clock ramp has ended, the longest high and low phase through which the value stays in its band, halved twelve times in log space between the phase's minimum width (0.5 ns at least) and 1 ms. The static cell has no holding time and is not run through long phases.
+   A dynamic cell loses a value faster when ``D`` sits at the other value near the edge. The passing end of each setup and hold search of a dynamic cell is therefore run again with the high phase after the edge stretched to half the holding time of the new value, and once more with the low phase stretched, and for hold both from the other value and from the stored one. These trials keep the low phase before the edge at its minimum width. Where an output leaves its band, the limit steps one final bracket of its search later and both the short and the long trials are run again, up to 32 times. The long runs take the step rule of the min_clock bench: gear, a maximum step of 1 us or a hundredth of the long phase, a breakpoint at every edge, and a corner of the clock source every 5 ps, or every fiftieth of a slower clock ramp, from the stored value through a cycle at the minimum widths and 1 ns beyond and through the edge that ends a long high phase, so that the capture itself gets fine steps (design review B37). The holding job finds each holding time first, at each of the three constraint clock slews, because a slow edge at the end of a long phase can upset a node that a fast one leaves alone: with ``D`` taking the value before the phase that precedes the edge and leaving it 0.5 ns after the clock ramp has ended, the longest high and low phase through which the value stays in its band, halved twelve times in log space between the phase's minimum width (0.5 ns at least) and 1 ms. The static cell has no holding time and is not run through long phases.
 
 Data window
    Setup and hold are each searched with ``D`` clear of the edge on the other side, so their sum can be a window that no ``D`` can pass through. At each of the nine grid points, the window job drives ``D`` as a pulse that reaches the new value at the setup limit of its edge and leaves it at the hold limit of the other edge, for a 1 and for a 0, with the same criteria and long phases. Where the capture fails, the hold of the leaving edge moves later by its search's final bracket until it passes, up to 64 times. Ramps closer together than their length make a pulse that turns back before it reaches the rail, and it is simulated as such. The window job's hold tables are the ones that Liberty publishes.

@@ -345,7 +345,7 @@ Found while building
      - high
      - The published setup, hold and pulse-width limits of the dynamic cells do not hold together. At tt, lc_dfxtp_tspc_1 with ``D`` arriving at its setup limit (41.5 ps) and ``CLK`` high for its minimum pulse (72.6 ps) leaves ``Q`` at 1.03 V, 86% of VDD, through the following low phase; lc_dfxtp_etspc_1 and lc_mdfxtp_tspc_2b do the same. At ss, ``D`` leaving at the hold limit does it too, and lc_mdfxtp_tspc_2b loses a stored 0 after a 3.6 ns high phase with ``D`` at its hold limit. Each limit was searched with the others relaxed, and the short judging window of the searches hides a node left partly charged.
      - The limits are searched so that they hold together: the pulse widths first and stepped until both phases at their minimum widths capture (B34), setup and hold with those phases around the capture edge and ``Q`` judged through the high and the low phase after it (L5), a dynamic cell's limits through half its holding time (L2), and each hold moved later until ``D`` passes as a pulse from the setup limit to the hold limit (L1).
-     - The limits_together rows (``min_clock.CELL_lost_cases``, every grid point, both phases at their minimum widths and one stretched); tests/test_characterise.py (the B21 stimulus judged a setup violation on the extracted cell, ``Q`` at 56.6% of VDD in the low phase after, and on made-up waves at 90.1% and 89.9%). In the signoff run of the working tree of this change, lc_dfxtp_etspc_1 loses no capture at tt or ss and its row is met; lc_dfxtp_tspc_1 (2 at ss), lc_mdfxtp_tspc_2b (1 at ss) and lc_dfxtp_ms_1 (2 at tt) stand in signoff/pending with their cases. The min_clock stretch rows of lc_dfxtp_tspc_1 and lc_dfxtp_etspc_1 are met (7.30 and 7.51 MHz, set by the hot corner with ``D`` clear); lc_mdfxtp_tspc_2b's reads 1000 MHz at ss (B38).
+     - The limits_together rows (``min_clock.CELL_lost_cases``, every grid point, both phases at their minimum widths and one stretched); tests/test_characterise.py (the B21 stimulus judged a setup violation on the extracted cell, ``Q`` at 56.6% of VDD in the low phase after, and on made-up waves at 90.1% and 89.9%). In the signoff run of the working tree of the change that also judges the low phase before the edge at 10 ns (B38), lc_dfxtp_etspc_1 and lc_mdfxtp_tspc_2b lose no capture at tt or ss and their rows are met; lc_dfxtp_tspc_1 (2 at ss) and lc_dfxtp_ms_1 (1 at tt) stand in signoff/pending with their cases. The min_clock stretch rows are met (7.30, 7.51 and 4.05 MHz, set by the hot corner with ``D`` clear).
    * - B22
      - high
      - At ff 1.32 V 125 C every dynamic cell loses a capture with ``D`` at the tt or the ss hold limit: lc_dfxtp_tspc_1 a stored 1, lc_dfxtp_etspc_1 both values, lc_mdfxtp_tspc_2b a stored 0, in either phase (a scratch run of each case with a 0.5 ns phase, not kept); at the setup limits all capture. The library has no Liberty at a fast corner, so no hold limit holds there.
@@ -429,6 +429,6 @@ Found while building
      - tests/test_min_clock.py (the paced corners lie on the wave, the B21 case against a hand-written deck); tests/test_characterise.py (each clock slew takes its own holding time).
    * - B38
      - high
-     - The setup and hold searches judge their captures with the low phase before the edge at its minimum width. In the min_clock stretch search, which keeps that phase 1 ns long, lc_mdfxtp_tspc_2b at ss loses a stored 1 even through a 0.5 ns low phase with ``D`` leaving at its published hold limit at the fastest slews, where the bench's lost-case run with that phase at its minimum width holds it (signoff run of the working tree of this change). STA accepts any phase longer than its minimum.
-     - None yet. The searches are to judge each capture with the phase before the edge long as well as at its minimum width, as the pulse width search already does.
-     - The min_clock stretch row of lc_mdfxtp_tspc_2b, open in signoff/pending (characterise:min_clock_lc_mdfxtp_tspc_2b).
+     - Setup and hold were judged only with the low phase before the edge at its minimum width, kindest to a slow ``D``.
+     - Each trial also runs with that phase 10 ns long, the input latch open before ``D`` moves.
+     - The phase_before rows.

@@ -72,6 +72,9 @@ LONG_POINTS = 100
 # around the capture edge and the end of a long phase
 PACE = 5e-12
 PACE_POINTS = 50
+# the long low phase before the capture edge of a setup or hold trial: longer than any D ramp of the grid and its
+# setup, so that the input latch is open before D moves
+LONG_LOW = 10e-9
 # holding time with D clear, here and in the min_clock bench: the longest phase from 0.5 ns (a rate of 1 GHz)
 # to 1 ms (500 Hz), found by halving in log space, D leaving CLEAR after the clock ramp
 SHORTEST = 0.5e-9
@@ -89,8 +92,9 @@ GMIN_SLACK = 1e-12
 LEAK_AVERAGE = 0.1e-9
 SLOPE_SPAN = 10e-12
 
-# relative cost of a group, for the longest-first order
-COST = {"slew_limit": 3, "delay": 4, "setup": 5, "hold": 5, "pulse": 2, "power": 2, "holding": 1, "window": 1}
+# place of a group in the chain of jobs of one cell and corner, so that the pool works down every chain at
+# once; the hold job is the longest, and power needs only the slew limits, so it fills the gaps
+CHAIN = {"slew_limit": 0, "delay": 1, "pulse": 2, "holding": 3, "hold": 4, "setup": 5, "window": 6, "power": 7}
 
 
 @dataclass(frozen=True)
@@ -662,6 +666,20 @@ def trial_score(rig, trial, new, clock_slew, phases, reference):
     return -1.0 if max(held.values()) <= LEVEL else math.inf
 
 
+def low_phases(spec, kind, offset, clock_slew, data_slew, low):
+    """The low phases before the capture edge that a setup or hold offset is judged with: low and a long one.
+
+    The long one lasts LONG_LOW, or longer where the input latch would not
+    be open setup_margin before the D edge at the offset starts to move. A
+    latch that is open while a slow D crosses mid-rail is left at a ratioed
+    level when CLK rises: lc_mdfxtp_tspc_2b at tt captured a 0 that D
+    brought 1 ps before the edge in 2.5 ns through its 99 ps minimum low
+    phase, and lost it through 0.5, 2 and 10 ns.
+    """
+    start = (-offset if kind == "setup" else offset) - ramp(data_slew) / 2
+    return [low, max(LONG_LOW, -start + ramp(clock_slew) / 2 + spec["setup_margin"])]
+
+
 def long_phase_lengths(spec, value, phases, at):
     """The phases of each long-phase trial: the high or the low phase after the edge lasts half the holding time.
 
@@ -768,10 +786,11 @@ def constraint_judge(rig, kind, new, at, data_slew):
     phases = widths_at(spec, at, max(reference.values()))
 
     def judge(offset):
-        for trial in constraint_trials(spec, kind, new, offset, clock_slew, data_slew, phases[0]):
-            score = trial_score(rig, trial, new, clock_slew, phases, reference)
-            if score > 0:
-                return score
+        for low in low_phases(spec, kind, offset, clock_slew, data_slew, phases[0]):
+            for trial in constraint_trials(spec, kind, new, offset, clock_slew, data_slew, low):
+                score = trial_score(rig, trial, new, clock_slew, (low,) + phases[1:], reference)
+                if score > 0:
+                    return score
         return score
 
     return judge
@@ -847,7 +866,8 @@ def run_window(rig):
 
                 def passes(leave, stepped):
                     trial = (1 - new, [(-arrive, new, data_slew), (leave, 1 - new, data_slew)])
-                    if trial_score(rig, trial, new, clock_slew, phases, reference) > 0:
+                    if any(trial_score(rig, trial, new, clock_slew, (low,) + phases[1:], reference) > 0
+                           for low in low_phases(spec, "setup", arrive, clock_slew, data_slew, phases[0])):
                         return False
                     return not dynamic or long_phases_hold(rig, [trial], new, at, phases)
 
@@ -1287,14 +1307,14 @@ def plan(cells, corners, char=CHAR):
                 holding = Job(name, corner, "holding", central, [delay.name, pulse.name], char)
                 jobs.append(holding)
                 needs.append(holding.name)
-            limits = [Job(name, corner, group, central, needs, char) for group in ("setup", "hold")]
-            jobs += limits + [Job(name, corner, "window", central, needs + [job.name for job in limits], char)]
+            searches = [Job(name, corner, group, central, needs, char) for group in ("setup", "hold")]
+            jobs += searches + [Job(name, corner, "window", central, needs + [job.name for job in searches], char)]
     return jobs
 
 
 def order(job):
-    """Central cells first, then the dearest groups, the widest cells first among equals."""
-    return (not job.central, -COST[job.group], job.cell, job.corner.name)
+    """Central cells first, then the earliest groups of their chains, the lower supply first among equals."""
+    return (not job.central, CHAIN[job.group], job.corner.vdd, job.cell, job.corner.name)
 
 
 def clock_axis(cell, cells, corners, slews, char=CHAR):

@@ -304,16 +304,21 @@ def captured(waves, outputs, value, vdd, start, stop):
     return held, {output: waves.at(output, stop) / vdd for output in outputs}
 
 
+def check_preset(rig, waves, stored, value, where):
+    """Fail unless every output stands at the other value of value at stored, as the preset pulse left it."""
+    for output in rig.outputs:
+        if abs(waves.at(output, stored) - (1 - value) * rig.vdd) > LEVEL * rig.vdd:
+            raise rig.failed(f"{output} is not at {1 - value} before the capture of {value}, so the preset pulse did "
+                             f"not store it ({where})")
+
+
 def run_case(rig, point, case, length):
     """(held, why) of one capture case."""
     value = case[0]
     stimulus, edge, until, stored = case_stimulus(rig.inputs, rig.outputs, point, case, length)
     waves = rig.run(stimulus)
-    for output in rig.outputs:
-        if abs(waves.at(output, stored) - (1 - value) * rig.vdd) > LEVEL * rig.vdd:
-            raise rig.failed(f"{output} is not at {1 - value} before the capture of {value}, so the preset pulse did "
-                             f"not store it (D slew {point.data_slew * 1e12:.4g} ps, CLK slew "
-                             f"{point.clock_slew * 1e12:.4g} ps)")
+    check_preset(rig, waves, stored, value, f"D slew {point.data_slew * 1e12:.4g} ps, CLK slew "
+                                            f"{point.clock_slew * 1e12:.4g} ps")
     held, levels = captured(waves, rig.outputs, value, rig.vdd, edge, until)
     return held, ", ".join(f"{output} ends at {level * 100:.3g}% of VDD" for output, level in levels.items())
 

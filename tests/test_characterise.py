@@ -12,11 +12,11 @@ import pytest
 from lean_clock import FlowError
 from lean_clock.bench import pool_map
 from lean_clock.characterise import (CONSTRAINT_STEP, EXTRACTED, HOLD_FINE_STEP, HOLD_GUARD, LATER_STEPS, LEVEL,
-                                     Corner, Rig, Stimulus, Waves, base_spec, capture_score, clock_axis,
+                                     LONG_LOW, Corner, Rig, Stimulus, Waves, base_spec, capture_score, clock_axis,
                                      constraint_trials, crossing, cut_axis, cycle_stimulus, energy, final_bracket,
-                                     high_phase, kit_axes, long_phase_lengths, plan, ramp, read_corners,
-                                     slew_corners, step_later, stored_hold_movement, stored_hold_stimulus,
-                                     table_spec, trial_score)
+                                     high_phase, kit_axes, long_phase_lengths, low_phases, order, plan, ramp,
+                                     read_corners, slew_corners, step_later, stored_hold_movement,
+                                     stored_hold_stimulus, table_spec, trial_score)
 from lean_clock.template import kit_root
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -124,12 +124,22 @@ def test_plan_orders_jobs():
     assert len([name for name in names if name.startswith("sta/")]) == 2 * 6
     found = {job.name: job.needs for job in jobs}
     assert len(found["dyn/tt/delay"]) == 6 and found["dyn/tt/pulse"] == ["dyn/tt/delay"]
+    # every corner's first jobs wait for the slew limits alone, not for another corner's searches
+    assert found["dyn/ss/delay"] == found["dyn/tt/delay"] == found["dyn/ss/power"]
+    assert all(name.endswith("/slew_limit") for name in found["dyn/ss/delay"])
+    assert found["sta/ss/delay"] == found["sta/tt/power"] == []
 
     # pulse widths before setup and hold, and the data window after both
     assert found["dyn/tt/setup"] == found["dyn/tt/hold"] == ["dyn/tt/delay", "dyn/tt/pulse", "dyn/tt/holding"]
     assert found["sta/ss/setup"] == ["sta/ss/delay", "sta/ss/pulse"] and "sta/ss/holding" not in found
     assert found["dyn/ss/window"] == ["dyn/ss/delay", "dyn/ss/pulse", "dyn/ss/holding", "dyn/ss/setup", "dyn/ss/hold"]
     assert not next(job for job in jobs if job.cell == "sta").central
+
+    # the pool takes each chain's earliest ready job first, the slower corner first among equals
+    ready = sorted((job for job in jobs if job.group in ("hold", "delay", "power", "window")), key=order)
+    print("  " + ", ".join(job.name for job in ready[:6]))
+    assert [job.name for job in ready[:4]] == ["dyn/ss/delay", "dyn/tt/delay", "dyn/ss/hold", "dyn/tt/hold"]
+    assert ready[-1].name == "sta/tt/power"
     print("checking that a cell with no order fails")
     with pytest.raises(FlowError, match="needs order"):
         plan({"dyn": {"storage": "dynamic", "pins": ONE_BIT}}, read_corners())
@@ -548,6 +558,64 @@ def test_long_phases_last_half_the_holding_time():
         long_phase_lengths({"holding": {"1": spec["holding"]["1"]}}, 0, phases, 0)
     with pytest.raises(IndexError):
         long_phase_lengths(spec, 1, phases, 3)
+
+
+# the low phase before the capture edge
+
+LOW_SPEC = {"setup_margin": 0.5e-9}
+
+
+@pytest.mark.parametrize("kind, offset", [("setup", 100e-12), ("setup", -50e-12), ("hold", -100e-12), ("hold", 600e-12)])
+def test_every_offset_is_also_judged_with_a_10_ns_low_phase(kind, offset):
+    found = low_phases(LOW_SPEC, kind, offset, 18.6e-12, 18.6e-12, 90e-12)
+    print(f"  {kind} {offset * 1e12:.0f} ps: low phases {[value * 1e12 for value in found]} ps")
+    assert found == [90e-12, LONG_LOW]
+
+
+@pytest.mark.parametrize("offset, longer", [(10e-9 - ramp(2507.4e-12) / 2 - ramp(18.6e-12) / 2 - 0.5e-9 - 1e-12, False),
+                                            (10e-9 - ramp(2507.4e-12) / 2 - ramp(18.6e-12) / 2 - 0.5e-9 + 1e-12, True)])
+def test_long_low_phase_opens_the_latch_before_d_moves(offset, longer):
+    # a setup this long starts a 2.5 ns D ramp more than 10 ns before the edge, less the clock's half ramp and 0.5 ns
+    setup = low_phases(LOW_SPEC, "setup", offset, 18.6e-12, 2507.4e-12, 99e-12)[1]
+    hold = low_phases(LOW_SPEC, "hold", -offset, 18.6e-12, 2507.4e-12, 99e-12)[1]
+    print(f"  offset {offset * 1e12:.1f} ps: long low phase {setup * 1e9:.6f} ns for setup, {hold * 1e9:.6f} ns for hold")
+    assert setup == hold
+    assert (setup > LONG_LOW) == longer
+    assert setup == pytest.approx(max(LONG_LOW, offset + ramp(2507.4e-12) / 2 + ramp(18.6e-12) / 2 + 0.5e-9))
+
+
+# the B38 setup of lc_mdfxtp_tspc_2b at tt: D0 and D1 falling in 2507.4 ps, 1 ps before an 18.6 ps clock edge
+B38_CELL = "lc_mdfxtp_tspc_2b"
+B38_PINS = {"CLK": "input", "D0": "input", "D1": "input", "Q0": "output", "Q1": "output", "VDD": "power",
+            "VSS": "ground"}
+B38_SETUP = 1e-12
+B38_DATA = 2507.4e-12
+B38_LOW, B38_HIGH = 99e-12, 90.5e-12
+B38_FAST = 18.6e-12
+
+
+def b38_case(folder):
+    """Scores of the B38 setup trial with the low phase before the edge at its minimum width and 10 ns long."""
+    spec = base_spec(B38_CELL, B38_PINS, TT, "setup", KIT, EXTRACTED / f"{B38_CELL}.spice")
+    spec = spec | {"loads": [1e-15] + spec["loads"][1:]}
+    rig = Rig(spec | {"max_step": CONSTRAINT_STEP}, folder)
+    reference = {"Q0": 120e-12, "Q1": 120e-12}
+    scores = []
+    for low in low_phases(spec, "setup", B38_SETUP, B38_FAST, B38_DATA, B38_LOW):
+        trial = constraint_trials(spec, "setup", 0, B38_SETUP, B38_FAST, B38_DATA, low)[0]
+        scores.append((low, trial_score(rig, trial, 0, B38_FAST, (low, B38_HIGH, high_phase(B38_FAST, 120e-12)),
+                                        reference)))
+    return scores
+
+
+def test_b38_setup_is_lost_after_a_long_low_phase(tmp_path):
+    assert (EXTRACTED / f"{B38_CELL}.spice").is_file(), "build/extracted not built; run make first"
+    scores = pool_map(b38_case, [(tmp_path,)])[0]
+    for low, score in scores:
+        print(f"{B38_CELL} at tt, D0 and D1 falling 1 ps before the edge, low phase {low * 1e12:.1f} ps: score {score}")
+    (_, short), (_, opened) = scores
+    assert short <= 0
+    assert opened == math.inf
 
 
 def test_a_clock_ramp_is_never_clipped():

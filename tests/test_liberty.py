@@ -138,8 +138,8 @@ def test_constraint_figures(libraries):
     cell = named(read_library(libraries["tt"]), "cell", CELL)
     data, clock = named(cell, "pin", "D"), named(cell, "pin", "CLK")
 
-    # compare setup and hold of each D edge
-    for kind, group in (("setup_rising", "setup"), ("hold_rising", "hold")):
+    # compare setup and hold of each D edge; the holds are those of the data window job
+    for kind, group in (("setup_rising", "setup"), ("hold_rising", "window")):
         table = raw(CELL, "tt", group)["table"]
         timing = arc(data, kind)
         for sense in ("rise", "fall"):

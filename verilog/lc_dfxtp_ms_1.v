@@ -16,8 +16,8 @@ module lc_dfxtp_ms_1 (Q, CLK, D);
 
   specify
     (posedge CLK => (Q +: D)) = (0.2582, 0.2550);
-    $setuphold (posedge CLK, posedge D, 0.0923, 0.0593, notifier);
-    $setuphold (posedge CLK, negedge D, 0.1601, 0.0423, notifier);
+    $setuphold (posedge CLK, posedge D, 0.1008, 0.0593, notifier);
+    $setuphold (posedge CLK, negedge D, 0.1601, 0.0254, notifier);
     $width (posedge CLK, 0.0990, 0, notifier);
     $width (negedge CLK, 0.2308, 0, notifier);
   endspecify

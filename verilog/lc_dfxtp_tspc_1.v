@@ -16,7 +16,7 @@ module lc_dfxtp_tspc_1 (Q, CLK, D);
 
   specify
     (posedge CLK => (Q +: D)) = (0.2004, 0.1676);
-    $setuphold (posedge CLK, posedge D, 0.0754, 0.0254, notifier);
+    $setuphold (posedge CLK, posedge D, 0.0754, 0.0339, notifier);
     $setuphold (posedge CLK, negedge D, 0.0669, -0.0169, notifier);
     $width (posedge CLK, 0.0757, 0, notifier);
     $width (negedge CLK, 0.1075, 0, notifier);

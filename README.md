@@ -20,7 +20,7 @@ Two commands do all the set-up. The first builds the library with its Liberty an
     make
     make test
 
-Both create a virtual environment in build/venv and install the package with its dependencies from PyPI. `make test` ends by printing signoff/pending, the list of everything that is not met or not built yet. Characterisation takes most of the time, 44 to 53 CPU-minutes for the four cells, or 27 minutes on two cores, and a whole `make test` took 52 minutes on two cores; reports/budget.md gives the figures of each stage.
+Both create a virtual environment in build/venv and install the package with its dependencies from PyPI. `make test` ends by printing signoff/pending, the list of everything that is not met or not built yet. Characterisation takes most of the time, 162.5 CPU-minutes in its jobs for the four cells in the characterisation run of this change on the 8-core session machine, with other runs beside it; reports/budget.md gives the figures of each stage.
 
 ## Build flow
 
@@ -62,7 +62,7 @@ The assembler reads the kit's rule values (contact size and spacing, enclosures,
 
 `make signoff` runs `signoff run signoff/lean_clock.toml` on what was just built. signoff/lean_clock.toml includes the locked specification signoff/lean_clock.limits.toml, which is a copy of the shared one and must not be edited. While you work, `signoff run signoff/lean_clock.toml --only drc,lvs` runs a part.
 
-The project adds benches of its own, which signoff runs on its extraction of the cells (doc/benches.rst). q_glitch (`python -m lean_clock.q_glitch`) holds `D` at 0 and at 1 on each dynamic cell, sweeps the clock slew from 20 ps up to the cell's `CLK` `max_transition` with 2 fF on each output, and limits the movement of every output from its rail to 10% of VDD at the two signed-off corners. q_glitch_corners (`--corners`) does the same over the tt, ss, ff, sf and fs models at 1.08 and 1.32 V and at -40 and 125 C. A TSPC n-latch can let its output dip on every rising clock edge while the precharged node is still falling, which a delay measurement never shows. hold_level (`python -m lean_clock.hold_level`) stores a value in each cell and moves `D` away from it at the Liberty hold limit of every point of the hold tables, and limits the movement of `Q` from the stored rail to 10% of VDD through the following high and low phase. The fault tests/faults/tspc_hold_early.patch publishes one hold of lc_dfxtp_tspc_1 at tt 33 ps earlier than the characteriser found it and must fail the cell's hold_level row.
+The project adds benches of its own, which signoff runs on its extraction of the cells (doc/benches.rst). q_glitch (`python -m lean_clock.q_glitch`) holds `D` at 0 and at 1 on each dynamic cell, sweeps the clock slew from 20 ps up to the cell's `CLK` `max_transition` with 2 fF on each output, and limits the movement of every output from its rail to 10% of VDD at the two signed-off corners. q_glitch_corners (`--corners`) does the same over the tt, ss, ff, sf and fs models at 1.08 and 1.32 V and at -40 and 125 C. A TSPC n-latch can let its output dip on every rising clock edge while the precharged node is still falling, which a delay measurement never shows. hold_level (`python -m lean_clock.hold_level`) stores a value in each cell and moves `D` away from it at the Liberty hold limit of every point of the hold tables, and limits the movement of `Q` from the stored rail to 10% of VDD through the following high and low phase. The fault tests/faults/tspc_hold_early.patch publishes one hold of lc_dfxtp_tspc_1 at tt as -100 ps, earlier than the characteriser found it, and must fail the cell's hold_level row. phase_before (`python -m lean_clock.phase_before`) captures at the Liberty setup and hold limits of every point of the constraint grid after `CLK` has stood low for its minimum pulse width and for 0.5, 2 and 10 ns, and fails a capture that is lost or whose clock-to-Q is more than 10% over the Liberty value at 1 fF; its rows allow no failed case. The fault tests/faults/tspc2b_setup_early.patch publishes the setup of a falling `D0` of lc_mdfxtp_tspc_2b at tt, at the slowest data slew and the fastest clock slew, as 1 ps and must fail the cell's phase_before row.
 
 The access bench, benches/access.py, reads build/access/access.csv and prints `CELL_min_m2_points`, the fewest Metal2 tracks with a legal access point on any signal pin of the cell, and every crossing that is not a legal point. A legal point is a Metal1 and Metal2 track crossing where a Via1 of the kit's technology LEF fits with its Metal1 inside the pin and its Metal2 clear of every Metal2 of the cell. The router's count, also in the table, lets the Via1's Metal1 leave the pin as long as it keeps the Metal1 space, as OpenROAD does, and is the only one of the two that may be compared with OpenROAD. The fault tests/faults/access_blocked.patch draws Metal2 over all but one legal point of the pin with the fewest and must fail the cell's pin_access row.
 
@@ -76,7 +76,7 @@ Three more benches run as commands in the project's virtual environment. clock_c
 
 `python -m lean_clock.characterise` runs one job for each cell, corner and group of tables (clock slew limit, clock-to-Q, pulse width, holding time, setup, hold, data window, and capacitance, energy and leakage) on a pool of one worker a core; each job is a process with one ngspice session on one thread. Give cell names and `--corner tt` to run a part, and `--reuse` to keep the results whose inputs have not changed. A job that cannot finish, an output that does not capture or settle and a measurement that is missing fail the run with the cell, the corner and the deck named.
 
-The tables follow the kit's Liberty: 7 clock slews by 7 loads for clock-to-Q, 3 data slews by 3 clock slews for setup and hold, delays at 50% and slews from 20 to 80% of VDD. Setup, hold and pulse width are the limits at which the clock-to-Q delay grows by 10% or the output leaves its rail by more than 10% of VDD before the next clock edge, and they hold together: the pulse widths are searched first and stepped until a clock with both phases at their minimum widths captures, setup and hold are searched with the phases on both sides of the capture edge at those widths, a dynamic cell's setup and hold are judged once more through a phase of half the time for which it keeps the value with `D` clear, and each hold moves later until `D` can pass as a pulse from the setup limit of one edge to the hold limit of the other. A hold must also pass with the output already at the value: `D` leaves it at the same time, and the output must stay within 10% of VDD of its rail to the next rising clock edge. doc/characterisation.rst gives the method. Every dynamic cell works up to the kit's last slew index point (2.5074 ns) at tt, ss, sf and fs, so `max_transition` of `CLK` is 2.5074 ns and no axis is cut. lc_mdfxtp_tspc_2b has one `ff` group a bit. tests/test_char_accuracy.py compares one point of each table kind with a 1 ps step and the clock-to-Q of lc_dfxtp_tspc_1 at both corners with a hand-written deck.
+The tables follow the kit's Liberty: 7 clock slews by 7 loads for clock-to-Q, 3 data slews by 3 clock slews for setup and hold, delays at 50% and slews from 20 to 80% of VDD. Setup, hold and pulse width are the limits at which the clock-to-Q delay grows by 10% or the output leaves its rail by more than 10% of VDD before the next clock edge, and they hold together: the pulse widths are searched first and stepped until a clock with both phases at their minimum widths captures, setup and hold are searched with the phases on both sides of the capture edge at those widths and again with the low phase before the edge 10 ns long, a dynamic cell's setup and hold are judged once more through a phase of half the time for which it keeps the value with `D` clear, and each hold moves later until `D` can pass as a pulse from the setup limit of one edge to the hold limit of the other. A hold must also pass with the output already at the value: `D` leaves it at the same time, and the output must stay within 10% of VDD of its rail to the next rising clock edge. doc/characterisation.rst gives the method. Every dynamic cell works up to the kit's last slew index point (2.5074 ns) at tt, ss, sf and fs, so `max_transition` of `CLK` is 2.5074 ns and no axis is cut. lc_mdfxtp_tspc_2b has one `ff` group a bit. tests/test_char_accuracy.py compares one point of each table kind with a 1 ps step and the clock-to-Q of lc_dfxtp_tspc_1 at both corners with a hand-written deck.
 
 The fault tests/faults/tspc_d_clk_swap.patch exchanges `D` and `CLK` in the CDL of lc_dfxtp_tspc_1; its build draws that cell again, and signoff's logic check must fail it against the committed Liberty and Verilog.
 

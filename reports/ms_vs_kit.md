@@ -75,4 +75,4 @@ The project's figures of the kit cells at ss beside the kit's Liberty, setup and
 | width | lef/lc_dfxtp_ms_1.lef | `make layouts` (python -m lean_clock.abstract) |
 | kit width | the kit's libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef | the IHP SG13G2 kit |
 | page | this page | `python -m lean_clock.ms_vs_kit` |
-| commit | b12077b with uncommitted changes | `git rev-parse --short HEAD` |
+| commit | b97219f with uncommitted changes | `git rev-parse --short HEAD` |
