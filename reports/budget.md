@@ -6,6 +6,19 @@ One CI pass builds every cell from source, characterises it, runs `signoff run s
 
 The characterisation run of the working tree of this change, on the 8-core session machine with the kit reference run on two more workers beside it, took 2890 s and 162.5 CPU-minutes in its 72 jobs (build/char/jobs.csv): delay 11.5, power 4.6, pulse 6.9, holding 9.9, setup 33.4, hold 74.2, window 21.5 and slew limits 0.4. Each setup and hold offset and each window pulse is now judged after a 10 ns low phase as well as after the minimum one, which about doubled the setup and hold groups against 4d2f467 (15.7 and 33.6 CPU-minutes). The delay group, whose code did not change, read 11.5 against 10.7 CPU-minutes, so about 7% of the growth is the load of the runs beside it. That run still started the chain of each corner after the first corner's setup and hold jobs; the fix to the job plan came after it, so its wall time is not that of the current flow.
 
+A pass of `.ci/run` on commit ff9d92f, in a fresh clone with an empty HOME on the 8-core session machine with nothing else running, ended with SIGNOFF OPEN and 964 tests passed; the one failure was the committed datasheets, which the next commit regenerates from this pass. It took 2886.6 s (48.1 minutes) and 15740.4 CPU-s (262.3 CPU-minutes). No pass on two cores was made; at these CPU figures one would take well over the 60-minute limit.
+
+| stage | 8 cores: wall | 8 cores: CPU |
+|---|---|---|
+| install (venv and PyPI packages) | 41.3 s | 40.6 s |
+| layouts | 17.5 s | 23.8 s |
+| extraction | 2.4 s | 5.1 s |
+| characterisation (72 jobs) | 1358.6 s | 9265.5 s |
+| Liberty and Verilog | 2.4 s | 3.7 s |
+| `signoff run`, whole, with the five faults | 1086.8 s | 5938.2 s |
+| project tests | 377.7 s | 463.5 s |
+| total | 2886.6 s (48.1 minutes) | 15740.4 s (262.3 CPU-minutes) |
+
 ## Commit 4d2f467: limits that hold together
 
 Two passes of `.ci/run` on commit 4d2f467 ran at the same time, each in a fresh clone with an empty HOME, on the 8-core session machine: one under `taskset -c 2-7` (6 cores) and one under `taskset -c 0,1` (2 cores). No pass on all 8 cores was made for this commit, because the session had time for only one round of passes. Both passes ended with SIGNOFF OPEN and 899 of 900 tests passed; the one failure was the committed datasheets' verdict row, which read `SIGNOFF FAIL` from a run made before the arcs rows were listed in signoff/pending, and which commit fbb0a15 regenerates from the 6-core pass. A pass of fbb0a15 under `taskset -c 2-7`, beside the end of the 2-core pass, ended with exit 0, SIGNOFF OPEN and 900 tests passed in 2383.1 s (39.7 minutes) and 9442.1 CPU-s (157.4 CPU-minutes): characterisation 1343.0 s and 5429.8 CPU-s, `signoff run` 717.7 s and 3611.7 CPU-s, tests 258.9 s and 328.9 CPU-s.

@@ -98,4 +98,4 @@ The run column of each table above is a key into this one.
 | lef | lef/lc_dfxtp_etspc_1.lef | `make layouts` (python -m lean_clock.abstract) |
 | gds | build/gds/lc_dfxtp_etspc_1.gds | `make layouts` (python -m lean_clock.layout) |
 | etspc | build/etspc/lc_dfxtp_etspc_1.txt | `make layouts` (python -m lean_clock.etspc) |
-| git | commit 4d2f467 | `git rev-parse --short HEAD` |
+| git | commit ff9d92f | `git rev-parse --short HEAD` |

@@ -39,10 +39,10 @@ Delays are measured at 50% of VDD and slews from 20 to 80% of VDD. Each figure i
 |---|---|---|---|---|---|
 | clock to Q, Q rising | 258.2 | 393.8 | ps | CLK slew 96.6 ps, load 23.4 fF | lib |
 | clock to Q, Q falling | 255.0 | 391.7 | ps | CLK slew 96.6 ps, load 23.4 fF | lib |
-| setup, D rising | 92.34 | 160.1 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
+| setup, D rising | 100.8 | 168.6 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
 | setup, D falling | 160.1 | 282.9 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
 | hold, D rising | 59.28 | 76.22 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
-| hold, D falling | 42.34 | 67.75 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
+| hold, D falling | 25.41 | 59.28 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
 | minimum pulse width, CLK high | 99.00 | 158.5 | ps | CLK slew 18.6 ps | lib |
 | minimum pulse width, CLK low | 230.8 | 375.2 | ps | CLK slew 18.6 ps | lib |
 | maximum CLK slew (max_transition) | 2507.4 | 2507.4 | ps | 20 to 80% of VDD | lib |
@@ -63,7 +63,7 @@ The clock_charge bench clocks the cell at a 2 ns period with a CLK slew of 96.6 
 
 ## Limits together
 
-The min_clock bench tries every point of the constraint grid with D arriving at the published setup limit, with D leaving at the published hold limit, and with D as a pulse from the one to the other, for a 0 and a 1, with the clock phases before and after the capture edge at their minimum widths and then one of the phases after it stretched. A capture is lost when Q leaves its band within half the time for which the cell holds the same state with D clear. Captures lost (run signoff): 2 at tt and 0 at ss.
+The min_clock bench tries every point of the constraint grid with D arriving at the published setup limit, with D leaving at the published hold limit, and with D as a pulse from the one to the other, for a 0 and a 1, with the clock phases before and after the capture edge at their minimum widths and then one of the phases after it stretched. A capture is lost when Q leaves its band within half the time for which the cell holds the same state with D clear. Captures lost (run signoff): 1 at tt and 0 at ss.
 
 Do not rely on the setup, hold and pulse width limits together: a block that meets each of them can still store a wrong value in this cell.
 
@@ -89,4 +89,4 @@ The run column of each table above is a key into this one.
 | signoff | build/signoff/lean_clock/spec | `signoff run signoff/lean_clock.toml`, verdict `SIGNOFF OPEN` |
 | lef | lef/lc_dfxtp_ms_1.lef | `make layouts` (python -m lean_clock.abstract) |
 | gds | build/gds/lc_dfxtp_ms_1.gds | `make layouts` (python -m lean_clock.layout) |
-| git | commit 4d2f467 | `git rev-parse --short HEAD` |
+| git | commit ff9d92f | `git rev-parse --short HEAD` |

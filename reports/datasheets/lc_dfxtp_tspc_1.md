@@ -40,8 +40,8 @@ Delays are measured at 50% of VDD and slews from 20 to 80% of VDD. Each figure i
 | clock to Q, Q rising | 200.4 | 303.5 | ps | CLK slew 96.6 ps, load 23.4 fF | lib |
 | clock to Q, Q falling | 167.6 | 256.3 | ps | CLK slew 96.6 ps, load 23.4 fF | lib |
 | setup, D rising | 75.41 | 168.6 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
-| setup, D falling | 66.94 | 92.34 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
-| hold, D rising | 25.41 | 67.75 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
+| setup, D falling | 66.94 | 100.8 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
+| hold, D rising | 33.88 | 50.81 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
 | hold, D falling | -16.94 | 122.8 | ps | D slew 18.6 ps, CLK slew 18.6 ps | lib |
 | minimum pulse width, CLK high | 75.75 | 116.0 | ps | CLK slew 18.6 ps | lib |
 | minimum pulse width, CLK low | 107.5 | 141.5 | ps | CLK slew 18.6 ps | lib |
@@ -100,4 +100,4 @@ The run column of each table above is a key into this one.
 | lef | lef/lc_dfxtp_tspc_1.lef | `make layouts` (python -m lean_clock.abstract) |
 | gds | build/gds/lc_dfxtp_tspc_1.gds | `make layouts` (python -m lean_clock.layout) |
 | etspc | build/etspc/lc_dfxtp_tspc_1.txt | `make layouts` (python -m lean_clock.etspc) |
-| git | commit 4d2f467 | `git rev-parse --short HEAD` |
+| git | commit ff9d92f | `git rev-parse --short HEAD` |

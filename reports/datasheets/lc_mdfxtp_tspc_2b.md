@@ -46,11 +46,11 @@ Delays are measured at 50% of VDD and slews from 20 to 80% of VDD. Each figure i
 | setup, D0 rising | 33.06 | 58.47 | ps | D0 slew 18.6 ps, CLK slew 18.6 ps | lib |
 | setup, D0 falling | 24.59 | 41.53 | ps | D0 slew 18.6 ps, CLK slew 18.6 ps | lib |
 | hold, D0 rising | 42.34 | 59.28 | ps | D0 slew 18.6 ps, CLK slew 18.6 ps | lib |
-| hold, D0 falling | 101.6 | 139.7 | ps | D0 slew 18.6 ps, CLK slew 18.6 ps | lib |
+| hold, D0 falling | 101.6 | 152.4 | ps | D0 slew 18.6 ps, CLK slew 18.6 ps | lib |
 | setup, D1 rising | 33.06 | 58.47 | ps | D1 slew 18.6 ps, CLK slew 18.6 ps | lib |
 | setup, D1 falling | 24.59 | 41.53 | ps | D1 slew 18.6 ps, CLK slew 18.6 ps | lib |
 | hold, D1 rising | 42.34 | 59.28 | ps | D1 slew 18.6 ps, CLK slew 18.6 ps | lib |
-| hold, D1 falling | 101.6 | 139.7 | ps | D1 slew 18.6 ps, CLK slew 18.6 ps | lib |
+| hold, D1 falling | 101.6 | 152.4 | ps | D1 slew 18.6 ps, CLK slew 18.6 ps | lib |
 | minimum pulse width, CLK high | 90.50 | 141.5 | ps | CLK slew 18.6 ps | lib |
 | minimum pulse width, CLK low | 99.00 | 158.5 | ps | CLK slew 18.6 ps | lib |
 | maximum CLK slew (max_transition) | 2507.4 | 2507.4 | ps | 20 to 80% of VDD | lib |
@@ -71,22 +71,20 @@ The clock_charge bench clocks the cell at a 2 ns period with a CLK slew of 96.6 
 
 ## Limits together
 
-The min_clock bench tries every point of the constraint grid with D arriving at the published setup limit, with D leaving at the published hold limit, and with D as a pulse from the one to the other, for a 0 and a 1, with the clock phases before and after the capture edge at their minimum widths and then one of the phases after it stretched. A capture is lost when Q leaves its band within half the time for which the cell holds the same state with D clear. Captures lost (run signoff): 0 at tt and 1 at ss.
-
-Do not rely on the setup, hold and pulse width limits together: a block that meets each of them can still store a wrong value in this cell.
+The min_clock bench tries every point of the constraint grid with D arriving at the published setup limit, with D leaving at the published hold limit, and with D as a pulse from the one to the other, for a 0 and a 1, with the clock phases before and after the capture edge at their minimum widths and then one of the phases after it stretched. A capture is lost when Q leaves its band within half the time for which the cell holds the same state with D clear. Captures lost (run signoff): 0 at tt and 0 at ss.
 
 ## Minimum clock rate
 
-The published limits do not hold together (see above), so with D 0.5 ns clear of the clock edge, run the clock at 4.05 MHz or faster.
+The stored charge leaks away while the clock stands still, so run the clock at 4.05 MHz or faster, and let no phase last longer than 123.3 ns.
 
 The min_clock bench stretches one clock phase at a time, with the other at its minimum pulse width, and finds the longest phase through which the cell keeps a 0 and a 1. The rate is that of a clock with even phases of that length. The retention bench does not apply to a dynamic cell.
 
 | condition | lowest clock rate | unit | run |
 |---|---|---|---|
-| ss, 1.08 V, 125 C, D at the setup and hold limits of lib/lean_clock_ss.lib | none: a stored value is lost through a 0.5 ns phase | MHz | signoff |
+| ss, 1.08 V, 125 C, D at the setup and hold limits of lib/lean_clock_ss.lib | 0.127 | MHz | signoff |
 | ss, 1.08 V, 125 C, D 0.5 ns clear of the clock edge | 0.150 | MHz | signoff |
 | ff models, 1.32 V, 125 C, D 0.5 ns clear of the clock edge | 4.05 | MHz | signoff |
-| lowest safe rate with D clear of the clock edge, the higher of the two | 4.05 | MHz | signoff |
+| lowest safe rate, the highest of the three | 4.05 | MHz | signoff |
 
 ## E-TSPC rules
 
@@ -108,4 +106,4 @@ The run column of each table above is a key into this one.
 | lef | lef/lc_mdfxtp_tspc_2b.lef | `make layouts` (python -m lean_clock.abstract) |
 | gds | build/gds/lc_mdfxtp_tspc_2b.gds | `make layouts` (python -m lean_clock.layout) |
 | etspc | build/etspc/lc_mdfxtp_tspc_2b.txt | `make layouts` (python -m lean_clock.etspc) |
-| git | commit 4d2f467 | `git rev-parse --short HEAD` |
+| git | commit ff9d92f | `git rev-parse --short HEAD` |
