@@ -35,6 +35,10 @@ The benches below run in the project's virtual environment with one ngspice thre
      - all
      - captures with ``D`` at the published setup or hold limit of every point of the constraint grid after ``CLK`` has stood low for its minimum pulse width, 0.5, 2 and 10 ns
      - ``phase_before.CELL_failed_cases`` 0
+   * - data_charge
+     - all
+     - moves each data pin away from its stored bit and back while ``CLK`` is high and while it is low, for every stored value, and integrates the data source current over each edge
+     - ``data_charge.CELL_outside_pct`` at most 1
    * - q_glitch
      - dynamic
      - holds ``D`` at 0 and at 1 and sweeps the clock slew up to the ``CLK`` ``max_transition``
@@ -83,6 +87,44 @@ The clock charge of a TSPC cell depends on its state. At tt and the fastest slew
      - 0.020
      - 27.21
      - 27.26
+
+Data charge
+-----------
+
+A data pin loads its net differently in each state of the cell. The bench captures a value, then moves one data pin away from its stored bit and back, 0.5 and 1.2 ns after the rising clock edge and again after the falling one, with every other data pin held at its stored bit. It does so for each data pin and each stored value, which covers every state of ``CLK`` and ``Q`` that ``D`` can meet, because while ``CLK`` is high ``D`` can only leave the captured value and come back. Each edge is an 18.6 ps ramp, the kit's fastest slew, at which the characteriser measures pin capacitance, and its source charge over 0.7 ns from the start of the ramp is divided by VDD. ``CELL_outside_pct`` is the largest distance of any of these figures outside the pin's ``rise_capacitance_range`` or ``fall_capacitance_range`` in lib/lean_clock_CORNER.lib, in percent of the nearer end. The 1% that the spec row allows covers the different timing of the characteriser's own stimulus.
+
+Every run also drives a 5 fF capacitor and fails unless each edge reads C within 1%. tests/test_data_charge.py repeats that at tt and compares the rising ``D`` of lc_dfxtp_tspc_1 with ``CLK`` high and a 1 stored with a hand-written deck (tests/cases/data_charge/charge.sp): 1.969 fF from the bench and from the deck at tt.
+
+In a TSPC cell the rising ``D`` with ``CLK`` high and a 1 stored loads the pin least, 1.969 fF for lc_dfxtp_tspc_1 at tt against 2.767 fF with ``CLK`` low. The fault tests/faults/tspc_d_range_q0.patch publishes the rising range of that cell from the states with ``Q`` at 0 alone, 2.477 to 2.770 fF, and the row reads 20.5%.
+
+.. list-table:: Figures of the signoff run on the tree of this change (build/signoff/lean_clock/spec/data_charge)
+   :header-rows: 1
+
+   * - Cell
+     - Outside tt (%)
+     - Outside ss (%)
+     - Rising ``D``, ``CLK`` high, 1 stored, tt (fF)
+     - Liberty rising range, tt (fF)
+   * - lc_dfxtp_tspc_1
+     - 0.06
+     - 0.10
+     - 1.969
+     - 1.969 to 2.770
+   * - lc_dfxtp_etspc_1
+     - 0.01
+     - 0.03
+     - 2.994
+     - 2.705 to 2.994
+   * - lc_mdfxtp_tspc_2b
+     - 0.05
+     - 0.09
+     - 2.248 (``D0``), 2.236 (``D1``)
+     - 2.249 to 3.009 (``D0``), 2.237 to 2.942 (``D1``)
+   * - lc_dfxtp_ms_1
+     - 0.06
+     - 0.10
+     - 1.508
+     - 1.509 to 1.829
 
 Retention
 ---------

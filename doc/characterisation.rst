@@ -81,7 +81,7 @@ Slew limit
    A train of six clock edges at one slew holds ``D`` over some edges and changes it before others. The cell works at that slew when each changed value arrives and stays within 10% of VDD of its rail and each held value never leaves it by more. The search runs at tt, at ss, and with the sf and fs models at the supply and temperature of each, from the first index point to the last, halving in log space six times.
 
 Capacitance and energy
-   Pin capacitance is the source charge over one edge divided by VDD, for the fastest slew, as the mean of ``D`` (or ``Q``) held at 0 and at 1; the range adds the edge that switches the output. Internal energy is the supply energy over the phase after an edge, less the leakage at the phase's end, and, on a rising output, less the charge that VDD puts on the load (its capacitance times the output's swing in that phase). A multi-bit cell's energy is shared among its bits.
+   Pin capacitance is the source charge over one edge divided by VDD, at the fastest slew. For ``CLK`` it is the mean of ``D`` and ``Q`` held at 0 and at 1, and the rising range adds the edge that switches the output. For a data pin it is the mean of four states, ``CLK`` low and high with ``Q`` at 0 and at 1, in each of which the pin leaves the stored value and comes back while the other data pins stay, and each range spans the four. Internal energy is the supply energy over the phase after an edge, less the leakage at the phase's end, and, on a rising output, less the charge that VDD puts on the load (its capacitance times the output's swing in that phase). A multi-bit cell's energy is shared among its bits. The internal energy of a ``D`` edge comes from every data pin moving together with ``Q`` at 0.
 
 Leakage
    Each state of ``CLK``, every ``D`` and every stored value is set by a transient and held for 30 ns. The standing power then comes from an operating point of the cell with its inputs held and every inner node set near its voltage at the end of the hold. Where that operating point keeps every output within 10% of its rail at the default gmin and at 1e-15 and its power hardly moves between the two, the state has settled and its DC power stands; elsewhere a dynamic node is drifting and the power at the end of the transient stands. The end of a short transient alone was far too high: 3 ns after a clock edge, lc_dfxtp_tspc_1 still drew 10 nW at tt as a node pulled up by an NMOS crept towards its final level, against 0.98 nW after 30 ns (design review B14). The hold runs with the gear method, because the trapezoidal method rang on the supply current at the hold's 50 ps step by tens of nW either way. A state whose transient still reads below zero, a node discharging into VDD, is taken as drawing nothing.

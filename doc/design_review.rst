@@ -432,3 +432,8 @@ Found while building
      - Setup and hold were judged only with the low phase before the edge at its minimum width, kindest to a slow ``D``.
      - Each trial also runs with that phase 10 ns long, the input latch open before ``D`` moves.
      - The phase_before rows.
+   * - B39
+     - medium
+     - The ``D`` ranges left out ``Q`` at 1: a rising ``D`` with ``CLK`` high loads lc_dfxtp_tspc_1 with 1.969 fF at tt, under 2.477 fF.
+     - Each ``D`` moves alone with ``Q`` at 0 and at 1.
+     - The data_charge rows.

@@ -1100,15 +1100,21 @@ def clock_quiet_run(rig, slew):
     return found
 
 
-def data_quiet_run(rig, slew):
-    """D edges with CLK low and high and Q at 0; {(edge, CLK): (charge, energy)}."""
+def data_quiet_run(rig, slew, stored=0, pins=None):
+    """D edges away from stored and back, with CLK low and high and Q at stored; {(edge, CLK): (charge, energy)}.
+
+    The data pins named move, every data pin by default, and the rest stay
+    at stored; charge and energy are each moving pin's share.
+    """
     spec, vdd = rig.spec, rig.vdd
-    data = [pin for pin, _ in capture_pairs(spec)]
+    data = pins or [pin for pin, _ in capture_pairs(spec)]
     fast, edge_ramp = spec["fast"], ramp(slew)
     settle = spec["settle"]
     phase = 2 * edge_ramp + 3 * settle
     preset = START + ramp(fast) / 2
-    stimulus = Stimulus(dict.fromkeys(rig.inputs, 0), loads=dict.fromkeys(rig.outputs, spec["loads"][0]))
+    away, back = ("rise", "fall") if stored == 0 else ("fall", "rise")
+    stimulus = Stimulus(dict.fromkeys(rig.inputs, 0) | {pin: stored for pin, _ in capture_pairs(spec)},
+                        loads=dict.fromkeys(rig.outputs, spec["loads"][0]))
     stimulus.move(["CLK"], preset, 1, fast)
     stimulus.move(["CLK"], preset + phase, 0, fast)
     low = preset + phase + ramp(fast) / 2
@@ -1118,17 +1124,17 @@ def data_quiet_run(rig, slew):
     stimulus.move(["CLK"], high + phase, 0, fast)
     windows = {}
     for clock, begin in ((0, low), (1, high)):
-        rise = begin + settle + edge_ramp / 2
-        fall = rise + edge_ramp + settle
-        stimulus.move(data, rise, 1, slew)
-        stimulus.move(data, fall, 0, slew)
-        windows[("rise", clock)] = (rise - edge_ramp / 2, fall - edge_ramp / 2)
-        windows[("fall", clock)] = (fall - edge_ramp / 2, begin + phase - ramp(fast) / 2)
+        leave = begin + settle + edge_ramp / 2
+        come = leave + edge_ramp + settle
+        stimulus.move(data, leave, 1 - stored, slew)
+        stimulus.move(data, come, stored, slew)
+        windows[(away, clock)] = (leave - edge_ramp / 2, come - edge_ramp / 2)
+        windows[(back, clock)] = (come - edge_ramp / 2, begin + phase - ramp(fast) / 2)
     stimulus.stop = high + phase + settle
     waves = rig.run(stimulus)
     for pin in rig.outputs:
-        if waves.departure(pin, 0, vdd, low, stimulus.stop) > LEVEL:
-            raise rig.failed(f"{pin} moves while D toggles at slew {slew * 1e12:.4g} ps with no clock edge")
+        if waves.departure(pin, stored, vdd, low, stimulus.stop) > LEVEL:
+            raise rig.failed(f"{pin} leaves {stored} while D toggles at slew {slew * 1e12:.4g} ps with no clock edge")
     return {key: (sum(charge(waves.time, waves.drawn[pin], start, stop) for pin in data) / len(data),
                   energy(waves, vdd, start, stop) / len(data))
             for key, (start, stop) in windows.items()}
@@ -1228,6 +1234,9 @@ def run_power(rig):
     bits = len(capture_pairs(spec))
     clock = [clock_quiet_run(rig, slew) for slew in spec["clock_slews"]]
     data = [data_quiet_run(rig, slew) for slew in spec["data_slews_all"]]
+    fastest = spec["data_slews_all"][FAST_INDEX]
+    alone = {pin: {stored: data_quiet_run(rig, fastest, stored, [pin]) for stored in (0, 1)}
+             for pin, _ in capture_pairs(spec)}
     states = []
     for stored in range(2 ** bits):
         for held in range(2 ** bits):
@@ -1237,6 +1246,8 @@ def run_power(rig):
         leakage[state_name(levels | outputs)] = {"dc": dc, "transient": transient}
     return {"clock": [{f"{edge}_{state}": list(value) for (edge, state), value in point.items()} for point in clock],
             "data": [{f"{edge}_{state}": list(value) for (edge, state), value in point.items()} for point in data],
+            "data_alone": {pin: {f"stored_{stored}": {f"{edge}_{state}": list(value) for (edge, state), value in run.items()}
+                                 for stored, run in runs.items()} for pin, runs in alone.items()},
             "leakage": leakage}
 
 

@@ -6,9 +6,9 @@ from dataclasses import replace
 from lean_clock.bench import BenchError, cell_pins, command, figure, open_rig, pool_map, run, say
 from lean_clock.cells import pin_pairs
 from lean_clock.characterise import LEVEL, START, Stimulus, kit_axes, ramp
+from lean_clock.lib_tables import capacitance_pins
 from lean_clock.measure import charge
 from lean_clock.template import kit_root
-from lean_clock.verilog import read_library
 
 BENCH = "clock_charge"
 
@@ -111,14 +111,7 @@ def error_pct(measured, liberty):
 
 def liberty_capacitance(path, cell):
     """{edge: F} of CLK in a Liberty file in pF."""
-    library = read_library(path)
-    unit = library["capacitive_load_unit"]
-    if [str(value) for value in unit] != ["1", "pf"]:
-        raise BenchError(f"{path}: capacitive_load_unit is {unit}, expected (1,pf)")
-    cells = {str(group.args[0]): group for group in library.get_groups("cell")}
-    if cell not in cells:
-        raise BenchError(f"{path}: no cell {cell}")
-    pins = {str(group.args[0]): group for group in cells[cell].get_groups("pin")}
+    pins = capacitance_pins(path, cell)
     if "CLK" not in pins:
         raise BenchError(f"{path}: {cell} has no pin CLK")
     found = {}

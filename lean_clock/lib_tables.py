@@ -127,3 +127,17 @@ def cell_groups(lib, cell):
     if "CLK" not in groups:
         raise BenchError(f"{where}: no pin CLK")
     return library, groups, where
+
+
+def capacitance_pins(lib, cell):
+    """{pin: group} of one cell of a Liberty whose capacitive_load_unit is 1 pF."""
+    from lean_clock.verilog import read_library
+
+    library = read_library(lib)
+    unit = library["capacitive_load_unit"]
+    if [str(value) for value in unit] != ["1", "pf"]:
+        raise BenchError(f"{lib}: capacitive_load_unit is {unit}, expected (1,pf)")
+    cells = {str(group.args[0]): group for group in library.get_groups("cell")}
+    if cell not in cells:
+        raise BenchError(f"{lib}: no cell {cell}")
+    return {str(group.args[0]): group for group in cells[cell].get_groups("pin")}

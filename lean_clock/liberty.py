@@ -123,6 +123,14 @@ def edge_charges(runs, vdd):
     return tuple([abs(first[f"{edge}_{level}"][0]) / vdd for level in (0, 1)] for edge in ("rise", "fall"))
 
 
+def data_charges(alone, pin, vdd):
+    """(rise, fall) charge over VDD of a data pin's edges, moved alone with CLK and Q at 0 and at 1, in F."""
+    if pin not in alone:
+        raise FlowError(f"power: no run of {pin} moved alone")
+    runs = [alone[pin][f"stored_{stored}"] for stored in (0, 1)]
+    return tuple([abs(run[f"{edge}_{level}"][0]) / vdd for run in runs for level in (0, 1)] for edge in ("rise", "fall"))
+
+
 def passive_power(levels, slews, runs, level):
     """An internal_power group of an input with no output change, over the input's slews."""
     lines = ["      internal_power () {", f'        when : "{when(levels)}";']
@@ -182,10 +190,11 @@ def cell_group(name, cell, results, vdd, slews, loads):
         lines += passive_power(quiet, clock_slews, clock, level)
     lines.append("    }")
 
-    # data pins, all driven together, so every bit carries the same figures
+    # data pins: the capacitance of each moved alone, with CLK and Q at 0 and at 1; the energy of all moved
+    # together, shared among the bits
     data_runs = power["data"]
-    rise, fall = edge_charges(data_runs, vdd)
     for data in data_pins:
+        rise, fall = data_charges(power["data_alone"], data, vdd)
         lines += [f"    pin ({data}) {{", "      direction : input;", '      nextstate_type : "data";']
         lines += capacitance(rise, fall)
         lines.append(f"      max_transition : {number(slews[-1] / NS)};")

@@ -12,7 +12,7 @@ from liberty.parser import parse_liberty
 
 from lean_clock import FlowError
 from lean_clock.characterise import CHAR
-from lean_clock.liberty import leakage, write_library
+from lean_clock.liberty import data_charges, leakage, write_library
 
 CELL = "lc_dfxtp_tspc_1"
 CORNERS = {"tt": (1.2, 25), "ss": (1.08, 125)}
@@ -115,6 +115,19 @@ def test_pin_and_power_figures(libraries):
     print(f"  CLK rise_capacitance {printed} pF, charges {charges} C")
     assert same(printed, sum(charges) / 2 / vdd, PF)
     distinct(sum(charges) / 2, (abs(clock["fall_0"][0]) + abs(clock["fall_1"][0])) / 2)
+
+    # compare the D capacitance ranges, over CLK low and high with Q at 0 and at 1
+    data = named(cell, "pin", "D")
+    runs = [power["data_alone"]["D"][f"stored_{stored}"] for stored in (0, 1)]
+    for edge in ("rise", "fall"):
+        found = [abs(run[f"{edge}_{level}"][0]) / vdd for run in runs for level in (0, 1)]
+        low, high = data.get_attributes(f"{edge}_capacitance_range")[0]
+        print(f"  D {edge}_capacitance_range ({low}, {high}) pF, states {[f'{value:.4g}' for value in found]} F")
+        assert same(low, min(found), PF) and same(high, max(found), PF)
+        assert same(data[f"{edge}_capacitance"], sum(found) / len(found), PF)
+    # the least rising D is the one with CLK high and Q at 1, which the range once left out
+    distinct(abs(runs[1]["rise_1"][0]), abs(runs[0]["rise_1"][0]))
+    assert min(abs(run["rise_1"][0]) for run in runs) == abs(runs[1]["rise_1"][0])
 
     # compare the leakage of one state
     state = "CLK&!D&!Q"
@@ -276,6 +289,19 @@ def test_opensta_reads_library(libraries, corner, tmp_path):
 def test_leakage_of_a_state(found, expected):
     print(f"  {found}: {leakage(found)}")
     assert leakage(found) == expected
+
+
+def test_each_data_pin_takes_its_own_runs():
+    runs = {pin: {f"stored_{stored}": {f"{edge}_{level}": [charge * 1.2e-15 * (1 + stored) * (2 + level), 0.0]
+                                        for edge in ("rise", "fall") for level in (0, 1)} for stored in (0, 1)}
+            for pin, charge in (("D0", 1.0), ("D1", -3.0))}
+    rise, fall = data_charges(runs, "D1", 1.2)
+    assert rise == pytest.approx([6e-15, 9e-15, 12e-15, 18e-15]) and fall == rise
+    rise, _ = data_charges(runs, "D0", 1.2)
+    assert rise == pytest.approx([2e-15, 3e-15, 4e-15, 6e-15])
+    print("checking that a pin without runs of its own fails")
+    with pytest.raises(FlowError, match="no run of D2"):
+        data_charges(runs, "D2", 1.2)
 
 
 def test_leakage_without_a_value_fails():

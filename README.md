@@ -62,7 +62,7 @@ The assembler reads the kit's rule values (contact size and spacing, enclosures,
 
 `make signoff` runs `signoff run signoff/lean_clock.toml` on what was just built. signoff/lean_clock.toml includes the locked specification signoff/lean_clock.limits.toml, which is a copy of the shared one and must not be edited. While you work, `signoff run signoff/lean_clock.toml --only drc,lvs` runs a part.
 
-The project adds benches of its own, which signoff runs on its extraction of the cells (doc/benches.rst). q_glitch (`python -m lean_clock.q_glitch`) holds `D` at 0 and at 1 on each dynamic cell, sweeps the clock slew from 20 ps up to the cell's `CLK` `max_transition` with 2 fF on each output, and limits the movement of every output from its rail to 10% of VDD at the two signed-off corners. q_glitch_corners (`--corners`) does the same over the tt, ss, ff, sf and fs models at 1.08 and 1.32 V and at -40 and 125 C. A TSPC n-latch can let its output dip on every rising clock edge while the precharged node is still falling, which a delay measurement never shows. hold_level (`python -m lean_clock.hold_level`) stores a value in each cell and moves `D` away from it at the Liberty hold limit of every point of the hold tables, and limits the movement of `Q` from the stored rail to 10% of VDD through the following high and low phase. The fault tests/faults/tspc_hold_early.patch publishes one hold of lc_dfxtp_tspc_1 at tt as -100 ps, earlier than the characteriser found it, and must fail the cell's hold_level row. phase_before (`python -m lean_clock.phase_before`) captures at the Liberty setup and hold limits of every point of the constraint grid after `CLK` has stood low for its minimum pulse width and for 0.5, 2 and 10 ns, and fails a capture that is lost or whose clock-to-Q is more than 10% over the Liberty value at 1 fF; its rows allow no failed case. The fault tests/faults/tspc2b_setup_early.patch publishes the setup of a falling `D0` of lc_mdfxtp_tspc_2b at tt, at the slowest data slew and the fastest clock slew, as 1 ps and must fail the cell's phase_before row.
+The project adds benches of its own, which signoff runs on its extraction of the cells (doc/benches.rst). q_glitch (`python -m lean_clock.q_glitch`) holds `D` at 0 and at 1 on each dynamic cell, sweeps the clock slew from 20 ps up to the cell's `CLK` `max_transition` with 2 fF on each output, and limits the movement of every output from its rail to 10% of VDD at the two signed-off corners. q_glitch_corners (`--corners`) does the same over the tt, ss, ff, sf and fs models at 1.08 and 1.32 V and at -40 and 125 C. A TSPC n-latch can let its output dip on every rising clock edge while the precharged node is still falling, which a delay measurement never shows. hold_level (`python -m lean_clock.hold_level`) stores a value in each cell and moves `D` away from it at the Liberty hold limit of every point of the hold tables, and limits the movement of `Q` from the stored rail to 10% of VDD through the following high and low phase. The fault tests/faults/tspc_hold_early.patch publishes one hold of lc_dfxtp_tspc_1 at tt as -100 ps, earlier than the characteriser found it, and must fail the cell's hold_level row. phase_before (`python -m lean_clock.phase_before`) captures at the Liberty setup and hold limits of every point of the constraint grid after `CLK` has stood low for its minimum pulse width and for 0.5, 2 and 10 ns, and fails a capture that is lost or whose clock-to-Q is more than 10% over the Liberty value at 1 fF; its rows allow no failed case. The fault tests/faults/tspc2b_setup_early.patch publishes the setup of a falling `D0` of lc_mdfxtp_tspc_2b at tt, at the slowest data slew and the fastest clock slew, as 1 ps and must fail the cell's phase_before row. data_charge (`python -m lean_clock.data_charge`) captures every stored value, moves each data pin away from its bit and back while `CLK` is high and while it is low, and limits the charge over VDD of every such edge to 1% outside the pin's Liberty `rise_capacitance_range` or `fall_capacitance_range`. The fault tests/faults/tspc_d_range_q0.patch publishes the rising range of `D` of lc_dfxtp_tspc_1 at tt from the states with `Q` at 0 alone and must fail the cell's data_charge row.
 
 The access bench, benches/access.py, reads build/access/access.csv and prints `CELL_min_m2_points`, the fewest Metal2 tracks with a legal access point on any signal pin of the cell, and every crossing that is not a legal point. A legal point is a Metal1 and Metal2 track crossing where a Via1 of the kit's technology LEF fits with its Metal1 inside the pin and its Metal2 clear of every Metal2 of the cell. The router's count, also in the table, lets the Via1's Metal1 leave the pin as long as it keeps the Metal1 space, as OpenROAD does, and is the only one of the two that may be compared with OpenROAD. The fault tests/faults/access_blocked.patch draws Metal2 over all but one legal point of the pin with the fewest and must fail the cell's pin_access row.
 
