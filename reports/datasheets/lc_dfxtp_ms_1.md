@@ -11,7 +11,7 @@ The state is held by feedback, so you may stop the clock in either phase. Figure
 | pin | direction | function | tt (fF) | ss (fF) | run |
 |---|---|---|---|---|---|
 | CLK | input | clock, active on its rising edge | 3.05 / 3.05 | 2.94 / 2.94 | lib |
-| D | input | data | 1.72 / 1.65 | 1.67 / 1.60 | lib |
+| D | input | data | 1.69 / 1.67 | 1.63 / 1.62 | lib |
 | Q | output | output, D at the last rising CLK edge | load 1 to 300 | load 1 to 300 | lib |
 
 An input shows its capacitance for a rising and a falling edge, an output the range of loads that the Liberty tables cover. VDD and VSS connect to the rails of the row, as in the kit's cells.
@@ -89,4 +89,4 @@ The run column of each table above is a key into this one.
 | signoff | build/signoff/lean_clock/spec | `signoff run signoff/lean_clock.toml`, verdict `SIGNOFF OPEN` |
 | lef | lef/lc_dfxtp_ms_1.lef | `make layouts` (python -m lean_clock.abstract) |
 | gds | build/gds/lc_dfxtp_ms_1.gds | `make layouts` (python -m lean_clock.layout) |
-| git | commit ff9d92f | `git rev-parse --short HEAD` |
+| git | commit 074d5bd | `git rev-parse --short HEAD` |

@@ -11,7 +11,7 @@ The state is held as charge on internal nodes, so you must keep the clock runnin
 | pin | direction | function | tt (fF) | ss (fF) | run |
 |---|---|---|---|---|---|
 | CLK | input | clock, active on its rising edge | 4.23 / 4.30 | 4.09 / 4.15 | lib |
-| D | input | data | 2.62 / 2.37 | 2.55 / 2.29 | lib |
+| D | input | data | 2.50 / 2.42 | 2.42 / 2.34 | lib |
 | Q | output | output, D at the last rising CLK edge | load 1 to 300 | load 1 to 300 | lib |
 
 An input shows its capacitance for a rising and a falling edge, an output the range of loads that the Liberty tables cover. VDD and VSS connect to the rails of the row, as in the kit's cells.
@@ -100,4 +100,4 @@ The run column of each table above is a key into this one.
 | lef | lef/lc_dfxtp_tspc_1.lef | `make layouts` (python -m lean_clock.abstract) |
 | gds | build/gds/lc_dfxtp_tspc_1.gds | `make layouts` (python -m lean_clock.layout) |
 | etspc | build/etspc/lc_dfxtp_tspc_1.txt | `make layouts` (python -m lean_clock.etspc) |
-| git | commit ff9d92f | `git rev-parse --short HEAD` |
+| git | commit 074d5bd | `git rev-parse --short HEAD` |

@@ -11,8 +11,8 @@ The state is held as charge on internal nodes, so you must keep the clock runnin
 | pin | direction | function | tt (fF) | ss (fF) | run |
 |---|---|---|---|---|---|
 | CLK | input | clock, active on its rising edge | 3.54 / 3.54 | 3.43 / 3.43 | lib |
-| D0 | input | data of bit 0 | 2.70 / 2.58 | 2.60 / 2.48 | lib |
-| D1 | input | data of bit 1 | 2.70 / 2.58 | 2.60 / 2.48 | lib |
+| D0 | input | data of bit 0 | 2.66 / 2.69 | 2.56 / 2.59 | lib |
+| D1 | input | data of bit 1 | 2.62 / 2.64 | 2.52 / 2.54 | lib |
 | Q0 | output | output of bit 0, D0 at the last rising CLK edge | load 1 to 300 | load 1 to 300 | lib |
 | Q1 | output | output of bit 1, D1 at the last rising CLK edge | load 1 to 300 | load 1 to 300 | lib |
 
@@ -106,4 +106,4 @@ The run column of each table above is a key into this one.
 | lef | lef/lc_mdfxtp_tspc_2b.lef | `make layouts` (python -m lean_clock.abstract) |
 | gds | build/gds/lc_mdfxtp_tspc_2b.gds | `make layouts` (python -m lean_clock.layout) |
 | etspc | build/etspc/lc_mdfxtp_tspc_2b.txt | `make layouts` (python -m lean_clock.etspc) |
-| git | commit ff9d92f | `git rev-parse --short HEAD` |
+| git | commit 074d5bd | `git rev-parse --short HEAD` |
