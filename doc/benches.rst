@@ -174,7 +174,7 @@ Long holds use a maximum step of 1 us and at least 100 steps a hold, because a f
      - 0.15
      - 3.98, 4.05
 
-Every rate is set by the hot fast corner with ``D`` clear of the edge, so the single-bit dynamic cells need 7.3 to 7.5 MHz and the 2-bit cell 4.1 MHz. The figure is printed and gates nothing.
+Every rate is set by the hot fast corner with ``D`` clear of the edge, so with nominal transistors the single-bit dynamic cells need 7.3 to 7.5 MHz and the 2-bit cell 4.1 MHz. The bench leaves local mismatch out, so these rates carry no margin for it. The figure is printed and gates nothing.
 
 Captures at the published limits
 --------------------------------

@@ -726,13 +726,14 @@ def markdown(sheet):
         own, clear, hot, lowest = sheet.clock_rate
         process, vdd, temperature = HOT
         gap = plain(CLEAR * 1e9)
+        nominal = "for nominal transistors, with no margin for local mismatch"
         if lost:
             advice = (f"The published limits do not hold together (see above), so with D {gap} ns clear of the clock "
-                      f"edge, run the clock at {show(max(clear, hot), 3)} MHz or faster.")
+                      f"edge, run the clock at {show(max(clear, hot), 3)} MHz or faster, {nominal}.")
         else:
             advice = (f"The stored charge leaks away while the clock stands still, so run the clock at "
                       f"{show(lowest, 3)} MHz or faster, and let no phase last longer than "
-                      f"{show(1e3 / (2 * lowest))} ns.")
+                      f"{show(1e3 / (2 * lowest))} ns, {nominal}.")
         limited = f"none: a stored value is lost through a {plain(SHORTEST * 1e9)} ns phase" \
             if own >= rate_mhz(SHORTEST) else show(own, 3)
         lines += ["## Minimum clock rate", "", advice, "",
@@ -741,15 +742,17 @@ def markdown(sheet):
                   "of a clock with even phases of that length. The retention bench does not apply to a dynamic "
                   "cell.", "",
                   *table(["condition", "lowest clock rate", "unit", "run"], [
-                      [f"{slow.corner}, {slow.voltage:.2f} V, {slow.temperature:g} C, D at the setup and hold "
-                       f"limits of {shown(slow.path)}", limited, "MHz", RUN_SIGNOFF],
+                      [f"{slow.corner}, {slow.voltage:.2f} V, {slow.temperature:g} C, D at the setup limit or at "
+                       f"the hold limit of the fastest slews of {shown(slow.path)}, one at a time", limited, "MHz",
+                       RUN_SIGNOFF],
                       [f"{slow.corner}, {slow.voltage:.2f} V, {slow.temperature:g} C, D {gap} ns clear of the "
                        f"clock edge", show(clear, 3), "MHz", RUN_SIGNOFF],
                       [f"{process} models, {vdd:.2f} V, {temperature:g} C, D {gap} ns clear of the clock edge",
                        show(hot, 3), "MHz", RUN_SIGNOFF],
-                      ["lowest safe rate with D clear of the clock edge, the higher of the two", show(max(clear, hot), 3),
-                       "MHz", RUN_SIGNOFF] if lost else
-                      ["lowest safe rate, the highest of the three", show(lowest, 3), "MHz", RUN_SIGNOFF]]), ""]
+                      [f"lowest safe rate with D clear of the clock edge, the higher of the two, {nominal}",
+                       show(max(clear, hot), 3), "MHz", RUN_SIGNOFF] if lost else
+                      [f"lowest safe rate, the highest of the three, {nominal}", show(lowest, 3), "MHz",
+                       RUN_SIGNOFF]]), ""]
     else:
         hold = plain(HOLD * 1e3)
         lines += ["## Retention", "",

@@ -337,7 +337,11 @@ def test_lost_state_page(case):
     text = section(text, "Minimum clock rate")
     assert rate_column(text) == ["none: a stored value is lost through a 0.5 ns phase", "0.238", "7.30", "7.30"]
     assert "lowest safe rate with D clear of the clock edge" in text and "1000" not in text
-    assert "with D 0.5 ns clear of the clock edge, run the clock at 7.30 MHz or faster." in text
+    assert ("with D 0.5 ns clear of the clock edge, run the clock at 7.30 MHz or faster, for nominal transistors, with "
+            "no margin for local mismatch." in text)
+    assert "lowest safe rate with D clear of the clock edge, the higher of the two, for nominal transistors" in text
+    assert re.search(r"ss, 1\.08 V, 125 C, D at the setup limit or at the hold limit of the fastest slews of \S+\.lib, "
+                     r"one at a time \|", text)
     assert "longer than" not in text
 
     # the advice follows the higher of the clear rates
@@ -360,7 +364,9 @@ def test_clock_rate_page(case):
     assert "Do not rely" not in text
     text = section(text, "Minimum clock rate")
     assert rate_column(text) == ["140", "0.238", "7.30", "140"]
-    assert "run the clock at 140 MHz or faster, and let no phase last longer than 3.571 ns." in text
+    assert ("run the clock at 140 MHz or faster, and let no phase last longer than 3.571 ns, for nominal transistors, "
+            "with no margin for local mismatch." in text)
+    assert "lowest safe rate, the highest of the three, for nominal transistors, with no margin for local mismatch" in text
     assert "none" not in text
 
 
