@@ -437,3 +437,13 @@ Found while building
      - The ``D`` ranges left out ``Q`` at 1: a rising ``D`` with ``CLK`` high loads lc_dfxtp_tspc_1 with 1.969 fF at tt, under 2.477 fF.
      - Each ``D`` moves alone with ``Q`` at 0 and at 1.
      - The data_charge rows.
+   * - B40
+     - medium
+     - The job plan reused the name of the slew-limit jobs for the setup and hold jobs, so every corner after the first waited for the first corner's searches, and the chain of lc_mdfxtp_tspc_2b at ss started about 20 minutes late.
+     - The setup and hold jobs have a list of their own, and the pool takes each chain's earliest ready job first.
+     - tests/test_characterise.py (the ss delay and power jobs need only the slew limits).
+   * - B41
+     - medium
+     - The datasheets gave a minimum clock rate "with D at the setup and hold limits" and a "lowest safe rate", where the bench tries each limit alone and uses nominal transistors.
+     - The rows and the advice name the condition measured and say that the rate has no margin for local mismatch.
+     - tests/test_datasheet.py (the words of the rows and the advice).
