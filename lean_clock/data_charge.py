@@ -136,12 +136,11 @@ def outside_of(found, ranges):
 
 def check_known(result, farads=KNOWN):
     """The largest edge error of the known capacitor, in %; past KNOWN_SLACK_PCT the bench cannot be trusted."""
-    found = capacitances(result)["D"]
-    errors = {state_name("D", *key): abs(value / farads - 1) * 100 for key, value in found.items()}
-    name, error = worst(errors, "edge")
+    readings = {state_name("D", *key): value for key, value in capacitances(result)["D"].items()}
+    name, error = worst({key: abs(value / farads - 1) * 100 for key, value in readings.items()}, "edge")
     if error > KNOWN_SLACK_PCT:
-        raise BenchError(f"the {farads * 1e15:g} fF capacitor reads {found[next(iter(found))] * 1e15:.4g} fF and is "
-                         f"{error:.3g}% off at {name}, more than {KNOWN_SLACK_PCT:g}%")
+        raise BenchError(f"the {farads * 1e15:g} fF capacitor reads {readings[name] * 1e15:.4g} fF at {name}, "
+                         f"{error:.3g}% off, more than {KNOWN_SLACK_PCT:g}%")
     return error
 
 

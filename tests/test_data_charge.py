@@ -46,7 +46,8 @@ def test_known_capacitor_off_by_more_than_its_slack_fails(factor, passes):
     if passes:
         check_known(result)
     else:
-        with pytest.raises(BenchError, match="off"):
+        reading = f"{KNOWN * factor * 1e15:.4g} fF at D_fall_clk1_q0"
+        with pytest.raises(BenchError, match=reading):
             check_known(result)
 
 
