@@ -138,13 +138,13 @@ The fault tests/faults/ms_feedback_cut.patch takes the two output devices of the
 Minimum clock rate
 ------------------
 
-A dynamic cell holds its state as charge, so a clock that stands still too long loses it. The bench captures a value and then stretches one clock phase to a length L, with the other phase at its minimum pulse width from the Liberty and ``D`` at the other value through the long phase. The cell keeps its state when every output stays within 10% of VDD of its rail from the capture edge to the next rising edge. L is bisected on a log scale between 0.5 ns and 1 ms in 12 steps after the two end points, for a stored 0 and 1 and for each phase stretched.
+A dynamic cell holds its state as charge, so a clock that stands still too long loses it. A 1 ns preset pulse stores the other value, and ``CLK`` then stands low for 1 ns plus the data arrival before the capture edge. The bench captures a value and then stretches one clock phase to a length L, with the other phase at its minimum pulse width from the Liberty and ``D`` at the other value through the long phase. A shorter low phase before the capture edge keeps the state for less time. The cell keeps its state when every output stays within 10% of VDD of its rail from the capture edge to the next rising edge. L is bisected on a log scale between 0.5 ns and 1 ms in 12 steps after the two end points, for a stored 0 and 1 and for each phase stretched.
 
 The capture itself is done three ways: with ``D`` arriving at its published setup limit, with ``D`` leaving at its published hold limit (each with the other side 0.5 ns clear of the edge, as the characteriser measured the limits), and with ``D`` 0.5 ns clear of the edge on both sides. The limits are those of the table's fastest slews (18.6 ps). The bench runs at the signoff corner and again with the ff models at 1.32 V and 125 C, where leakage is highest. There the published limits of tt and ss do not hold (every dynamic cell loses a capture at them), so that run keeps ``D`` clear of the edge.
 
 The rate of a case is that of a clock with even phases of the longest length that holds, 1 / (2 L). The bench prints ``CELL_CORNER_mhz`` for the published limits, ``CELL_CORNER_clear_mhz`` with ``D`` clear, ``CELL_ff_1p32v_125c_mhz``, and ``CELL_mhz``, the highest rate of all; a case lost even through 0.5 ns reads 1000 MHz.
 
-Long holds use a maximum step of 1 us and at least 100 steps a hold, because a flip is placed only to within one step, with breakpoints at every edge. tests/test_min_clock.py bisects one hold of lc_dfxtp_tspc_1 at tt (a stored 1 through a high phase) at the bench's step and at a ten times finer one: 19.9 us against 20.0 us.
+Long holds use a maximum step of 1 us and at least 100 steps a hold, because a flip is placed only to within one step, with breakpoints at every edge. The clock source also has a corner every 5 ps, or every fiftieth of a slower clock ramp, from the edge that ends the preset pulse through a cycle at the minimum widths and 2 ns beyond, and through the edge that ends a long high phase, so that the capture through a minimum-width pulse is fully integrated. tests/test_min_clock.py bisects one hold of lc_dfxtp_tspc_1 at tt (a stored 1 through a high phase) at the bench's step and at a ten times finer one: 19.9 us against 20.0 us. It also runs a stored 1 of lc_dfxtp_tspc_1 at ss, with ``D`` at its setup limit, ``CLK`` high for its minimum width and then low for 2.3 us, against the same run with a corner every 1 ps through the capture, and both must lose the 1.
 
 .. list-table:: Lowest clock rates in the signoff run of the working tree of this change, in MHz
    :header-rows: 1

@@ -17,7 +17,7 @@ from lean_clock.bench import HOT, corner_name
 from lean_clock.cells import CELLS, pin_pairs, read_cells
 from lean_clock.characterise import kit_axes
 from lean_clock.clock_charge import PERIOD, SLEW_INDEX
-from lean_clock.min_clock import CLEAR, SHORTEST, rate_mhz
+from lean_clock.min_clock import CLEAR, PRESET, SHORTEST, rate_mhz
 from lean_clock.retention import HOLD
 from lean_clock.template import SOURCES, LefFile, kit_root
 from lean_clock.verilog import CONSTRAINT_POINT, DELAY_POINT, cell_figures, read_library, timing
@@ -737,10 +737,11 @@ def markdown(sheet):
         limited = f"none: a stored value is lost through a {plain(SHORTEST * 1e9)} ns phase" \
             if own >= rate_mhz(SHORTEST) else show(own, 3)
         lines += ["## Minimum clock rate", "", advice, "",
-                  "The min_clock bench stretches one clock phase at a time, with the other at its minimum pulse "
-                  "width, and finds the longest phase through which the cell keeps a 0 and a 1. The rate is that "
-                  "of a clock with even phases of that length. The retention bench does not apply to a dynamic "
-                  "cell.", "",
+                  f"The min_clock bench captures a value after CLK has stood low for {plain(PRESET * 1e9)} ns plus "
+                  "the data arrival, then stretches one clock phase at a time, with the other at its minimum pulse "
+                  "width, and finds the longest phase through which the cell keeps a 0 and a 1. A shorter low "
+                  "phase before the capture edge keeps the state for less time. The rate is that of a clock with "
+                  "even phases of that length. The retention bench does not apply to a dynamic cell.", "",
                   *table(["condition", "lowest clock rate", "unit", "run"], [
                       [f"{slow.corner}, {slow.voltage:.2f} V, {slow.temperature:g} C, D at the setup limit or at "
                        f"the hold limit of the fastest slews of {shown(slow.path)}, one at a time", limited, "MHz",

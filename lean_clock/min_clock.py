@@ -68,7 +68,8 @@ def trial_stimulus(inputs, data, outputs, case, length, slew, published):
     arrives CLEAR before the edge and leaves at the limit; with "clear" it
     keeps CLEAR from the edge on both sides. Either way D holds
     the other value through the long phase, and the other phase lasts its
-    minimum pulse width. Returns (stimulus, capture edge, next rising edge).
+    minimum pulse width. The low phase before the capture edge lasts PRESET
+    and the data arrival. Returns (stimulus, capture edge, next rising edge).
     """
     value, phase, limit = case
     setup, hold = published["data"][value]
@@ -91,7 +92,27 @@ def trial_stimulus(inputs, data, outputs, case, length, slew, published):
     following = edge + high + low
     stimulus.move(["CLK"], following, 1, slew)
     stimulus.stop = following
+    pace_cycle(stimulus, data[0], preset + PRESET - ramp(slew) / 2, edge, PRESET + setup,
+               (published["high"], published["low"]), phase, high, following, slew)
     return stimulus, edge, following
+
+
+def pace_cycle(stimulus, pin, stored, edge, before, widths, phase, high, following, clock_slew):
+    """Give the run source corners through the capture and through the edge that ends a long high phase.
+
+    stored is the start of the first edge after the stored value, before the
+    low phase ahead of the capture edge and widths the minimum (high, low)
+    widths. The CLK source is paced from stored through a cycle at those
+    widths and SETTLE beyond, and pin's source through the end of a
+    stretched high phase and the low phase after it.
+    """
+    clock_ramp = ramp(clock_slew)
+    settled = edge + sum(widths)
+    marks = [stored, edge - before, edge, edge + widths[0], settled, settled + max(SETTLE, 2 * clock_ramp)]
+    stimulus.pace = pace_of(clock_slew)
+    stimulus.paced["CLK"] = [(start, min(stop, following)) for start, stop in zip(marks, marks[1:])]
+    if phase == "high":
+        stimulus.paced[pin] = [(edge + high - clock_ramp / 2, edge + high), (edge + high, following)]
 
 
 def longest_hold(holds, shortest=SHORTEST, longest=LONGEST, steps=STEPS):
@@ -133,19 +154,20 @@ def lowest_safe(holds):
 
 def rig_holds(rig, published, data, limits=LIMITS, max_step=HOLD_STEP, cases=None, points=HOLD_POINTS):
     """{(value, phase, limit): (longest phase that holds, bound)} on an open rig."""
-    slew = kit_axes(kit_root())[0][0]
     found = {}
     for case in cases or [(value, phase, limit) for value in (1, 0) for phase in PHASES for limit in limits]:
-
-        def holds(length):
-            stimulus, edge, following = trial_stimulus(rig.inputs, data, rig.outputs, case, length, slew, published)
-            stimulus.max_step = min(max_step, length / points)
-            waves = rig.run(stimulus)
-            return all(settled_after(waves, output, case[0], rig.vdd, edge, following - ramp(slew) / 2)
-                       for output in rig.outputs)
-
-        found[case] = longest_hold(holds)
+        found[case] = longest_hold(lambda length: trial_holds(rig, published, data, case, length, max_step, points))
     return found
+
+
+def trial_holds(rig, published, data, case, length, max_step=HOLD_STEP, points=HOLD_POINTS):
+    """Whether every output keeps the value of case from the capture edge until the next rising edge."""
+    slew = kit_axes(kit_root())[0][0]
+    stimulus, edge, following = trial_stimulus(rig.inputs, data, rig.outputs, case, length, slew, published)
+    stimulus.max_step = min(max_step, length / points)
+    waves = rig.run(stimulus)
+    return all(settled_after(waves, output, case[0], rig.vdd, edge, following - ramp(slew) / 2)
+               for output in rig.outputs)
 
 
 def cell_holds(setting, cell, lib, limits=LIMITS, max_step=HOLD_STEP, cases=None, pins=None, points=HOLD_POINTS):
@@ -267,8 +289,7 @@ def case_stimulus(inputs, outputs, point, case, length):
     moves = d_moves(point, value, way)
     clock_ramp, data_ramp = ramp(point.clock_slew), ramp(point.data_slew)
     stimulus = Stimulus(dict.fromkeys(inputs, 0) | dict.fromkeys(moves, 1 - value), clip=tuple(moves),
-                        loads=dict.fromkeys(outputs, LOAD), max_step=min(HOLD_STEP, length / HOLD_POINTS), method="gear",
-                        pace=pace_of(point.clock_slew))
+                        loads=dict.fromkeys(outputs, LOAD), max_step=min(HOLD_STEP, length / HOLD_POINTS), method="gear")
 
     # store the other value
     preset = START + clock_ramp / 2
@@ -288,13 +309,8 @@ def case_stimulus(inputs, outputs, point, case, length):
     following = edge + high + low
     stimulus.move(["CLK"], following, 1, point.clock_slew)
     stimulus.stop = following
-
-    # pace the phases around the capture edge, the start of the stretched one and the edge that ends it
-    settled = edge + point.high + point.low
-    marks = [stored, edge - point.low, edge, edge + point.high, settled, settled + max(SETTLE, 2 * clock_ramp)]
-    stimulus.paced["CLK"] = [(start, min(stop, following)) for start, stop in zip(marks, marks[1:])]
-    if phase == "high":
-        stimulus.paced[next(iter(moves))] = [(edge + high - clock_ramp / 2, edge + high), (edge + high, following)]
+    pace_cycle(stimulus, next(iter(moves)), stored, edge, point.low, (point.high, point.low), phase, high, following,
+               point.clock_slew)
     return stimulus, edge, following - clock_ramp / 2, stored
 
 

@@ -343,6 +343,9 @@ def test_lost_state_page(case):
     assert re.search(r"ss, 1\.08 V, 125 C, D at the setup limit or at the hold limit of the fastest slews of \S+\.lib, "
                      r"one at a time \|", text)
     assert "longer than" not in text
+    assert ("captures a value after CLK has stood low for 1 ns plus the data arrival, then stretches one clock phase"
+            in text)
+    assert "A shorter low phase before the capture edge keeps the state for less time." in text
 
     # the advice follows the higher of the clear rates
     set_figure(case, "min_clock", "ss", f"{DYNAMIC}_ss_clear_mhz", 12.5)

@@ -11,10 +11,11 @@ import pytest
 from lean_clock import FlowError
 from lean_clock.bench import BenchError, open_rig, pool_map
 from lean_clock.characterise import EXTRACTED, PACE, Waves, kit_axes, ramp
-from lean_clock.min_clock import (CASES, CLEAR, HOLD_POINTS, HOLD_STEP, LONGEST, SHORTEST, STEPS, GridPoint,
-                                  captured, case_line, case_stimulus, cell_holds, cell_task, expected_cases,
-                                  grid_points, longest_hold, lost_cases, lowest_safe, main, published_limits,
-                                  rate_mhz, run_case, stretched_phases, trial_stimulus)
+from lean_clock.min_clock import (CASES, CLEAR, HOLD_POINTS, HOLD_STEP, LONGEST, PRESET, SETTLE, SHORTEST, STEPS,
+                                  GridPoint, captured, case_line, case_stimulus, cell_holds, cell_task,
+                                  expected_cases, grid_points, longest_hold, lost_cases, lowest_safe, main,
+                                  published_limits, rate_mhz, run_case, stretched_phases, trial_holds,
+                                  trial_stimulus)
 from lean_clock.ngspice import MODELS
 from lean_clock.template import kit_root
 
@@ -26,6 +27,7 @@ GRID = CASES_DIR / "grid.lib"
 # the cell's tt Liberty as committed when the B21 case was lost, kept so that the hand-written deck matches
 B21_LIB = CASES_DIR / "b21_tt.lib"
 LIB = ROOT / "lib" / "lean_clock_tt.lib"
+SLOW_LIB = ROOT / "lib" / "lean_clock_ss.lib"
 CELL = "lc_dfxtp_tspc_1"
 PINS = {"CLK": "input", "D": "input", "Q": "output", "VDD": "power", "VSS": "ground"}
 TWO_BITS = {"CLK": "input", "D0": "input", "D1": "input", "Q0": "output", "Q1": "output",
@@ -121,6 +123,29 @@ def test_stretched_phase_and_minimum_pulse(phase, high, low):
     assert stimulus.stop == following
 
 
+@pytest.mark.parametrize("phase", ["high", "low"])
+def test_trial_paced_through_the_capture(phase):
+    stimulus, edge, following = trial_stimulus(["CLK", "D"], ["D"], ["Q"], (1, phase, "setup"), 50e-9, SLEW,
+                                               PUBLISHED)
+    preset, fall, rise, after, _ = edges(stimulus, "CLK")
+    windows = stimulus.paced["CLK"]
+    print(f"{phase} stretched: CLK paced every {stimulus.pace * 1e12:g} ps from {windows[0][0] * 1e9:.4f} to "
+          f"{windows[-1][1] * 1e9:.4f} ns, capture edge at {edge * 1e9:.4f} ns")
+    assert rise == edge and edge - fall == pytest.approx(PRESET + PUBLISHED["data"][1][0])
+    assert stimulus.pace == max(PACE, ramp(SLEW) / 50)
+    # one paced span from the fall before the capture to a cycle at the minimum widths and SETTLE beyond
+    assert all(stop == pytest.approx(start) for (_, stop), (start, _) in zip(windows, windows[1:]))
+    assert windows[0][0] == pytest.approx(fall - ramp(SLEW) / 2)
+    assert windows[-1][1] == pytest.approx(min(edge + PUBLISHED["high"] + PUBLISHED["low"] + SETTLE, following))
+    times = [at for at, _ in stimulus.pwl("CLK", 1.2)]
+    assert max(np.diff([at for at in times if windows[0][0] <= at <= windows[-1][1]])) <= stimulus.pace * 1.0001
+    # D through the edge that ends a long high phase and the low phase after it
+    if phase == "high":
+        assert stimulus.paced["D"] == [(after - ramp(SLEW) / 2, after), (after, following)]
+    else:
+        assert "D" not in stimulus.paced
+
+
 def test_published_limits_read(tmp_path):
     found = published_limits(LIB, CELL, PINS)
     assert set(found["data"]) == {0, 1} and found["high"] > 0 and found["low"] > 0
@@ -158,6 +183,39 @@ def test_hold_step_against_a_finer_step(bench_setting):
     # a hold of microseconds, so that the step matters; a flip is placed to within a step, a hundredth of the hold
     assert coarse[0] > 2e-6
     assert abs(math.log(coarse[0] / fine[0])) <= math.log(1.02)
+
+
+# the stretch search's capture at the minimum high width, against a 1 ps step through it
+
+WEAK = (1, "low", "setup")
+WEAK_LOW = 2.3e-6
+FINE_PACE = 1e-12
+FINE_AFTER = 20e-9
+
+
+def weak_capture(setting, fine):
+    rig = open_rig(setting, CELL, "min_clock", PINS)
+    published = published_limits(SLOW_LIB, CELL, PINS)
+    if not fine:
+        return trial_holds(rig, published, ["D"], WEAK, WEAK_LOW)
+
+    # the same run with a corner every 1 ps from the start to 20 ns after the pulse, and no other pacing
+    stimulus, edge, following = trial_stimulus(rig.inputs, ["D"], rig.outputs, WEAK, WEAK_LOW, SLEW, published)
+    stimulus.max_step = min(HOLD_STEP, WEAK_LOW / HOLD_POINTS)
+    stimulus.pace, stimulus.paced = FINE_PACE, {"CLK": [(0.0, edge + published["high"] + FINE_AFTER)]}
+    waves = rig.run(stimulus)
+    return captured(waves, rig.outputs, 1, rig.vdd, edge, following - ramp(SLEW) / 2)[0]
+
+
+def test_search_agrees_with_a_fine_capture(bench_setting):
+    setting = bench_setting((EXTRACTED / f"{CELL}.spice").resolve(), "ss", 1.08, 125)
+    search, fine = pool_map(weak_capture, [(setting, False), (setting, True)])
+    print(f"{CELL} at ss stores 1, D at its setup limit, CLK high at its minimum width, then low "
+          f"{WEAK_LOW * 1e6:g} us: {'held' if search else 'lost'} in the stretch search, "
+          f"{'held' if fine else 'lost'} with a corner every {FINE_PACE * 1e12:g} ps through the capture")
+    # the converged capture leaves Q short of its rail, and the 1 leaks out of its band before 2.3 us
+    assert not fine
+    assert search == fine
 
 
 # constraint grid
