@@ -67,16 +67,16 @@ The min_clock bench tries every point of the constraint grid with D arriving at 
 
 ## Minimum clock rate
 
-The stored charge leaks away while the clock stands still, so run the clock at 7.51 MHz or faster, and let no phase last longer than 66.59 ns, for nominal transistors, with no margin for local mismatch.
+The stored charge leaks away while the clock stands still, so run the clock at 7.46 MHz or faster, and let no phase last longer than 67.06 ns, for nominal transistors, with no margin for local mismatch.
 
-The min_clock bench stretches one clock phase at a time, with the other at its minimum pulse width, and finds the longest phase through which the cell keeps a 0 and a 1. The rate is that of a clock with even phases of that length. The retention bench does not apply to a dynamic cell.
+The min_clock bench captures a value after CLK has stood low for 1 ns plus the data arrival, then stretches one clock phase at a time, with the other at its minimum pulse width, and finds the longest phase through which the cell keeps a 0 and a 1. A shorter low phase before the capture edge keeps the state for less time. The rate is that of a clock with even phases of that length. The retention bench does not apply to a dynamic cell.
 
 | condition | lowest clock rate | unit | run |
 |---|---|---|---|
-| ss, 1.08 V, 125 C, D at the setup limit or at the hold limit of the fastest slews of lib/lean_clock_ss.lib, one at a time | 0.193 | MHz | signoff |
-| ss, 1.08 V, 125 C, D 0.5 ns clear of the clock edge | 0.191 | MHz | signoff |
-| ff models, 1.32 V, 125 C, D 0.5 ns clear of the clock edge | 7.51 | MHz | signoff |
-| lowest safe rate, the highest of the three, for nominal transistors, with no margin for local mismatch | 7.51 | MHz | signoff |
+| ss, 1.08 V, 125 C, D at the setup limit or at the hold limit of the fastest slews of lib/lean_clock_ss.lib, one at a time | 0.259 | MHz | signoff |
+| ss, 1.08 V, 125 C, D 0.5 ns clear of the clock edge | 0.201 | MHz | signoff |
+| ff models, 1.32 V, 125 C, D 0.5 ns clear of the clock edge | 7.46 | MHz | signoff |
+| lowest safe rate, the highest of the three, for nominal transistors, with no margin for local mismatch | 7.46 | MHz | signoff |
 
 ## E-TSPC rules
 
@@ -98,4 +98,4 @@ The run column of each table above is a key into this one.
 | lef | lef/lc_dfxtp_etspc_1.lef | `make layouts` (python -m lean_clock.abstract) |
 | gds | build/gds/lc_dfxtp_etspc_1.gds | `make layouts` (python -m lean_clock.layout) |
 | etspc | build/etspc/lc_dfxtp_etspc_1.txt | `make layouts` (python -m lean_clock.etspc) |
-| git | commit d5741d3 | `git rev-parse --short HEAD` |
+| git | commit da2c2c0 | `git rev-parse --short HEAD` |

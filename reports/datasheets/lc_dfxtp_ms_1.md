@@ -89,4 +89,4 @@ The run column of each table above is a key into this one.
 | signoff | build/signoff/lean_clock/spec | `signoff run signoff/lean_clock.toml`, verdict `SIGNOFF OPEN` |
 | lef | lef/lc_dfxtp_ms_1.lef | `make layouts` (python -m lean_clock.abstract) |
 | gds | build/gds/lc_dfxtp_ms_1.gds | `make layouts` (python -m lean_clock.layout) |
-| git | commit d5741d3 | `git rev-parse --short HEAD` |
+| git | commit da2c2c0 | `git rev-parse --short HEAD` |

@@ -69,16 +69,16 @@ Do not rely on the setup, hold and pulse width limits together: a block that mee
 
 ## Minimum clock rate
 
-The published limits do not hold together (see above), so with D 0.5 ns clear of the clock edge, run the clock at 7.30 MHz or faster, for nominal transistors, with no margin for local mismatch.
+The published limits do not hold together (see above), so with D 0.5 ns clear of the clock edge, run the clock at 7.46 MHz or faster, for nominal transistors, with no margin for local mismatch.
 
-The min_clock bench stretches one clock phase at a time, with the other at its minimum pulse width, and finds the longest phase through which the cell keeps a 0 and a 1. The rate is that of a clock with even phases of that length. The retention bench does not apply to a dynamic cell.
+The min_clock bench captures a value after CLK has stood low for 1 ns plus the data arrival, then stretches one clock phase at a time, with the other at its minimum pulse width, and finds the longest phase through which the cell keeps a 0 and a 1. A shorter low phase before the capture edge keeps the state for less time. The rate is that of a clock with even phases of that length. The retention bench does not apply to a dynamic cell.
 
 | condition | lowest clock rate | unit | run |
 |---|---|---|---|
-| ss, 1.08 V, 125 C, D at the setup limit or at the hold limit of the fastest slews of lib/lean_clock_ss.lib, one at a time | 0.185 | MHz | signoff |
-| ss, 1.08 V, 125 C, D 0.5 ns clear of the clock edge | 0.186 | MHz | signoff |
-| ff models, 1.32 V, 125 C, D 0.5 ns clear of the clock edge | 7.30 | MHz | signoff |
-| lowest safe rate with D clear of the clock edge, the higher of the two, for nominal transistors, with no margin for local mismatch | 7.30 | MHz | signoff |
+| ss, 1.08 V, 125 C, D at the setup limit or at the hold limit of the fastest slews of lib/lean_clock_ss.lib, one at a time | 0.266 | MHz | signoff |
+| ss, 1.08 V, 125 C, D 0.5 ns clear of the clock edge | 0.264 | MHz | signoff |
+| ff models, 1.32 V, 125 C, D 0.5 ns clear of the clock edge | 7.46 | MHz | signoff |
+| lowest safe rate with D clear of the clock edge, the higher of the two, for nominal transistors, with no margin for local mismatch | 7.46 | MHz | signoff |
 
 ## E-TSPC rules
 
@@ -100,4 +100,4 @@ The run column of each table above is a key into this one.
 | lef | lef/lc_dfxtp_tspc_1.lef | `make layouts` (python -m lean_clock.abstract) |
 | gds | build/gds/lc_dfxtp_tspc_1.gds | `make layouts` (python -m lean_clock.layout) |
 | etspc | build/etspc/lc_dfxtp_tspc_1.txt | `make layouts` (python -m lean_clock.etspc) |
-| git | commit d5741d3 | `git rev-parse --short HEAD` |
+| git | commit da2c2c0 | `git rev-parse --short HEAD` |

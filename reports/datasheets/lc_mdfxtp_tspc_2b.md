@@ -75,16 +75,16 @@ The min_clock bench tries every point of the constraint grid with D arriving at 
 
 ## Minimum clock rate
 
-The stored charge leaks away while the clock stands still, so run the clock at 4.05 MHz or faster, and let no phase last longer than 123.3 ns, for nominal transistors, with no margin for local mismatch.
+The stored charge leaks away while the clock stands still, so run the clock at 3.76 MHz or faster, and let no phase last longer than 132.9 ns, for nominal transistors, with no margin for local mismatch.
 
-The min_clock bench stretches one clock phase at a time, with the other at its minimum pulse width, and finds the longest phase through which the cell keeps a 0 and a 1. The rate is that of a clock with even phases of that length. The retention bench does not apply to a dynamic cell.
+The min_clock bench captures a value after CLK has stood low for 1 ns plus the data arrival, then stretches one clock phase at a time, with the other at its minimum pulse width, and finds the longest phase through which the cell keeps a 0 and a 1. A shorter low phase before the capture edge keeps the state for less time. The rate is that of a clock with even phases of that length. The retention bench does not apply to a dynamic cell.
 
 | condition | lowest clock rate | unit | run |
 |---|---|---|---|
-| ss, 1.08 V, 125 C, D at the setup limit or at the hold limit of the fastest slews of lib/lean_clock_ss.lib, one at a time | 0.127 | MHz | signoff |
-| ss, 1.08 V, 125 C, D 0.5 ns clear of the clock edge | 0.150 | MHz | signoff |
-| ff models, 1.32 V, 125 C, D 0.5 ns clear of the clock edge | 4.05 | MHz | signoff |
-| lowest safe rate, the highest of the three, for nominal transistors, with no margin for local mismatch | 4.05 | MHz | signoff |
+| ss, 1.08 V, 125 C, D at the setup limit or at the hold limit of the fastest slews of lib/lean_clock_ss.lib, one at a time | 0.338 | MHz | signoff |
+| ss, 1.08 V, 125 C, D 0.5 ns clear of the clock edge | 0.258 | MHz | signoff |
+| ff models, 1.32 V, 125 C, D 0.5 ns clear of the clock edge | 3.76 | MHz | signoff |
+| lowest safe rate, the highest of the three, for nominal transistors, with no margin for local mismatch | 3.76 | MHz | signoff |
 
 ## E-TSPC rules
 
@@ -106,4 +106,4 @@ The run column of each table above is a key into this one.
 | lef | lef/lc_mdfxtp_tspc_2b.lef | `make layouts` (python -m lean_clock.abstract) |
 | gds | build/gds/lc_mdfxtp_tspc_2b.gds | `make layouts` (python -m lean_clock.layout) |
 | etspc | build/etspc/lc_mdfxtp_tspc_2b.txt | `make layouts` (python -m lean_clock.etspc) |
-| git | commit d5741d3 | `git rev-parse --short HEAD` |
+| git | commit da2c2c0 | `git rev-parse --short HEAD` |
