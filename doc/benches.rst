@@ -146,7 +146,7 @@ The rate of a case is that of a clock with even phases of the longest length tha
 
 Long holds use a maximum step of 1 us and at least 100 steps a hold, because a flip is placed only to within one step, with breakpoints at every edge. The clock source also has a corner every 5 ps, or every fiftieth of a slower clock ramp, from the edge that ends the preset pulse through a cycle at the minimum widths and 2 ns beyond, and through the edge that ends a long high phase, so that the capture through a minimum-width pulse is fully integrated. tests/test_min_clock.py bisects one hold of lc_dfxtp_tspc_1 at tt (a stored 1 through a high phase) at the bench's step and at a ten times finer one: 19.9 us against 20.0 us. It also runs a stored 1 of lc_dfxtp_tspc_1 at ss, with ``D`` at its setup limit, ``CLK`` high for its minimum width and then low for 2.3 us, against the same run with a corner every 1 ps through the capture, and both must lose the 1.
 
-.. list-table:: Lowest clock rates in the signoff run of the working tree of this change, in MHz
+.. list-table:: Lowest clock rates in the signoff run of da2c2c0, in MHz
    :header-rows: 1
 
    * - Cell
@@ -156,25 +156,25 @@ Long holds use a maximum step of 1 us and at least 100 steps a hold, because a f
      - ss, clear
      - ff 1.32 V 125 C, clear (with the tt and the ss widths)
    * - lc_dfxtp_tspc_1
-     - 0.025
-     - 0.024
-     - 0.19
-     - 0.19
-     - 7.30, 7.30
+     - 0.031
+     - 0.028
+     - 0.27
+     - 0.26
+     - 7.46, 7.46
    * - lc_dfxtp_etspc_1
+     - 0.037
      - 0.025
-     - 0.025
-     - 0.19
-     - 0.19
-     - 7.51, 7.51
+     - 0.26
+     - 0.20
+     - 7.46, 7.46
    * - lc_mdfxtp_tspc_2b
+     - 0.014
      - 0.013
-     - 0.013
-     - 0.13
-     - 0.15
-     - 3.98, 4.05
+     - 0.34
+     - 0.26
+     - 3.76, 3.76
 
-Every rate is set by the hot fast corner with ``D`` clear of the edge, so with nominal transistors the single-bit dynamic cells need 7.3 to 7.5 MHz and the 2-bit cell 4.1 MHz. The bench leaves local mismatch out, so these rates carry no margin for it. The figure is printed and gates nothing.
+Every rate is set by the hot fast corner with ``D`` clear of the edge, so with nominal transistors the single-bit dynamic cells need 7.5 MHz and the 2-bit cell 3.8 MHz. The bench leaves local mismatch out, so these rates carry no margin for it. The figure is printed and gates nothing.
 
 Captures at the published limits
 --------------------------------

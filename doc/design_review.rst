@@ -447,3 +447,8 @@ Found while building
      - The datasheets gave a minimum clock rate "with D at the setup and hold limits" and a "lowest safe rate", where the bench tries each limit alone and uses nominal transistors.
      - The rows and the advice name the condition measured and say that the rate has no margin for local mismatch.
      - tests/test_datasheet.py (the words of the rows and the advice).
+   * - B42
+     - low
+     - The stretch search stepped over the minimum-width pulse after the capture, so the ss rates read low (lc_dfxtp_tspc_1 0.185 against 0.266 MHz in the signoff run of da2c2c0).
+     - Paced as the grid cases.
+     - tests/test_min_clock.py (2.3 us against 1 ps corners).
