@@ -98,13 +98,13 @@ def trial_stimulus(inputs, data, outputs, case, length, slew, published):
 
 
 def pace_cycle(stimulus, pin, stored, edge, before, widths, phase, high, following, clock_slew):
-    """Give the run source corners through the capture and through the edge that ends a long high phase.
+    """Give the sources corners through the capture and through the edge that ends a long high phase.
 
-    stored is the start of the first edge after the stored value, before the
-    low phase ahead of the capture edge and widths the minimum (high, low)
-    widths. The CLK source is paced from stored through a cycle at those
-    widths and SETTLE beyond, and pin's source through the end of a
-    stretched high phase and the low phase after it.
+    The CLK source is paced from stored, where the first edge after the
+    stored value starts, through the low phase of length before ahead of the
+    capture edge, a cycle at the minimum (high, low) widths and SETTLE
+    beyond. The source of pin is paced through the end of a stretched high
+    phase and the low phase after it.
     """
     clock_ramp = ramp(clock_slew)
     settled = edge + sum(widths)
