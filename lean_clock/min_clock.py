@@ -166,8 +166,7 @@ def trial_holds(rig, published, data, case, length, max_step=HOLD_STEP, points=H
     stimulus, edge, following = trial_stimulus(rig.inputs, data, rig.outputs, case, length, slew, published)
     stimulus.max_step = min(max_step, length / points)
     waves = rig.run(stimulus)
-    return all(settled_after(waves, output, case[0], rig.vdd, edge, following - ramp(slew) / 2)
-               for output in rig.outputs)
+    return captured(waves, rig.outputs, case[0], rig.vdd, edge, following - ramp(slew) / 2)[0]
 
 
 def cell_holds(setting, cell, lib, limits=LIMITS, max_step=HOLD_STEP, cases=None, pins=None, points=HOLD_POINTS):
